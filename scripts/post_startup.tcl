@@ -1,0 +1,99 @@
+# ----------------------------------------------------------------------------
+# post_startup.tcl    start-up figures from the startup bench
+# ----------------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here measure.tcl]
+namespace import ::neeso::measure::*
+
+if {![info exists ::env(SIGNOFF_DIR)]} {
+    puts stderr "SIGNOFF_DIR is not set"
+    exit 1
+}
+set vdd [expr {[info exists ::env(SIGNOFF_VDD)] ? $::env(SIGNOFF_VDD) : 1.2}]
+set raw [read_raw [file join $::env(SIGNOFF_DIR) startup.raw]]
+
+set time    [vector $raw time]
+set out     [vector $raw v(out)]
+set enable  [vector $raw v(en)]
+set compare [vector $raw v(cmp_out)]
+set common  [vector $raw v(xdut.vcm)]
+set quiet   [vector $raw v(xdut.ref)]
+set core    [vector $raw @n.xdut.xv1.xm5.nsg13_lv_nmos\[ids\]]
+set tEnd    [lindex $time end]
+
+# enable edge
+set tEnable [event_time $time $enable [expr {$vdd / 2}] rise]
+
+# settled oscillation, the last 16 cycles
+set cycles 16
+set period [expr {1.0 / [dict get [frequency $time $out [expr {$tEnd - 150e-6}] 4] freq]}]
+set settled [frequency $time $out [expr {$tEnd - ($cycles + 1.5) * $period}] $cycles]
+set start [dict get $settled start]
+set stop  [dict get $settled stop]
+set level [dict get $settled level]
+set amplitude [amplitude $time $out $start $stop]
+
+# constant-gm current, 90 percent of its final value
+lassign [window $time $core [expr {$tEnd - 50e-6}] $tEnd] lastTimes lastCurrents
+set coreFinal [level_at $lastTimes $lastCurrents]
+set tBias [event_time $time $core [expr {0.9 * $coreFinal}] rise $tEnable]
+
+# enable to 60 mV peak at V1
+set deviation {}
+foreach v $out {
+    lappend deviation [expr {abs($v - $level)}]
+}
+set tStart [event_time $time $deviation 0.060 rise $tEnable]
+
+# growth rate from cycle peaks between 15 and 50 percent of the final amplitude
+set edges [crossings $time $out $level rise $tEnable]
+set logs {}
+set peakTimes {}
+foreach first [lrange $edges 0 end-1] second [lrange $edges 1 end] {
+    lassign [window $time $out $first $second] cycleTimes cycleValues
+    set sorted [lsort -real $cycleValues]
+    set peak [expr {([lindex $sorted end] - [lindex $sorted 0]) / 2}]
+    if {$peak > 0.15 * $amplitude && $peak < 0.5 * $amplitude} {
+        lappend logs [expr {log($peak)}]
+        lappend peakTimes [expr {($first + $second) / 2}]
+    }
+}
+if {[llength $logs] >= 2} {
+    set n [llength $logs]
+    set meanT 0.0
+    set meanL 0.0
+    foreach t $peakTimes l $logs {
+        set meanT [expr {$meanT + $t / $n}]
+        set meanL [expr {$meanL + $l / $n}]
+    }
+    set sxy 0.0
+    set sxx 0.0
+    foreach t $peakTimes l $logs {
+        set sxy [expr {$sxy + ($t - $meanT) * ($l - $meanL)}]
+        set sxx [expr {$sxx + ($t - $meanT) ** 2}]
+    }
+    set growth [format %.3f [expr {$sxy / $sxx / 1e3}]]
+} else {
+    # the kick already exceeded 15 percent, or growth was too fast to sample
+    set growth "none"
+}
+
+# 50 kHz ripple on VCM and REF
+set vcmRipple [lindex [harmonics $time $common $start $stop $cycles 1] 0]
+set refRipple [lindex [harmonics $time $quiet $start $stop $cycles 1] 0]
+
+# enable to the first comparator edge
+set tFirstEdge [event_time $time $compare [expr {$vdd / 2}] rise $tEnable]
+
+puts [format "t_start_us = %.2f" [expr {($tStart - $tEnable) * 1e6}]]
+puts [format "t_bias_us = %.2f" [expr {($tBias - $tEnable) * 1e6}]]
+puts [format "amp_mv = %.2f" [expr {$amplitude * 1e3}]]
+puts "startup growth rate, 1/ms: $growth"
+puts [format "startup frequency, kHz: %.3f" [expr {$cycles / ($stop - $start) / 1e3}]]
+puts [format "startup VCM ripple at the oscillation, mV: %.3f (%.1f %% of V1)" \
+    [expr {$vcmRipple * 1e3}] [expr {100 * $vcmRipple / $amplitude}]]
+puts [format "startup REF ripple at the oscillation, mV: %.4f (%.2f %% of V1)" \
+    [expr {$refRipple * 1e3}] [expr {100 * $refRipple / $amplitude}]]
+puts [format "startup enable to first comparator edge, us: %.2f" [expr {($tFirstEdge - $tEnable) * 1e6}]]
+puts [format "startup constant-gm current, nA: %.2f" [expr {$coreFinal * 1e9}]]
