@@ -3,5 +3,5 @@
 * ----------------------------------------------------------------------------
 
 .subckt cap_c1 PLUS MINUS
-XC1 PLUS MINUS cap_cmim w=25.8u l=25.8u   ; 1.0 pF: C_A = C1 + 2 pF load + wiring
+XC1 PLUS MINUS cap_cmim w=18.2u l=18.2u   ; 0.5 pF: the fixed 2 pF load dominates C_A
 .ends cap_c1

@@ -8,10 +8,10 @@
 
 .subckt dac NBIAS CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 EN TAIL VDD VSS
 
-* base, 31 units
-XMB1 nb1 NBIAS VSS VSS sg13_lv_nmos w=0.3u l=10u m=31   ; 0.52 Inom: f(0) 7 percent under 50 kHz at ff_hot
-XMB2 nb2 NBIAS nb1 VSS sg13_lv_nmos w=0.3u l=10u m=31
-XMB3 nb  NBIAS nb2 VSS sg13_lv_nmos w=0.3u l=10u m=31
+* base, 24 units
+XMB1 nb1 NBIAS VSS VSS sg13_lv_nmos w=0.3u l=10u m=24   ; 0.44 Inom: widened for the compressed f span
+XMB2 nb2 NBIAS nb1 VSS sg13_lv_nmos w=0.3u l=10u m=24
+XMB3 nb  NBIAS nb2 VSS sg13_lv_nmos w=0.3u l=10u m=24
 XSB  TAIL EN   nb  VSS sg13_lv_nmos w=1u   l=0.13u      ; short switch: off leakage in pA
 
 * bit 0, 1 unit of 3.85 nA

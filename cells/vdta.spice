@@ -1,34 +1,45 @@
 * ----------------------------------------------------------------------------
-* vdta.spice    weak-inversion VDTA with degenerated X pairs
+* vdta.spice    PMOS-input VDTA with degenerated X pairs
 * ----------------------------------------------------------------------------
+
+* PMOS pairs because an lv NMOS at 20 nA has VGS = 56 mV at ff_hot, less than
+* the 100 mV swing between its gate and drain here, so it left saturation.
 
 .subckt vdta P N Z XP XN REF TAIL IBX VDD VSS
 
-* input pair, Z = gm1 (P - N)
-XM1  d1  P  TAIL VSS sg13_lv_nmos w=8u  l=8u   ; long pair: Z output resistance, IC 0.13
-XM2  Z   N  TAIL VSS sg13_lv_nmos w=8u  l=8u   ; matched to XM1
-XM3  d1  d1 VDD  VDD sg13_lv_pmos w=2u  l=8u   ; long load, VSD 0.45 V at ss_cold
-XM4  Z   d1 VDD  VDD sg13_lv_pmos w=2u  l=8u   ; mirror of XM3
+* tail references
+XM5   IBX  IBX  VSS  VSS sg13_lv_nmos w=1u   l=8u    ; IBX from bias, 1:1
+XM6   pb   IBX  VSS  VSS sg13_lv_nmos w=1u   l=8u    ; copy into the PMOS tail diode
+XM7   pb   pb   VDD  VDD sg13_lv_pmos w=6u   l=8u    ; 6:4, X tails 0.67 IBX
+XM9   TAIL TAIL VDD  VDD sg13_lv_pmos w=4u   l=8u    ; the DAC sinks its code current here
+XM8   sp   TAIL VDD  VDD sg13_lv_pmos w=8u   l=8u    ; 1:2, gm1 tail twice the DAC current
 
-* tail reference, IBX sourced by bias
-XM5  IBX IBX VSS VSS sg13_lv_nmos w=1u  l=8u   ; unit of the X tails, 1:1
+* input pair, Z = gm1 (P - N)
+XM1   d1   P    sp   VDD sg13_lv_pmos w=8u   l=8u    ; IC 0.2 to 0.7 over the code range
+XM2   Z    N    sp   VDD sg13_lv_pmos w=8u   l=8u    ; matched to XM1
+XM3   d1   d1   VSS  VSS sg13_lv_nmos w=1u   l=10u   ; narrow load: VGS near V1, small offset
+XM4   Z    d1   VSS  VSS sg13_lv_nmos w=1u   l=10u   ; mirror of XM3
 
 * X+ pair, XP = +gx (Z - REF)
-XM10 d10 Z   s10 VSS sg13_lv_nmos w=2u  l=2u   ; W/L 1: weak inversion at 20 nA
-XM11 XP  REF s11 VSS sg13_lv_nmos w=2u  l=2u   ; matched to XM10
-XR10 s10 s11 VSS rhigh w=0.5u l=518u           ; Rd = 1/gm of one device, D = 1.5
-XM12 s10 IBX VSS VSS sg13_lv_nmos w=1u  l=8u   ; split tail, 20.5 nA
-XM13 s11 IBX VSS VSS sg13_lv_nmos w=1u  l=8u   ; split tail, 20.5 nA
-XM14 d10 d10 VDD VDD sg13_lv_pmos w=1u  l=8u   ; long load for output resistance
-XM15 XP  d10 VDD VDD sg13_lv_pmos w=1u  l=8u   ; mirror of XM14
+XM10  d10  Z    s10  VDD sg13_lv_pmos w=1u   l=10u   ; VSG 0.25 V at ff_hot over a 150 mV swing
+XM11  XP   REF  s11  VDD sg13_lv_pmos w=1u   l=10u   ; matched to XM10
+XR10  s10  s11  VSS      rhigh        w=0.5u l=100u  ; 0.3 Mohm, light degeneration
+XM12  s10  pb   VDD  VDD sg13_lv_pmos w=4u   l=8u    ; split tail, 13.7 nA
+XM13  s11  pb   VDD  VDD sg13_lv_pmos w=4u   l=8u    ; split tail, 13.7 nA
+XM14a d10m d10  VSS  VSS sg13_lv_nmos w=0.3u l=10u   ; stacked load: diode sits near V1,
+XM14b d10  d10  d10m VSS sg13_lv_nmos w=0.3u l=10u   ; so the mirror adds little offset
+XM15a XPm  d10  VSS  VSS sg13_lv_nmos w=0.3u l=10u   ; mirror of XM14
+XM15b XP   d10  XPm  VSS sg13_lv_nmos w=0.3u l=10u
 
 * X- pair, XN = -gx (Z - REF)
-XM20 XN  Z   s20 VSS sg13_lv_nmos w=2u  l=2u   ; W/L 1: weak inversion at 20 nA
-XM21 d21 REF s21 VSS sg13_lv_nmos w=2u  l=2u   ; matched to XM20
-XR20 s20 s21 VSS rhigh w=0.5u l=518u           ; Rd = 1/gm of one device, D = 1.5
-XM22 s20 IBX VSS VSS sg13_lv_nmos w=1u  l=8u   ; split tail, 20.5 nA
-XM23 s21 IBX VSS VSS sg13_lv_nmos w=1u  l=8u   ; split tail, 20.5 nA
-XM24 d21 d21 VDD VDD sg13_lv_pmos w=1u  l=8u   ; long load for output resistance
-XM25 XN  d21 VDD VDD sg13_lv_pmos w=1u  l=8u   ; mirror of XM24
+XM20  XN   Z    s20  VDD sg13_lv_pmos w=1u   l=10u   ; as XM10
+XM21  d21  REF  s21  VDD sg13_lv_pmos w=1u   l=10u   ; matched to XM20
+XR20  s20  s21  VSS      rhigh        w=0.5u l=100u  ; as XR10
+XM22  s20  pb   VDD  VDD sg13_lv_pmos w=4u   l=8u    ; split tail, 13.7 nA
+XM23  s21  pb   VDD  VDD sg13_lv_pmos w=4u   l=8u    ; split tail, 13.7 nA
+XM24a d21m d21  VSS  VSS sg13_lv_nmos w=0.3u l=10u   ; stacked load, as XM14
+XM24b d21  d21  d21m VSS sg13_lv_nmos w=0.3u l=10u
+XM25a XNm  d21  VSS  VSS sg13_lv_nmos w=0.3u l=10u   ; mirror of XM24
+XM25b XN   d21  XNm  VSS sg13_lv_nmos w=0.3u l=10u
 
 .ends vdta

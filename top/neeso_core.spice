@@ -11,10 +11,10 @@ XDAC  NBIAS CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 EN TAIL VDD VSS dac
 
 * gm-C loop, V1 = OUT
 XV1   V2  REF OUT OUT V2 REF TAIL IBX1 VDD VSS vdta
-XV2   VSS VSS OUT OUT V2 REF VSS  IBX2 VDD VSS vdta
+XV2   VDD VDD OUT OUT V2 REF VDD  IBX2 VDD VSS vdta
 XC1   OUT VSS cap_c1
 XC2   V2  VSS cap_c2
-XR1   OUT VCM VSS rhigh w=0.5u l=507u   ; 1.5 Mohm: E = 1.15 against the X losses
+XR1   OUT VCM VSS rhigh w=0.5u l=493u   ; 1.46 Mohm, E = Gs R1 about 1.2
 
 * start-up and squaring
 XKICK BRDY OUT VDD VSS kick
