@@ -1,0 +1,104 @@
+=====================
+NEESO design notes
+=====================
+
+Each entry is a design failure met while the circuit was built: what failed,
+its cause and its fix. Figures come from the block decks named in each entry
+(schematic, with the bench bias of ``benches/blocks/core_code.sp`` unless
+stated otherwise).
+
+1. Oscillator
+=============
+
+1.1 Input-pair output resistance loaded V1
+------------------------------------------
+
+*Failed.* With a 4u/2u NMOS input pair the net negative conductance at V1
+fell from 0.40 uS to 0.23 uS between code 0 and code 63, and the amplitude
+at tt fell from 108 mV to 56 mV over the code range.
+
+*Cause.* The Z output of a five-transistor stage has twice the drain
+conductance of the output device, because the fixed tail returns any change
+of the output branch through the mirror. A 2 um channel gave about 9 Mohm at
+95 nA, against R1 of 1.4 Mohm.
+
+*Fix.* Input pair 8u/8u. The later move to PMOS pairs (1.2) kept the long
+channel.
+
+1.2 NMOS pairs left saturation at ff_hot
+----------------------------------------
+
+*Failed.* At ff_hot the oscillator did not start with the NMOS VDTA, and at
+tt the second harmonic dominated the distortion.
+
+*Cause.* Every pair in a VDTA has a gate and a drain on the signal nodes, so
+its drain-source voltage is VGS minus up to 110 mV of signal. An lv NMOS at
+20 nA has VGS = 135 mV at tt and 56 mV at ff_hot (2u/2u), and even a 0.15u/10u
+device reaches only 146 mV at ff_hot.
+
+*Fix.* All three pairs are PMOS with NMOS mirror loads. A 1u/8u PMOS at 20 nA
+has VSG = 0.36 V at tt, 0.43 V at ss_cold and 0.28 V at ff_hot. VCM and REF
+move from 0.5 V to 0.4 V so that the PMOS tails keep 0.15 V at ss_cold and
+1.08 V. VDTA2's unused input pair and tail are tied to VDD instead of VSS.
+The DAC current reaches the PMOS tail through a 1:2 PMOS mirror in the VDTA.
+
+1.3 X pairs in moderate inversion gave 200 mV
+---------------------------------------------
+
+*Failed.* With 2u/8u PMOS X pairs and D = 1.5 the amplitude at V1 was 170 to
+210 mV, and V2 grew with it, so gm1 compressed and the tuning span shrank.
+
+*Cause.* The PMOS pairs run at an inversion coefficient of 0.3 to 0.7, where
+the linear range is wider than the weak-inversion value that set D = 1.5.
+The X describing function was still 0.82 at 150 mV.
+
+*Fix.* X pairs 1u/10u with Rd = 0.3 Mohm (D about 1.1) and 13.7 nA split
+tails. The describing function is 0.87 at 100 mV, and the amplitude is 86 to
+107 mV at tt and the corner extremes.
+
+1.4 Second harmonic from systematic offsets
+-------------------------------------------
+
+*Failed.* THD at ff_hot and code 0 was 5.0 to 5.5 percent, mostly second
+harmonic.
+
+*Cause.* The five-transistor mirrors had their diodes at 0.15 V and their
+outputs at 0.4 V. The resulting systematic currents left V2 12 mV off REF,
+and gm1's pair, driven with 70 mV about that offset, made a second harmonic.
+Moving VCM by 12 mV in a bench run moved THD from 5.5 to 3.6 percent, which
+confirmed the cause.
+
+*Fix.* Stacked 0.3u/10u NMOS loads in the X pairs and 1u/10u loads in the
+input stage put each diode near the output voltage. V2 now sits within 5 mV
+of REF and THD is 1.3 percent at ff_hot, code 0.
+
+1.5 Compressed tuning span
+--------------------------
+
+*Failed.* f(63)/f(0) was 1.52 at tt against a corner spread of 1.46 (ff_hot
+over ss_cold at one code), so ff_hot could not reach 50 kHz at code 0.
+
+*Cause.* V2 is largest at low codes, where gm1's describing function is
+lowest, so the frequency moves less than the square root of the tail current.
+
+*Fix.* The DAC base falls from 0.55 to 0.44 of the nominal current (24 units
+of 3.85 nA, then 63 units), C1 falls to 0.5 pF so that the fixed 2 pF load
+dominates C_A and its spread, and C2 rises to 7.8 pF, which halves V2 against
+V1. At the corner extremes f(63) at ss_cold is 53.6 kHz and f(0) at ff_hot
+48.9 kHz before the last C2 step.
+
+2. DAC
+======
+
+2.1 Reference diode out of saturation at ff_hot
+-----------------------------------------------
+
+*Failed.* The DAC gave 285 nA at code 27 at ff_hot where 190 nA was meant.
+
+*Cause.* A 1u/8u unit at 3.1 nA is so weakly inverted that the IREF diode
+ran at VGS = 45 mV at ff_hot, below the 4 UT needed for saturation, while the
+output units sat at 0.3 V.
+
+*Fix.* Each unit is three 0.3u/10u devices in series, and so is the IREF
+diode in bias. VGS is 0.19 V at tt and 0.107 V at ff_hot, and code 27 gives
+190 to 202 nA over the corners.

@@ -1,0 +1,67 @@
+# ----------------------------------------------------------------------------
+# post_calibration.tcl    calibration figures after DONE
+# ----------------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here measure.tcl]
+namespace import ::neeso::measure::*
+
+if {![info exists ::env(SIGNOFF_DIR)]} {
+    puts stderr "SIGNOFF_DIR is not set"
+    exit 1
+}
+set vdd [expr {[info exists ::env(SIGNOFF_VDD)] ? $::env(SIGNOFF_VDD) : 1.2}]
+set raw [read_raw [file join $::env(SIGNOFF_DIR) calibration.raw]]
+set time [vector $raw time]
+set out  [vector $raw v(out)]
+set half [expr {$vdd / 2}]
+
+# settle time after DONE and the measured cycles
+set settle 100e-6
+set cycles 16
+
+# code at a time, from the six bit voltages
+proc code_at {raw index half} {
+    set code 0
+    for {set bit 0} {$bit < 6} {incr bit} {
+        if {[lindex [vector $raw v(code$bit)] $index] > $half} {
+            incr code [expr {1 << $bit}]
+        }
+    }
+    return $code
+}
+
+set tEnable [event_time $time [vector $raw v(en)] $half rise]
+set tDone   [event_time $time [vector $raw v(done)] $half rise $tEnable]
+puts [format "t_done_ms = %.4f" [expr {($tDone - $tEnable) * 1e3}]]
+
+# search trace, one line per code change
+set last -1
+set index 0
+foreach t $time {
+    if {$t >= $tEnable} {
+        set code [code_at $raw $index $half]
+        if {$code != $last} {
+            puts [format "calibration code %2d from %.1f us" $code [expr {($t - $tEnable) * 1e6}]]
+            set last $code
+        }
+    }
+    incr index
+}
+set failed [expr {[lindex [vector $raw v(fail)] end] > $half}]
+puts "calibration final code: $last"
+puts "calibration FAIL output at the end: $failed"
+
+# clock stopped: no comparator enable and no code change after DONE
+set cmpEnable [lindex [vector $raw v(xtop.cmp_en)] end]
+puts [format "calibration comparator enable at the end, V: %.3f" $cmpEnable]
+
+# 16 settled cycles after DONE
+set settled [frequency $time $out [expr {$tDone + $settle}] $cycles]
+set start [dict get $settled start]
+set stop  [dict get $settled stop]
+puts [format "freq_khz = %.4f" [expr {[dict get $settled freq] / 1e3}]]
+puts [format "amp_mv = %.3f" [expr {[amplitude $time $out $start $stop] * 1e3}]]
+puts [format "thd_pct = %.4f" [thd $time $out $start $stop $cycles]]
+puts [format "calibration window: %.1f to %.1f us after enable" \
+    [expr {($start - $tEnable) * 1e6}] [expr {($stop - $tEnable) * 1e6}]]
