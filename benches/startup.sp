@@ -30,7 +30,8 @@ CL    OUT 0 2p
 CCMP  CMP_OUT 0 5f
 
 .control
-save time v(OUT) v(EN) v(BRDY) v(CMP_OUT) v(xdut.VCM) v(xdut.REF) v(xdut.IBX1)
+save time v(OUT) v(EN) v(BRDY) v(CMP_OUT) v(xdut.VCM) v(xdut.REF)
++ @n.xdut.xv1.xm5.nsg13_lv_nmos[ids]
 tran 0.2u 900u 0 0.5u
 write startup.raw
 .endc

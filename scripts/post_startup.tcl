@@ -19,7 +19,7 @@ set enable  [vector $raw v(en)]
 set compare [vector $raw v(cmp_out)]
 set common  [vector $raw v(xdut.vcm)]
 set quiet   [vector $raw v(xdut.ref)]
-set core    [vector $raw @n.xdut.xv1.xm5.nsg13_lv_nmos\[ids\]]
+set core    [vector $raw i(@n.xdut.xv1.xm5.nsg13_lv_nmos\[ids\])]
 set tEnd    [lindex $time end]
 
 # enable edge
@@ -39,24 +39,44 @@ lassign [window $time $core [expr {$tEnd - 50e-6}] $tEnd] lastTimes lastCurrents
 set coreFinal [level_at $lastTimes $lastCurrents]
 set tBias [event_time $time $core [expr {0.9 * $coreFinal}] rise $tEnable]
 
-# enable to 60 mV peak at V1
+# cycle amplitudes between rising crossings of the settled level
+set edges [crossings $time $out $level rise $tEnable]
+set cycleStarts {}
+set cycleAmplitudes {}
+foreach first [lrange $edges 0 end-1] second [lrange $edges 1 end] {
+    lappend cycleStarts $first
+    lappend cycleAmplitudes [amplitude $time $out $first $second]
+}
+if {[llength $cycleAmplitudes] < 2} {
+    error "fewer than two cycles after enable"
+}
+
+# enable to 60 mV: the first crossing of 60 mV in the run of cycles that
+# stays above 60 mV to the end. The enable transient of V1 is no cycle.
+set firstGood 0
+set index 0
+foreach a $cycleAmplitudes {
+    if {$a < 0.060} {
+        set firstGood [expr {$index + 1}]
+    }
+    incr index
+}
+if {$firstGood >= [llength $cycleStarts]} {
+    error "V1 never holds 60 mV"
+}
 set deviation {}
 foreach v $out {
     lappend deviation [expr {abs($v - $level)}]
 }
-set tStart [event_time $time $deviation 0.060 rise $tEnable]
+set tStart [event_time $time $deviation 0.060 rise [lindex $cycleStarts $firstGood]]
 
-# growth rate from cycle peaks between 15 and 50 percent of the final amplitude
-set edges [crossings $time $out $level rise $tEnable]
+# growth rate from cycle amplitudes between 15 and 50 percent of the final
 set logs {}
 set peakTimes {}
-foreach first [lrange $edges 0 end-1] second [lrange $edges 1 end] {
-    lassign [window $time $out $first $second] cycleTimes cycleValues
-    set sorted [lsort -real $cycleValues]
-    set peak [expr {([lindex $sorted end] - [lindex $sorted 0]) / 2}]
-    if {$peak > 0.15 * $amplitude && $peak < 0.5 * $amplitude} {
-        lappend logs [expr {log($peak)}]
-        lappend peakTimes [expr {($first + $second) / 2}]
+foreach t $cycleStarts a $cycleAmplitudes {
+    if {$a > 0.15 * $amplitude && $a < 0.5 * $amplitude} {
+        lappend logs [expr {log($a)}]
+        lappend peakTimes $t
     }
 }
 if {[llength $logs] >= 2} {
@@ -75,16 +95,13 @@ if {[llength $logs] >= 2} {
     }
     set growth [format %.3f [expr {$sxy / $sxx / 1e3}]]
 } else {
-    # the kick already exceeded 15 percent, or growth was too fast to sample
-    set growth "none"
+    set growth [format "not measured, the first cycle after enable had %.1f mV" \
+        [expr {[lindex $cycleAmplitudes 0] * 1e3}]]
 }
 
 # 50 kHz ripple on VCM and REF
 set vcmRipple [lindex [harmonics $time $common $start $stop $cycles 1] 0]
 set refRipple [lindex [harmonics $time $quiet $start $stop $cycles 1] 0]
-
-# enable to the first comparator edge
-set tFirstEdge [event_time $time $compare [expr {$vdd / 2}] rise $tEnable]
 
 puts [format "t_start_us = %.2f" [expr {($tStart - $tEnable) * 1e6}]]
 puts [format "t_bias_us = %.2f" [expr {($tBias - $tEnable) * 1e6}]]
@@ -95,5 +112,8 @@ puts [format "startup VCM ripple at the oscillation, mV: %.3f (%.1f %% of V1)" \
     [expr {$vcmRipple * 1e3}] [expr {100 * $vcmRipple / $amplitude}]]
 puts [format "startup REF ripple at the oscillation, mV: %.4f (%.2f %% of V1)" \
     [expr {$refRipple * 1e3}] [expr {100 * $refRipple / $amplitude}]]
-puts [format "startup enable to first comparator edge, us: %.2f" [expr {($tFirstEdge - $tEnable) * 1e6}]]
 puts [format "startup constant-gm current, nA: %.2f" [expr {$coreFinal * 1e9}]]
+
+# enable to the first comparator edge
+set tFirstEdge [event_time $time $compare [expr {$vdd / 2}] rise $tEnable]
+puts [format "startup enable to first comparator edge, us: %.2f" [expr {($tFirstEdge - $tEnable) * 1e6}]]

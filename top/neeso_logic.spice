@@ -12,13 +12,15 @@
 + VDD VSS
 
 * ----------------------------------------------------------------------------
-* Input buffers
+* Input gates
 * ----------------------------------------------------------------------------
 
-xin_clk  clk_buf  CLK  VDD VSS sg13g2_buf_1    ; lightest buffer, 2.3 fF on CLK like the gate's own pin
-xin_en   en_buf   EN   VDD VSS sg13g2_buf_1    ; real gate load on EN
-xin_rdy  rdy_buf  RDY  VDD VSS sg13g2_buf_1    ; real gate load on BRDY
-xin_osc  osc_buf  OSC  VDD VSS sg13g2_buf_1    ; real gate load on the comparator output
+* Inverters stand in for buffers wherever polarity can be restored in the
+* bridges, which halves the transistors that every time point evaluates.
+xin_clk  clk_buf  CLK  VDD VSS sg13g2_buf_1    ; lightest buffer, 2.3 fF against 4.9 fF at the gate pin
+xin_en   en_bar   EN   VDD VSS sg13g2_inv_1    ; real gate load on EN
+xin_rdy  rdy_bar  RDY  VDD VSS sg13g2_inv_1    ; real gate load on BRDY
+xin_osc  osc_bar  OSC  VDD VSS sg13g2_inv_1    ; real gate load on the comparator output
 
 * ----------------------------------------------------------------------------
 * Bridges and logic
@@ -26,7 +28,7 @@ xin_osc  osc_buf  OSC  VDD VSS sg13g2_buf_1    ; real gate load on the comparato
 
 * One threshold at mid-supply keeps X off the Icarus inputs. The 100 ps delay
 * stands for the input stage of the first cell behind each pin.
-ain [clk_buf en_buf rdy_buf osc_buf] [clk_d en_d rdy_d osc_d] neeso_logic_in
+ain [clk_buf en_bar rdy_bar osc_bar] [clk_d ~en_d ~rdy_d ~osc_d] neeso_logic_in
 .model neeso_logic_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 + rise_delay=100p fall_delay=100p
 
@@ -36,23 +38,23 @@ acal [clk_d en_d rdy_d osc_d]
 
 * The 150 ps edges are those of a flip-flop output at a light load. X drives
 * mid-supply, so an unknown output shows up on the analog side.
-aout [code0_d code1_d code2_d code3_d code4_d code5_d done_d fail_d cmp_en_d]
-+ [code0_q code1_q code2_q code3_q code4_q code5_q done_q fail_q cmp_en_q] neeso_logic_out
+aout [~code0_d ~code1_d ~code2_d ~code3_d ~code4_d ~code5_d ~done_d ~fail_d ~cmp_en_d]
++ [code0_n code1_n code2_n code3_n code4_n code5_n done_n fail_n cmp_en_n] neeso_logic_out
 .model neeso_logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + t_rise=150p t_fall=150p
 
 * ----------------------------------------------------------------------------
-* Output buffers
+* Output drivers
 * ----------------------------------------------------------------------------
 
-xout_code0  CODE0   code0_q   VDD VSS sg13g2_buf_1    ; CMOS edges into the DAC switch gates
-xout_code1  CODE1   code1_q   VDD VSS sg13g2_buf_1    ; CMOS edges into the DAC switch gates
-xout_code2  CODE2   code2_q   VDD VSS sg13g2_buf_1    ; CMOS edges into the DAC switch gates
-xout_code3  CODE3   code3_q   VDD VSS sg13g2_buf_1    ; CMOS edges into the DAC switch gates
-xout_code4  CODE4   code4_q   VDD VSS sg13g2_buf_1    ; CMOS edges into the DAC switch gates
-xout_code5  CODE5   code5_q   VDD VSS sg13g2_buf_1    ; CMOS edges into the DAC switch gates
-xout_done   DONE    done_q    VDD VSS sg13g2_buf_1    ; CMOS edge at the pin
-xout_fail   FAIL    fail_q    VDD VSS sg13g2_buf_1    ; CMOS edge at the pin
-xout_cmp_en CMP_EN  cmp_en_q  VDD VSS sg13g2_buf_1    ; drives the comparator enable
+xout_code0  CODE0   code0_n   VDD VSS sg13g2_inv_1    ; CMOS edges into the DAC switch gates
+xout_code1  CODE1   code1_n   VDD VSS sg13g2_inv_1    ; CMOS edges into the DAC switch gates
+xout_code2  CODE2   code2_n   VDD VSS sg13g2_inv_1    ; CMOS edges into the DAC switch gates
+xout_code3  CODE3   code3_n   VDD VSS sg13g2_inv_1    ; CMOS edges into the DAC switch gates
+xout_code4  CODE4   code4_n   VDD VSS sg13g2_inv_1    ; CMOS edges into the DAC switch gates
+xout_code5  CODE5   code5_n   VDD VSS sg13g2_inv_1    ; CMOS edges into the DAC switch gates
+xout_done   DONE    done_n    VDD VSS sg13g2_inv_1    ; CMOS edge at the pin
+xout_fail   FAIL    fail_n    VDD VSS sg13g2_inv_1    ; CMOS edge at the pin
+xout_cmp_en CMP_EN  cmp_en_n  VDD VSS sg13g2_inv_1    ; drives the comparator enable
 
 .ends neeso_logic
