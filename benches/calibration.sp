@@ -31,7 +31,7 @@ CL    OUT 0 2p
 .control
 save time v(OUT) v(EN) v(DONE) v(FAIL) v(CODE0) v(CODE1) v(CODE2) v(CODE3)
 + v(CODE4) v(CODE5) v(xtop.BRDY) v(xtop.CMP_EN) v(xtop.CMP_OUT)
-tran 0.1u 2.5m 0 0.25u
+tran 0.1u 2.5m 0 20n
 write calibration.raw
 .endc
 .end

@@ -1,0 +1,492 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# model.tcl    DAC sweep and fixed-code core runs for the model
+# ----------------------------------------------------------------------------
+
+package require Tcl 8.6
+
+set ::neeso_model_here [file dirname [file normalize [info script]]]
+source [file join $::neeso_model_here .. scripts measure.tcl]
+
+namespace eval ::neeso::model {
+    namespace import ::neeso::measure::*
+
+    variable codes          {0 16 32 48 63}
+    variable stopTime       1.2e-3
+    variable cycles         16
+    variable leastAmplitude 0.020
+    variable parallel       2
+    variable simulator      {ngspice -b}
+}
+
+# ----------------------------------------------------------------------------
+# Codes and fits
+# ----------------------------------------------------------------------------
+
+# Bits of a DAC code, CODE0 first.
+proc ::neeso::model::code_bits {code} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 63} {
+        error "DAC code must be a whole number from 0 to 63, not '$code'"
+    }
+    set bits {}
+    for {set bit 0} {$bit < 6} {incr bit} {
+        lappend bits [expr {($code >> $bit) & 1}]
+    }
+    return $bits
+}
+
+# Least-squares line through (x, y). Returns a dict slope, intercept.
+proc ::neeso::model::line_fit {xs ys} {
+    set count [llength $xs]
+    if {$count != [llength $ys]} {
+        error "line fit needs as many y values as x values ($count x, [llength $ys] y)"
+    }
+    if {$count < 2} {
+        error "line fit needs at least two points"
+    }
+    set meanX 0.0
+    set meanY 0.0
+    foreach x $xs y $ys {
+        set meanX [expr {$meanX + double($x) / $count}]
+        set meanY [expr {$meanY + double($y) / $count}]
+    }
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $meanX) ** 2}]
+        set sxy [expr {$sxy + ($x - $meanX) * ($y - $meanY)}]
+    }
+    if {$sxx == 0} {
+        error "line fit needs at least two distinct x values"
+    }
+    set slope [expr {$sxy / $sxx}]
+    return [dict create slope $slope intercept [expr {$meanY - $slope * $meanX}]]
+}
+
+# Largest distance of y from the line, with the x where it lies.
+proc ::neeso::model::worst_deviation {xs ys line} {
+    set slope [dict get $line slope]
+    set intercept [dict get $line intercept]
+    set worstX ""
+    set worst 0.0
+    foreach x $xs y $ys {
+        set deviation [expr {$y - ($intercept + $slope * $x)}]
+        if {$worstX eq "" || abs($deviation) > abs($worst)} {
+            set worstX $x
+            set worst $deviation
+        }
+    }
+    return [list $worstX $worst]
+}
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+proc ::neeso::model::sweep_deck {header netlist vdd} {
+    set lines [list \
+        "NEESO DAC sweep over codes 0 to 63" \
+        ".include \"$header\"" \
+        ".include \"$netlist\"" \
+        ".option method=gear reltol=1e-4" \
+        "" \
+        "* supply, enable and reference" \
+        "Vdd    VDD   0     \{vdd\}" \
+        "Ven    EN    0     \{vdd\}" \
+        "Iref   0     IREF  50n" \
+        "Rref   IREF  0     100Meg" \
+        "" \
+        "* IREF diode, a copy of the one in bias" \
+        "XMREF1 iref1 IREF  0     0   sg13_lv_nmos w=0.3u l=10u m=13" \
+        "XMREF2 iref2 IREF  iref1 0   sg13_lv_nmos w=0.3u l=10u m=13" \
+        "XMREF3 IREF  IREF  iref2 0   sg13_lv_nmos w=0.3u l=10u m=13" \
+        "" \
+        "* TAIL is held by a copy of the vdta's PMOS diode (XM9), so the DAC" \
+        "* sees the drain voltage of the running core at every code and corner." \
+        "XMTAIL tail_p tail_p VDD  VDD sg13_lv_pmos w=4u l=8u" \
+        "Vtail  tail_p TAIL  0" \
+        "" \
+        "* code" \
+    ]
+    for {set bit 0} {$bit < 6} {incr bit} {
+        lappend lines "Vcode$bit CODE$bit 0 0"
+    }
+    lappend lines \
+        "" \
+        "XDAC   IREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 EN TAIL VDD 0 dac" \
+        "" \
+        ".control"
+    for {set code 0} {$code < 64} {incr code} {
+        set bit 0
+        foreach level [code_bits $code] {
+            lappend lines "alter vcode$bit dc=[expr {$level * $vdd}]"
+            incr bit
+        }
+        lappend lines \
+            "op" \
+            "let current = i(vtail)" \
+            "let tail = v(tail)" \
+            "echo \"dac_point $code \$&current \$&tail\""
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+proc ::neeso::model::core_deck {header netlist top code} {
+    variable stopTime
+    set lines [list \
+        "NEESO core at code $code" \
+        ".include \"$header\"" \
+        ".include \"$netlist\"" \
+        ".include \"$top\"" \
+        ".option method=gear reltol=1e-4" \
+        "" \
+        "* supply and enable" \
+        "Vdd   VDD    0 \{vdd\}" \
+        "Ven   en_in  0 PWL(0 0 10u 0 10.002u \{vdd\})" \
+        "Ren   en_in  EN 1k" \
+        "" \
+        "* reference current, 50 nA with 100 Mohm source resistance" \
+        "Iref  0      IREF 50n" \
+        "Rref  IREF   0    100Meg" \
+        "" \
+        "* code $code, comparator off" \
+        "Vhi   hi     0 \{vdd\}" \
+    ]
+    set bit 0
+    foreach level [code_bits $code] {
+        lappend lines [format "Rc%d   CODE%d  %-4s 1k" $bit $bit [expr {$level ? "hi" : "0"}]]
+        incr bit
+    }
+    lappend lines \
+        "Rcmp  CMP_EN 0    1k" \
+        "" \
+        "XDUT  VDD 0 EN IREF OUT CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CMP_EN CMP_OUT BRDY" \
+        "+ neeso_core" \
+        "CL    OUT     0 2p" \
+        "CCMP  CMP_OUT 0 5f" \
+        "" \
+        ".control" \
+        "save time v(OUT) v(BRDY) v(xdut.V2) v(xdut.TAIL)" \
+        "tran 0.2u [format %g $stopTime] 0 0.5u" \
+        "write core_code$code.raw" \
+        ".endc" \
+        ".end"
+    return [join $lines \n]\n
+}
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+# Lines of an ngspice log that void its results.
+proc ::neeso::model::log_errors {text} {
+    set pattern {^\s*(Error|ERROR|Fatal|FATAL)\M(?!\s*=)|error:|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|^Too (few|many) parameters for subcircuit|Could not find|unknown subckt|[Cc]an't find model}
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp $pattern $line]} {
+            lappend found [string trim $line]
+        }
+    }
+    return $found
+}
+
+# Runs decks (file names in the current folder) with at most parallel
+# simulators at once. Returns a dict deck -> {status seconds}, where status
+# is ok or the reason the run failed.
+proc ::neeso::model::run_decks {decks} {
+    variable parallel
+    variable finished {}
+    set queue $decks
+    set started 0
+    set results {}
+    while {[llength $queue] > 0 || $started > [llength $finished]} {
+        while {[llength $queue] > 0 && $started - [llength $finished] < $parallel} {
+            set queue [lassign $queue deck]
+            if {[catch {Launch $deck} message]} {
+                lappend finished [list $deck "cannot start: $message" 0.0]
+            }
+            incr started
+        }
+        if {$started > [llength $finished]} {
+            vwait ::neeso::model::finished
+        }
+    }
+    foreach entry $finished {
+        lassign $entry deck status seconds
+        dict set results $deck [list $status $seconds]
+    }
+    return $results
+}
+
+proc ::neeso::model::Launch {deck} {
+    variable simulator
+    set log [open [file rootname $deck].log w]
+    set channel [open |[list {*}$simulator $deck 2>@1] r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable \
+        [list ::neeso::model::Collect $channel $log $deck [clock milliseconds]]
+}
+
+proc ::neeso::model::Collect {channel log deck started} {
+    variable finished
+    puts -nonewline $log [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status ok
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        switch -- [lindex $code 0] {
+            CHILDSTATUS { set status "exit code [lindex $code 2]" }
+            CHILDKILLED { set status "killed by [lindex $code 2]" }
+            default     { set status "failed: $message" }
+        }
+    }
+    close $log
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    lappend finished [list $deck $status $seconds]
+}
+
+proc ::neeso::model::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# ----------------------------------------------------------------------------
+# Results
+# ----------------------------------------------------------------------------
+
+# The sweep's points from its log: a dict code -> {current tail}, codes 0 to 63.
+proc ::neeso::model::parse_sweep {text} {
+    set points {}
+    foreach line [split $text \n] {
+        if {![string match "dac_point *" $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        lassign $words -> code current tail
+        if {[llength $words] != 4 || ![string is integer -strict $code]
+                || ![string is double -strict $current] || ![string is double -strict $tail]} {
+            error "garbled sweep line: $line"
+        }
+        if {[dict exists $points $code]} {
+            error "code $code appears twice in the sweep"
+        }
+        dict set points $code [list [expr {double($current)}] [expr {double($tail)}]]
+    }
+    for {set code 0} {$code < 64} {incr code} {
+        if {![dict exists $points $code]} {
+            error "code $code is missing from the sweep"
+        }
+    }
+    if {[dict size $points] != 64} {
+        error "the sweep holds codes outside 0 to 63"
+    }
+    return $points
+}
+
+# Settled oscillation over the last whole cycles of a run. Returns a dict
+# freq, amplitude, v2_amplitude, level, tail, drift_pct, start, stop.
+proc ::neeso::model::settled {times out v2 tail cycles least} {
+    set end [lindex $times end]
+    set rough [frequency $times $out [expr {$end - 400e-6}] 4]
+    set period [expr {1.0 / [dict get $rough freq]}]
+    set result [frequency $times $out [expr {$end - ($cycles + 1.5) * $period}] $cycles]
+    set start [dict get $result start]
+    set stop [dict get $result stop]
+    set level [dict get $result level]
+
+    set amplitude [amplitude $times $out $start $stop]
+    if {$amplitude < $least} {
+        error [format "no oscillation: %.2f mV peak over the last %d cycles" \
+            [expr {$amplitude * 1e3}] $cycles]
+    }
+
+    # first half against second half of the window
+    set edges [crossings $times $out $level rise \
+        [expr {$start - 0.25 * $period}] [expr {$stop + 0.25 * $period}]]
+    if {[llength $edges] != $cycles + 1} {
+        error "[llength $edges] rising edges in a window of $cycles cycles"
+    }
+    set half [expr {$cycles / 2}]
+    set early [expr {$half / ([lindex $edges $half] - [lindex $edges 0])}]
+    set late [expr {($cycles - $half) / ([lindex $edges end] - [lindex $edges $half])}]
+    set freq [dict get $result freq]
+
+    lassign [window $times $tail $start $stop] tailTimes tailValues
+    return [dict create \
+        freq         $freq \
+        amplitude    $amplitude \
+        v2_amplitude [amplitude $times $v2 $start $stop] \
+        level        $level \
+        tail         [level_at $tailTimes $tailValues] \
+        drift_pct    [expr {100.0 * ($late - $early) / $freq}] \
+        start        $start \
+        stop         $stop]
+}
+
+proc ::neeso::model::write_csv {path header rows} {
+    set channel [open $path w]
+    puts $channel [join $header ,]
+    foreach row $rows {
+        puts $channel [join $row ,]
+    }
+    close $channel
+}
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+proc ::neeso::model::fail {message} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+proc ::neeso::model::main {} {
+    variable codes
+    variable cycles
+    variable leastAmplitude
+    variable stopTime
+
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+        if {![info exists ::env($name)]} {
+            fail "$name is not set"
+        }
+    }
+    set root [file dirname $::neeso_model_here]
+    set folder [file normalize $::env(SIGNOFF_DIR)]
+    set header [file normalize $::env(SIGNOFF_HEADER)]
+    set netlist [file normalize $::env(SIGNOFF_NETLIST)]
+    set top [file join $root top neeso_core.spice]
+    set vdd $::env(SIGNOFF_VDD)
+    foreach path [list $header $netlist $top] {
+        if {![file readable $path]} {
+            fail "cannot read $path"
+        }
+    }
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        fail "SIGNOFF_VDD is no supply voltage: '$vdd'"
+    }
+    if {[auto_execok ngspice] eq ""} {
+        fail "ngspice is not on the PATH"
+    }
+    cd $folder
+
+    # decks
+    set decks [list dac_sweep.sp]
+    set channel [open dac_sweep.sp w]
+    puts -nonewline $channel [sweep_deck $header $netlist $vdd]
+    close $channel
+    foreach code $codes {
+        set channel [open core_code$code.sp w]
+        puts -nonewline $channel [core_deck $header $netlist $top $code]
+        close $channel
+        lappend decks core_code$code.sp
+    }
+
+    # simulations
+    set runs [run_decks $decks]
+    set failures {}
+    dict for {deck run} $runs {
+        lassign $run status seconds
+        puts [format "model run %s: %s after %.1f s" $deck $status $seconds]
+        set log [file rootname $deck].log
+        if {$status ne "ok"} {
+            lappend failures "$deck: ngspice $status, see $folder/$log"
+            continue
+        }
+        set text [read_text $log]
+        set errors [log_errors $text]
+        if {[llength $errors] > 0} {
+            lappend failures "$deck: [lindex $errors 0], see $folder/$log"
+            dict set runs $deck [list failed $seconds]
+        } elseif {[string match "*Transient op finished*" $text]} {
+            puts "model note: $deck reached its operating point only through the transient fallback"
+        }
+    }
+
+    # DAC sweep
+    if {[lindex [dict get $runs dac_sweep.sp] 0] eq "ok"} {
+        if {[catch {parse_sweep [read_text dac_sweep.log]} points]} {
+            lappend failures "dac_sweep.sp: $points"
+        } else {
+            set rows {}
+            set xs {}
+            set ys {}
+            for {set code 0} {$code < 64} {incr code} {
+                lassign [dict get $points $code] current tail
+                lappend xs $code
+                lappend ys [expr {$current * 1e9}]
+                lappend rows [list $code [format %.4f [expr {$current * 1e9}]] [format %.5f $tail]]
+            }
+            write_csv dac_sweep.csv {code current_na tail_v} $rows
+            set line [line_fit $xs $ys]
+            set lsb [dict get $line slope]
+            lassign [worst_deviation $xs $ys $line] worstCode deviation
+            if {$lsb <= 0} {
+                lappend failures [format "dac_sweep.sp: the DAC current falls with code (%.3f nA a step)" $lsb]
+            }
+            puts [format "dac_code0_na = %.3f" [lindex $ys 0]]
+            puts [format "dac_code63_na = %.3f" [lindex $ys 63]]
+            puts [format "dac_lsb_na = %.4f" $lsb]
+            puts [format "dac_base_na = %.3f" [dict get $line intercept]]
+            puts [format "dac_inl_lsb = %.4f" [expr {abs($deviation / $lsb)}]]
+            puts "model DAC worst deviation from the line at code $worstCode"
+        }
+    }
+
+    # fixed-code runs
+    set rows {}
+    foreach code $codes {
+        set deck core_code$code.sp
+        if {[lindex [dict get $runs $deck] 0] ne "ok"} {
+            continue
+        }
+        if {[catch {
+            set raw [read_raw core_code$code.raw]
+            set times [vector $raw time]
+            if {[lindex $times end] < 0.999 * $stopTime} {
+                error [format "the run ends at %.1f us" [expr {[lindex $times end] * 1e6}]]
+            }
+            settled $times [vector $raw v(out)] [vector $raw v(xdut.v2)] \
+                [vector $raw v(xdut.tail)] $cycles $leastAmplitude
+        } result]} {
+            lappend failures "$deck: $result"
+            continue
+        }
+        set current ""
+        if {[info exists points]} {
+            set current [format %.4f [expr {[lindex [dict get $points $code] 0] * 1e9}]]
+        }
+        puts [format "freq_khz_code%d = %.4f" $code [expr {[dict get $result freq] / 1e3}]]
+        puts [format "amp_mv_code%d = %.3f" $code [expr {[dict get $result amplitude] * 1e3}]]
+        lappend rows [list $code \
+            [format %.4f [expr {[dict get $result freq] / 1e3}]] \
+            [format %.3f [expr {[dict get $result amplitude] * 1e3}]] \
+            [format %.3f [expr {[dict get $result v2_amplitude] * 1e3}]] \
+            [format %.5f [dict get $result level]] \
+            [format %.5f [dict get $result tail]] \
+            $current \
+            [format %.4f [dict get $result drift_pct]] \
+            [format %.2f [expr {[dict get $result start] * 1e6}]] \
+            [format %.2f [expr {[dict get $result stop] * 1e6}]]]
+    }
+    write_csv fixed_codes.csv {code freq_khz amp_mv v2_amp_mv out_mean_v tail_v
+        dac_na freq_drift_pct window_start_us window_stop_us} $rows
+
+    if {[llength $failures] > 0} {
+        foreach failure $failures {
+            puts stderr "model: $failure"
+        }
+        exit 1
+    }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    ::neeso::model::main
+}

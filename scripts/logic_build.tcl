@@ -1,0 +1,68 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# logic_build.tcl    Icarus image of the calibration logic for d_cosim
+# ----------------------------------------------------------------------------
+#
+# Usage: tclsh scripts/logic_build.tcl ?output_folder?   (default build/logic)
+
+proc die {message} {
+    puts stderr "logic_build: $message"
+    exit 1
+}
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set out  [expr {[llength $argv] > 0 ? [file normalize [lindex $argv 0]] : [file join $root build logic]}]
+set kit  [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set cell_verilog [file join $kit ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
+
+if {[auto_execok iverilog] eq ""} { die "iverilog not found" }
+file mkdir $out
+
+# ----------------------------------------------------------------------------
+# Clock gate model
+# ----------------------------------------------------------------------------
+
+# Icarus rejects the kit's whole cell file, so the clock gate and its latch
+# primitive are cut out of it into a scratch file that is removed after use.
+proc extract {path first last} {
+    if {[catch {open $path} handle]} { die "cannot read $path" }
+    set text [read $handle]
+    close $handle
+    set start [string first $first $text]
+    set end   [string first $last $text [expr {max($start, 0)}]]
+    if {$start < 0 || $end < 0} { die "no [string trim $first] in $path" }
+    return [string range $text $start [expr {$end + [string length $last] - 1}]]
+}
+
+proc gate_model {path} {
+    global cell_verilog
+    set handle [open $path w]
+    puts $handle "`timescale 1ns / 10ps"
+    puts $handle [extract [file join $cell_verilog sg13g2_udp.v] \
+                      "\nprimitive ihp_latch " "\nendprimitive"]
+    puts $handle [extract [file join $cell_verilog sg13g2_stdcell.v] \
+                      "\nmodule sg13g2_lgcp_1 " "\nendmodule"]
+    close $handle
+}
+
+# ----------------------------------------------------------------------------
+# Compile
+# ----------------------------------------------------------------------------
+
+# compile name top sources: one image in the output folder, with the gate
+proc compile {name top sources} {
+    global out
+    set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
+                     "neeso_lgcp_[pid]_$name.v"]
+    gate_model $scratch
+    set image [file join $out $name.vvp]
+    set status [catch {exec iverilog -g2012 -o $image -s $top {*}$sources $scratch 2>@1} message]
+    file delete $scratch
+    if {$status} { die "compile of $top failed:\n$message" }
+    return $image
+}
+
+if {[info script] eq $argv0} {
+    compile neeso_cal neeso_cal [list [file join $root rtl neeso_cal.sv]]
+    puts "logic_build: [file join $out neeso_cal.vvp]"
+}
