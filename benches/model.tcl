@@ -13,10 +13,11 @@ namespace eval ::neeso::model {
 
     variable codes          {0 16 32 48 63}
     variable stopTime       1.2e-3
+    variable maxStep        100e-9
     variable cycles         16
     variable leastAmplitude 0.020
     variable parallel       2
-    variable simulator      {ngspice -b}
+    variable simulator      {stdbuf -oL ngspice -b}
 }
 
 # ----------------------------------------------------------------------------
@@ -84,95 +85,95 @@ proc ::neeso::model::worst_deviation {xs ys line} {
 # ----------------------------------------------------------------------------
 
 proc ::neeso::model::sweep_deck {header netlist vdd} {
-    set lines [list \
-        "NEESO DAC sweep over codes 0 to 63" \
-        ".include \"$header\"" \
-        ".include \"$netlist\"" \
-        ".option method=gear reltol=1e-4" \
-        "" \
-        "* supply, enable and reference" \
-        "Vdd    VDD   0     \{vdd\}" \
-        "Ven    EN    0     \{vdd\}" \
-        "Iref   0     IREF  50n" \
-        "Rref   IREF  0     100Meg" \
-        "" \
-        "* IREF diode, a copy of the one in bias" \
-        "XMREF1 iref1 IREF  0     0   sg13_lv_nmos w=0.3u l=10u m=13" \
-        "XMREF2 iref2 IREF  iref1 0   sg13_lv_nmos w=0.3u l=10u m=13" \
-        "XMREF3 IREF  IREF  iref2 0   sg13_lv_nmos w=0.3u l=10u m=13" \
-        "" \
-        "* TAIL is held by a copy of the vdta's PMOS diode (XM9), so the DAC" \
-        "* sees the drain voltage of the running core at every code and corner." \
-        "XMTAIL tail_p tail_p VDD  VDD sg13_lv_pmos w=4u l=8u" \
-        "Vtail  tail_p TAIL  0" \
-        "" \
-        "* code" \
-    ]
-    for {set bit 0} {$bit < 6} {incr bit} {
-        lappend lines "Vcode$bit CODE$bit 0 0"
-    }
-    lappend lines \
-        "" \
-        "XDAC   IREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 EN TAIL VDD 0 dac" \
-        "" \
-        ".control"
+    set text [string map [list @HEADER@ $header @NETLIST@ $netlist] {NEESO DAC sweep over codes 0 to 63
+.include "@HEADER@"
+.include "@NETLIST@"
+.option method=gear reltol=1e-4
+
+* supply, enable and reference
+Vdd    VDD    0      {vdd}
+Ven    EN     0      {vdd}
+Iref   0      IREF   50n
+Rref   IREF   0      100Meg
+
+* IREF diode, a copy of the one in bias
+XMREF1 iref1  IREF   0      0   sg13_lv_nmos w=0.3u l=10u m=13
+XMREF2 iref2  IREF   iref1  0   sg13_lv_nmos w=0.3u l=10u m=13
+XMREF3 IREF   IREF   iref2  0   sg13_lv_nmos w=0.3u l=10u m=13
+
+* TAIL is held by a copy of the vdta's PMOS diode (XM9), so the DAC sees
+* the drain voltage of the running core at every code and corner.
+XMTAIL tail_p tail_p VDD    VDD sg13_lv_pmos w=4u   l=8u
+Vtail  tail_p TAIL   0
+
+* code
+Vcode0 CODE0  0      0
+Vcode1 CODE1  0      0
+Vcode2 CODE2  0      0
+Vcode3 CODE3  0      0
+Vcode4 CODE4  0      0
+Vcode5 CODE5  0      0
+
+XDAC   IREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 EN TAIL VDD 0 dac
+
+.control
+}]
     for {set code 0} {$code < 64} {incr code} {
         set bit 0
         foreach level [code_bits $code] {
-            lappend lines "alter vcode$bit dc=[expr {$level * $vdd}]"
+            append text "alter vcode$bit dc=[expr {$level * $vdd}]\n"
             incr bit
         }
-        lappend lines \
-            "op" \
-            "let current = i(vtail)" \
-            "let tail = v(tail)" \
-            "echo \"dac_point $code \$&current \$&tail\""
+        append text "op\nlet current = i(vtail)\nlet tail = v(tail)\n"
+        append text "echo \"dac_point $code \$&current \$&tail\"\n"
     }
-    lappend lines ".endc" ".end"
-    return [join $lines \n]\n
+    append text ".endc\n.end\n"
+    return $text
 }
 
+# A 0.5 us step read the frequency 0.6 percent low, against 0.03 percent at
+# 100 ns (tt, code 32, compared with 20 ns).
 proc ::neeso::model::core_deck {header netlist top code} {
     variable stopTime
-    set lines [list \
-        "NEESO core at code $code" \
-        ".include \"$header\"" \
-        ".include \"$netlist\"" \
-        ".include \"$top\"" \
-        ".option method=gear reltol=1e-4" \
-        "" \
-        "* supply and enable" \
-        "Vdd   VDD    0 \{vdd\}" \
-        "Ven   en_in  0 PWL(0 0 10u 0 10.002u \{vdd\})" \
-        "Ren   en_in  EN 1k" \
-        "" \
-        "* reference current, 50 nA with 100 Mohm source resistance" \
-        "Iref  0      IREF 50n" \
-        "Rref  IREF   0    100Meg" \
-        "" \
-        "* code $code, comparator off" \
-        "Vhi   hi     0 \{vdd\}" \
-    ]
+    variable maxStep
+    set codeLines ""
     set bit 0
     foreach level [code_bits $code] {
-        lappend lines [format "Rc%d   CODE%d  %-4s 1k" $bit $bit [expr {$level ? "hi" : "0"}]]
+        append codeLines [format "%-7s%-8s%-7s1k\n" Rc$bit CODE$bit [expr {$level ? "hi" : "0"}]]
         incr bit
     }
-    lappend lines \
-        "Rcmp  CMP_EN 0    1k" \
-        "" \
-        "XDUT  VDD 0 EN IREF OUT CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CMP_EN CMP_OUT BRDY" \
-        "+ neeso_core" \
-        "CL    OUT     0 2p" \
-        "CCMP  CMP_OUT 0 5f" \
-        "" \
-        ".control" \
-        "save time v(OUT) v(BRDY) v(xdut.V2) v(xdut.TAIL)" \
-        "tran 0.2u [format %g $stopTime] 0 0.5u" \
-        "write core_code$code.raw" \
-        ".endc" \
-        ".end"
-    return [join $lines \n]\n
+    return [string map [list @HEADER@ $header @NETLIST@ $netlist @TOP@ $top @CODE@ $code \
+        @CODE_LINES@ $codeLines @STOP@ [format %g $stopTime] @STEP@ [format %g $maxStep]] {NEESO core at code @CODE@
+.include "@HEADER@"
+.include "@NETLIST@"
+.include "@TOP@"
+.option method=gear reltol=1e-4
+
+* supply and enable
+Vdd    VDD     0      {vdd}
+Ven    en_in   0      PWL(0 0 10u 0 10.002u {vdd})
+Ren    en_in   EN     1k
+
+* reference current, 50 nA with 100 Mohm source resistance
+Iref   0       IREF   50n
+Rref   IREF    0      100Meg
+
+* code @CODE@, comparator off
+Vhi    hi      0      {vdd}
+@CODE_LINES@Rcmp   CMP_EN  0      1k
+
+XDUT   VDD 0 EN IREF OUT CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CMP_EN CMP_OUT BRDY
++ neeso_core
+CL     OUT     0      2p
+CCMP   CMP_OUT 0      5f
+
+.control
+save time v(OUT) v(xdut.V2) v(xdut.TAIL)
+tran 0.2u @STOP@ 0 @STEP@
+write core_code@CODE@.raw
+.endc
+.end
+}]
 }
 
 # ----------------------------------------------------------------------------
@@ -219,6 +220,8 @@ proc ::neeso::model::run_decks {decks} {
     return $results
 }
 
+# ngspice writes its notes to stderr, which shares the log. A line-buffered
+# stdout keeps them from landing inside a sweep line.
 proc ::neeso::model::Launch {deck} {
     variable simulator
     set log [open [file rootname $deck].log w]
@@ -347,11 +350,69 @@ proc ::neeso::model::fail {message} {
     exit 1
 }
 
-proc ::neeso::model::main {} {
-    variable codes
+# Sweep figures and dac_sweep.csv. Returns the sweep's points.
+proc ::neeso::model::report_sweep {log} {
+    set points [parse_sweep [read_text $log]]
+    set rows {}
+    set codes {}
+    set currents {}
+    for {set code 0} {$code < 64} {incr code} {
+        lassign [dict get $points $code] current tail
+        lappend codes $code
+        lappend currents [expr {$current * 1e9}]
+        lappend rows [list $code [format %.4f [expr {$current * 1e9}]] [format %.5f $tail]]
+    }
+    write_csv dac_sweep.csv {code current_na tail_v} $rows
+
+    set line [line_fit $codes $currents]
+    set lsb [dict get $line slope]
+    if {$lsb <= 0} {
+        error [format "the DAC current falls with code (%.3f nA a step)" $lsb]
+    }
+    lassign [worst_deviation $codes $currents $line] worstCode deviation
+    puts [format "dac_code0_na = %.3f" [lindex $currents 0]]
+    puts [format "dac_code63_na = %.3f" [lindex $currents 63]]
+    puts [format "dac_lsb_na = %.4f" $lsb]
+    puts [format "dac_base_na = %.3f" [dict get $line intercept]]
+    puts [format "dac_inl_lsb = %.4f" [expr {abs($deviation / $lsb)}]]
+    puts "model DAC worst deviation from the line at code $worstCode"
+    return $points
+}
+
+# Settled oscillation of one fixed-code run, as a row of fixed_codes.csv.
+proc ::neeso::model::report_code {code points} {
     variable cycles
     variable leastAmplitude
     variable stopTime
+
+    set raw [read_raw core_code$code.raw]
+    set times [vector $raw time]
+    if {[lindex $times end] < 0.999 * $stopTime} {
+        error [format "the run ends at %.1f us" [expr {[lindex $times end] * 1e6}]]
+    }
+    set result [settled $times [vector $raw v(out)] [vector $raw v(xdut.v2)] \
+        [vector $raw v(xdut.tail)] $cycles $leastAmplitude]
+
+    set current ""
+    if {[dict exists $points $code]} {
+        set current [format %.4f [expr {[lindex [dict get $points $code] 0] * 1e9}]]
+    }
+    puts [format "freq_khz_code%d = %.4f" $code [expr {[dict get $result freq] / 1e3}]]
+    puts [format "amp_mv_code%d = %.3f" $code [expr {[dict get $result amplitude] * 1e3}]]
+    return [list $code \
+        [format %.4f [expr {[dict get $result freq] / 1e3}]] \
+        [format %.3f [expr {[dict get $result amplitude] * 1e3}]] \
+        [format %.3f [expr {[dict get $result v2_amplitude] * 1e3}]] \
+        [format %.5f [dict get $result level]] \
+        [format %.5f [dict get $result tail]] \
+        $current \
+        [format %.4f [dict get $result drift_pct]] \
+        [format %.2f [expr {[dict get $result start] * 1e6}]] \
+        [format %.2f [expr {[dict get $result stop] * 1e6}]]]
+}
+
+proc ::neeso::model::main {} {
+    variable codes
 
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
         if {![info exists ::env($name)]} {
@@ -372,8 +433,10 @@ proc ::neeso::model::main {} {
     if {![string is double -strict $vdd] || $vdd <= 0} {
         fail "SIGNOFF_VDD is no supply voltage: '$vdd'"
     }
-    if {[auto_execok ngspice] eq ""} {
-        fail "ngspice is not on the PATH"
+    foreach program {stdbuf ngspice} {
+        if {[auto_execok $program] eq ""} {
+            fail "$program is not on the PATH"
+        }
     }
     cd $folder
 
@@ -390,91 +453,46 @@ proc ::neeso::model::main {} {
     }
 
     # simulations
-    set runs [run_decks $decks]
     set failures {}
-    dict for {deck run} $runs {
+    set passed {}
+    dict for {deck run} [run_decks $decks] {
         lassign $run status seconds
-        puts [format "model run %s: %s after %.1f s" $deck $status $seconds]
         set log [file rootname $deck].log
+        set text [expr {[file readable $log] ? [read_text $log] : ""}]
+        set errors [log_errors $text]
+        if {$status eq "ok" && [llength $errors] > 0} {
+            set status [lindex $errors 0]
+        }
+        puts [format "model run %s: %s after %.1f s" $deck $status $seconds]
         if {$status ne "ok"} {
-            lappend failures "$deck: ngspice $status, see $folder/$log"
+            lappend failures "$deck: $status, see $folder/$log"
             continue
         }
-        set text [read_text $log]
-        set errors [log_errors $text]
-        if {[llength $errors] > 0} {
-            lappend failures "$deck: [lindex $errors 0], see $folder/$log"
-            dict set runs $deck [list failed $seconds]
-        } elseif {[string match "*Transient op finished*" $text]} {
+        lappend passed $deck
+        if {[string match "*Transient op finished*" $text]} {
             puts "model note: $deck reached its operating point only through the transient fallback"
         }
     }
 
-    # DAC sweep
-    if {[lindex [dict get $runs dac_sweep.sp] 0] eq "ok"} {
-        if {[catch {parse_sweep [read_text dac_sweep.log]} points]} {
-            lappend failures "dac_sweep.sp: $points"
+    # figures
+    set points {}
+    if {"dac_sweep.sp" in $passed} {
+        if {[catch {report_sweep dac_sweep.log} result]} {
+            lappend failures "dac_sweep.sp: $result"
         } else {
-            set rows {}
-            set xs {}
-            set ys {}
-            for {set code 0} {$code < 64} {incr code} {
-                lassign [dict get $points $code] current tail
-                lappend xs $code
-                lappend ys [expr {$current * 1e9}]
-                lappend rows [list $code [format %.4f [expr {$current * 1e9}]] [format %.5f $tail]]
-            }
-            write_csv dac_sweep.csv {code current_na tail_v} $rows
-            set line [line_fit $xs $ys]
-            set lsb [dict get $line slope]
-            lassign [worst_deviation $xs $ys $line] worstCode deviation
-            if {$lsb <= 0} {
-                lappend failures [format "dac_sweep.sp: the DAC current falls with code (%.3f nA a step)" $lsb]
-            }
-            puts [format "dac_code0_na = %.3f" [lindex $ys 0]]
-            puts [format "dac_code63_na = %.3f" [lindex $ys 63]]
-            puts [format "dac_lsb_na = %.4f" $lsb]
-            puts [format "dac_base_na = %.3f" [dict get $line intercept]]
-            puts [format "dac_inl_lsb = %.4f" [expr {abs($deviation / $lsb)}]]
-            puts "model DAC worst deviation from the line at code $worstCode"
+            set points $result
         }
     }
-
-    # fixed-code runs
     set rows {}
     foreach code $codes {
-        set deck core_code$code.sp
-        if {[lindex [dict get $runs $deck] 0] ne "ok"} {
+        if {"core_code$code.sp" ni $passed} {
             continue
         }
-        if {[catch {
-            set raw [read_raw core_code$code.raw]
-            set times [vector $raw time]
-            if {[lindex $times end] < 0.999 * $stopTime} {
-                error [format "the run ends at %.1f us" [expr {[lindex $times end] * 1e6}]]
-            }
-            settled $times [vector $raw v(out)] [vector $raw v(xdut.v2)] \
-                [vector $raw v(xdut.tail)] $cycles $leastAmplitude
-        } result]} {
-            lappend failures "$deck: $result"
-            continue
+        if {[catch {report_code $code $points} row]} {
+            lappend failures "core_code$code.sp: $row"
+        } else {
+            lappend rows $row
         }
-        set current ""
-        if {[info exists points]} {
-            set current [format %.4f [expr {[lindex [dict get $points $code] 0] * 1e9}]]
-        }
-        puts [format "freq_khz_code%d = %.4f" $code [expr {[dict get $result freq] / 1e3}]]
-        puts [format "amp_mv_code%d = %.3f" $code [expr {[dict get $result amplitude] * 1e3}]]
-        lappend rows [list $code \
-            [format %.4f [expr {[dict get $result freq] / 1e3}]] \
-            [format %.3f [expr {[dict get $result amplitude] * 1e3}]] \
-            [format %.3f [expr {[dict get $result v2_amplitude] * 1e3}]] \
-            [format %.5f [dict get $result level]] \
-            [format %.5f [dict get $result tail]] \
-            $current \
-            [format %.4f [dict get $result drift_pct]] \
-            [format %.2f [expr {[dict get $result start] * 1e6}]] \
-            [format %.2f [expr {[dict get $result stop] * 1e6}]]]
     }
     write_csv fixed_codes.csv {code freq_khz amp_mv v2_amp_mv out_mean_v tail_v
         dac_na freq_drift_pct window_start_us window_stop_us} $rows

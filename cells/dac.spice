@@ -8,6 +8,13 @@
 
 .subckt dac NBIAS CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 EN TAIL VDD VSS
 
+* power-down clamp
+* The logic holds code 32 while EN is low, so the bits are cut at NBIAS. The
+* clamp also takes the external 50 nA off the IREF diode.
+XMIP en_b  EN   VDD VDD sg13_lv_pmos w=0.3u  l=0.13u    ; minimum inverter
+XMIN en_b  EN   VSS VSS sg13_lv_nmos w=0.15u l=0.13u    ; minimum inverter
+XMCL NBIAS en_b VSS VSS sg13_lv_nmos w=0.3u  l=0.13u    ; short channel, pA when off
+
 * base, 24 units
 XMB1 nb1 NBIAS VSS VSS sg13_lv_nmos w=0.3u l=10u m=24   ; 0.44 Inom: widened for the compressed f span
 XMB2 nb2 NBIAS nb1 VSS sg13_lv_nmos w=0.3u l=10u m=24

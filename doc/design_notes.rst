@@ -102,3 +102,38 @@ output units sat at 0.3 V.
 *Fix.* Each unit is three 0.3u/10u devices in series, and so is the IREF
 diode in bias. VGS is 0.19 V at tt and 0.107 V at ff_hot, and code 27 gives
 190 to 202 nA over the corners.
+
+2.2 DAC drew 370 nA with EN low
+-------------------------------
+
+*Failed.* With EN low the core drew 368 nA at tt, and V1 sat at 0.39 V.
+
+*Cause.* EN switched only the DAC base. The logic holds code 32 while EN is
+low, and the external 50 nA kept NBIAS up, so bit 5 fed 125 nA into the 1:2
+tail mirror of VDTA1.
+
+*Fix.* An NMOS clamp pulls NBIAS to VSS while EN is low, which also takes the
+external current off the IREF diode. The core draws 3 nA with EN low at tt
+(schematic, code 32 held by the bench).
+
+3. Whole circuit
+================
+
+3.1 Transient stopped at comparator edges
+-----------------------------------------
+
+*Failed.* The startup deck stopped with "Timestep too small" (trouble at EN,
+IREF or a bias node) in the tt run and in 19 of 20 mismatch samples, at 40
+to 840 us. Without the comparator every run finished.
+
+*Cause.* A fast edge in the comparator, or the BRDY edge it loads, made one
+Newton solve fail at a step of up to 0.5 us. The PSP and r3_cmc models are
+loaded through OSDI, which starts each retry from the failed iterate rather
+than from a predicted point (ngspice src/osdi/osdiload.c reads CKTrhsOld
+directly), so no smaller step recovered. Hysteresis, the current-starved
+buffers, the bias line of the comparator, abstol, trtol, rshunt, itl4 and KLU
+were each changed alone on four failing samples, and none cured all of them.
+
+*Fix.* The whole-circuit decks limit the step to 20 ns, so the first solve at
+every edge converges. All four failing samples and tt then finish; 100 ns
+still failed one sample.

@@ -7,7 +7,7 @@ package provide neeso::measure 1.0
 
 namespace eval ::neeso::measure {
     namespace export read_raw vector crossings frequency amplitude thd \
-        harmonics event_time worst level_at window
+        harmonics event_time worst level_at window start_time
 }
 
 # ----------------------------------------------------------------------------
@@ -291,6 +291,29 @@ proc ::neeso::measure::thd {times values start stop cycles {harmonics 10}} {
         set rest [expr {$rest + $a * $a}]
     }
     return [expr {100.0 * sqrt($rest) / $fundamental}]
+}
+
+# Start-up time: the first time after from that the signal departs by
+# threshold from level, in the run of cycles (between rising crossings of
+# level) that all reach threshold up to the end of the data.
+proc ::neeso::measure::start_time {times values level threshold from} {
+    set edges [crossings $times $values $level rise $from]
+    if {[llength $edges] < 3} {
+        error "fewer than two cycles after $from"
+    }
+    set first ""
+    foreach begin [lrange $edges 0 end-1] end [lrange $edges 1 end] {
+        if {[amplitude $times $values $begin $end] < $threshold} {
+            set first ""
+        } elseif {$first eq ""} {
+            set first $begin
+        }
+    }
+    if {$first eq ""} {
+        error "the signal does not hold $threshold after $from"
+    }
+    set deviation [lmap v $values {expr {abs($v - $level)}}]
+    return [event_time $times $deviation $threshold rise $first]
 }
 
 # First time after from that the signal crosses level on the given edge.

@@ -11,7 +11,8 @@ if {![info exists ::env(SIGNOFF_DIR)]} {
     exit 1
 }
 set vdd [expr {[info exists ::env(SIGNOFF_VDD)] ? $::env(SIGNOFF_VDD) : 1.2}]
-set raw [read_raw [file join $::env(SIGNOFF_DIR) calibration.raw]]
+set rawName [expr {[llength $argv] > 0 ? [lindex $argv 0] : "calibration.raw"}]
+set raw [read_raw [file join $::env(SIGNOFF_DIR) $rawName]]
 set time [vector $raw time]
 set out  [vector $raw v(out)]
 set half [expr {$vdd / 2}]
@@ -35,19 +36,29 @@ set tEnable [event_time $time [vector $raw v(en)] $half rise]
 set tDone   [event_time $time [vector $raw v(done)] $half rise $tEnable]
 puts [format "t_done_ms = %.4f" [expr {($tDone - $tEnable) * 1e3}]]
 
-# search trace, one line per code change
-set last -1
+# search trace, one line per code that holds for at least a microsecond,
+# which hides the mixed codes while the bits switch
+set trace {}
 set index 0
 foreach t $time {
     if {$t >= $tEnable} {
         set code [code_at $raw $index $half]
-        if {$code != $last} {
-            puts [format "calibration code %2d from %.1f us" $code [expr {($t - $tEnable) * 1e6}]]
-            set last $code
+        if {[llength $trace] == 0 || $code != [lindex $trace end 1]} {
+            if {[llength $trace] > 1 && $t - [lindex $trace end 0] < 1e-6} {
+                set trace [lrange $trace 0 end-1]
+            }
+            if {[llength $trace] == 0 || $code != [lindex $trace end 1]} {
+                lappend trace [list $t $code]
+            }
         }
     }
     incr index
 }
+foreach step $trace {
+    lassign $step t code
+    puts [format "calibration code %2d from %.1f us" $code [expr {($t - $tEnable) * 1e6}]]
+}
+set last [lindex $trace end 1]
 set failed [expr {[lindex [vector $raw v(fail)] end] > $half}]
 puts "calibration final code: $last"
 puts "calibration FAIL output at the end: $failed"

@@ -88,6 +88,35 @@ test thd-4 {a window past the data is an error} -body {
 } -returnCodes error -match glob -result {*outside the data*}
 
 # ----------------------------------------------------------------------------
+# Start-up time of a growing sine
+# ----------------------------------------------------------------------------
+
+# 50 kHz about 0.5 V whose amplitude grows as 10 mV * exp(t / 100 us) up to
+# 100 mV, so it first departs by 60 mV near t = 179 us
+proc growing {} {
+    set times {}
+    set values {}
+    set pi [expr {acos(-1)}]
+    for {set k 0} {$k <= 8000} {incr k} {
+        set t [expr {$k * 100e-9}]
+        set a [expr {min(0.1, 0.01 * exp($t / 100e-6))}]
+        lappend times $t
+        lappend values [expr {0.5 + $a * sin(2 * $pi * 50e3 * $t)}]
+    }
+    return [list $times $values]
+}
+
+test start-1 {a growing sine holds 60 mV from about 179 us} -body {
+    lassign [growing] t v
+    near [start_time $t $v 0.5 0.060 0] 179.2e-6 10e-6
+} -result 1
+
+test start-2 {a signal that never holds the threshold is an error} -body {
+    lassign [growing] t v
+    start_time $t $v 0.5 0.150 0
+} -returnCodes error -match glob -result {*does not hold*}
+
+# ----------------------------------------------------------------------------
 # Edges and event times
 # ----------------------------------------------------------------------------
 

@@ -30,5 +30,6 @@ CW_NB   NBIAS VSS 30f    ; NBIAS across the DAC array
 CW_IBX1 IBX1  VSS 10f
 CW_IBX2 IBX2  VSS 10f
 CW_ICMP ICMP  VSS 10f
+CW_EN   EN    VSS 50f    ; EN to bias, DAC and the pin
 
 .ends neeso_core

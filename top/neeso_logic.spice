@@ -15,9 +15,11 @@
 * Input gates
 * ----------------------------------------------------------------------------
 
-* Inverters stand in for buffers wherever polarity can be restored in the
-* bridges, which halves the transistors that every time point evaluates.
-xin_clk  clk_buf  CLK  VDD VSS sg13g2_buf_1    ; lightest buffer, 2.3 fF against 4.9 fF at the gate pin
+* CLK reaches only the clock gate, so its load is the pin capacitance alone.
+* A transistor buffer here tripled the run time, because its fast internal
+* edges at 4 MHz set the time step. The slow inputs keep real inverters,
+* which restore their polarity in the bridges.
+cin_clk  CLK      VSS  4.9f                    ; sg13g2_lgcp_1 CLK pin, typical Liberty
 xin_en   en_bar   EN   VDD VSS sg13g2_inv_1    ; real gate load on EN
 xin_rdy  rdy_bar  RDY  VDD VSS sg13g2_inv_1    ; real gate load on BRDY
 xin_osc  osc_bar  OSC  VDD VSS sg13g2_inv_1    ; real gate load on the comparator output
@@ -28,7 +30,7 @@ xin_osc  osc_bar  OSC  VDD VSS sg13g2_inv_1    ; real gate load on the comparato
 
 * One threshold at mid-supply keeps X off the Icarus inputs. The 100 ps delay
 * stands for the input stage of the first cell behind each pin.
-ain [clk_buf en_bar rdy_bar osc_bar] [clk_d ~en_d ~rdy_d ~osc_d] neeso_logic_in
+ain [CLK en_bar rdy_bar osc_bar] [clk_d ~en_d ~rdy_d ~osc_d] neeso_logic_in
 .model neeso_logic_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 + rise_delay=100p fall_delay=100p
 

@@ -1,0 +1,38 @@
+NEESO restart after a short enable pulse
+* ----------------------------------------------------------------------------
+* restart.sp    restart after EN is pulsed low for 20 us
+* ----------------------------------------------------------------------------
+
+.include top/neeso_core.spice
+
+* supply and enable
+Vdd   VDD   0 {vdd}
+Ven   en_in 0 PWL(0 0 10u 0 10.002u {vdd} 600u {vdd} 600.002u 0 620u 0 620.002u {vdd})
+Ren   en_in EN 1k
+
+* reference current, 50 nA with 100 Mohm source resistance
+Iref  0 IREF 50n
+Rref  IREF 0 100Meg
+
+* code 32, the logic's reset code, from stiff sources
+Vhi   hi 0 {vdd}
+Rc0   CODE0 0  1k
+Rc1   CODE1 0  1k
+Rc2   CODE2 0  1k
+Rc3   CODE3 0  1k
+Rc4   CODE4 0  1k
+Rc5   CODE5 hi 1k
+
+* comparator runs from bias ready, as after the logic's reset release
+XDUT  VDD 0 EN IREF OUT CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 BRDY CMP_OUT BRDY
++ neeso_core
+CL    OUT 0 2p
+CCMP  CMP_OUT 0 5f
+
+.control
+save time v(OUT) v(EN) v(BRDY) v(CMP_OUT) v(xdut.VCM) v(xdut.REF)
++ @n.xdut.xv1.xm5.nsg13_lv_nmos[ids]
+tran 0.2u 1300u 0 20n
+write restart.raw
+.endc
+.end

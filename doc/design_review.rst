@@ -1,0 +1,97 @@
+=====================
+NEESO design review
+=====================
+
+1. Findings and their coverage
+==============================
+
+The plan was reviewed once before any circuit was drawn (NEESO design review,
+findings DR-1 to DR-9). Each finding is listed below with the case that
+failed, its severity, the fix that the circuit or logic now carries and the
+test or run that covers it. A covering run marked *plain print* prints its
+figure in the bench log without a specification row behind it. Where the
+named covering run is not built yet, the entry says so and the item stands in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - DR-1
+     - The running frequency is set by the limited Gs, so with the first
+       plan code 63 reached only about 43 kHz at ss_cold.
+     - serious
+     - Budgets use w² = gm1·DF1·N/(C_A·C_B); the loop was resized (design
+       notes 1.3 and 1.5).
+     - Calibration bench at every corner (rows cal_freq, cal_freq_typical);
+       model bench fixed-code runs at codes 0 and 63 at every corner
+       (plain print of freq_khz_code0 and freq_khz_code63).
+   * - DR-2
+     - D = 2 and E = 1.4 gave over 200 mV at V1.
+     - serious
+     - X pairs with D about 1.1 and E about 1.2 (design note 1.3).
+     - calibration.amp_mv at every corner (row amplitude); startup.amp_mv
+       at tt and in 20 mismatch samples (row start_mismatch).
+   * - DR-3
+     - A square-root law anchored at code 32 misses the model row by 3.9 %
+       at ff_hot, code 0.
+     - serious
+     - The model carries gm1's describing function and is fitted at codes
+       0 and 63 only.
+     - Model bench, row model_agreement. The transistor half (DAC sweep,
+       fixed codes 0, 16, 32, 48 and 63) runs now; the real-number model
+       and its freq_err_pct are not built yet (pending).
+   * - DR-4
+     - R1's signal current rippled VCM, which was every transconductor's
+       reference.
+     - serious
+     - REF, a quiet rhigh/C tap of VCM, feeds the VDTAs and the comparator;
+       R1 alone returns to VCM.
+     - Startup bench at every corner, at code 32: *plain print* of the VCM
+       and REF ripple at the oscillation frequency and of the growth rate.
+       Codes 0 and 63 start in the model bench's fixed-code runs, which do
+       not print the ripple.
+   * - DR-5
+     - VCM charged too slowly and the watchdog set FAIL.
+     - serious
+     - A start-up boost charges VCM and REF until the boost timer ends.
+     - Startup bench from VCM = 0 at every corner (row bias_start), and
+       *plain print* of EN to the first comparator edge; calibration bench
+       prints the FAIL output at the end of each run.
+   * - DR-6
+     - The kick was spent before the loop had gain.
+     - serious
+     - The kick fires when BRDY rises and charges while BRDY is low.
+     - Startup bench at every corner (row osc_start); restart bench at
+       every corner, EN pulsed low for 20 us after a settled run: *plain
+       print* of t_restart_us and of the amplitude and frequency before and
+       after the pulse.
+   * - DR-7
+     - EN was the logic's only reset, so DONE could power up high.
+     - serious
+     - Asynchronous reset while EN or BRDY is low, released through two
+       flip-flops on the gated clock.
+     - Icarus reset test (scripts/logic_tests.tcl, reset bench with EN
+       high from time zero and unknown registers), run by the test
+       command; power_up bench at every corner, the calibration deck with
+       VDD ramping from 0 V under EN high: *plain print* of its t_done_ms,
+       final code, FAIL output and freq_khz.
+   * - DR-8
+     - The stopped logic draws more than 50 nA, because the closed clock
+       gate still toggles its latch.
+     - margin
+     - Budget of 70 nA; the ungated CLK reaches only the clock gate.
+     - Supply bench at tt: *plain print* of the logic's leakage and clocked
+       current apart, and row supply on their sum with the analog current.
+   * - DR-9
+     - The seventh count at code 63 asked for code 64.
+     - minor
+     - The seventh count is skipped at code 63.
+     - Icarus search bench (scripts/logic_tests.tcl), cases exactly_63,
+       slow and saturating, which end at code 63 after 52 oscillator edges
+       instead of 58.
