@@ -87,6 +87,26 @@ dominates C_A and its spread, and C2 rises to 7.8 pF, which halves V2 against
 V1. At the corner extremes f(63) at ss_cold is 53.6 kHz and f(0) at ff_hot
 48.9 kHz before the last C2 step.
 
+1.6 Tuning range missed ss_cold with the bias block
+---------------------------------------------------
+
+*Failed.* With the bias block in place of bench bias, code 63 at ss_cold ran
+at 50.5 kHz with 55 mV at V1, so ss_cold could not calibrate with margin and
+its amplitude fell below 60 mV. At tt, code 0 ran at 34.0 kHz against 38.4 kHz
+with bench bias (model bench, schematic).
+
+*Cause.* R1 returns to VCM, whose decoupling (about 19 pF) is not an AC
+ground at 50 kHz. With R1 returned to an ideal 0.4 V the same core ran at
+37.6 kHz, so the finite VCM impedance lowers the running frequency by about
+10 percent and the amplitude at high codes, where gm1's output conductance
+already takes part of the negative conductance.
+
+*Fix.* C2 falls from 7.8 pF to 6.25 pF and R1 rises from 1.46 Mohm to
+1.52 Mohm (E about 1.25). Two variants of the model bench bracketed the
+choice: C2 6.5 pF with the old R1 gave 67 mV at ss_cold, code 48, and 158 mV
+at ff_hot, code 6; C2 6.0 pF with R1 8 percent longer gave 90 mV and 186 mV.
+The chosen sizes sit between them.
+
 2. DAC
 ======
 

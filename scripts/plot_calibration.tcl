@@ -58,9 +58,16 @@ for {set index 0} {$index < [llength $times]} {incr index} {
     for {set bit 5} {$bit >= 0} {incr bit -1} {
         set code [expr {2 * $code + ([lindex $bits $bit $index] > $supply / 2.0)}]
     }
+    # a code held for under a microsecond is a mix of switching bits
     if {$code != $last_code} {
-        lappend code_points $t $code
-        set last_code $code
+        if {[llength $code_points] > 2 && $t - [lindex $code_points end-1] < 1e-6} {
+            set code_points [lrange $code_points 0 end-2]
+            set last_code [lindex $code_points end]
+        }
+        if {$code != $last_code} {
+            lappend code_points $t $code
+            set last_code $code
+        }
     }
     if {$done_time eq "" && [lindex $done $index] > $supply / 2.0} {
         set done_time $t

@@ -25,19 +25,30 @@ set tEnd    [lindex $time end]
 # enable edge
 set tEnable [event_time $time $enable [expr {$vdd / 2}] rise]
 
-# settled oscillation, the last 16 cycles
+# constant-gm current, 90 percent of its final value
+lassign [window $time $core [expr {$tEnd - 50e-6}] $tEnd] lastTimes lastCurrents
+set coreFinal [level_at $lastTimes $lastCurrents]
+set tBias [event_time $time $core [expr {0.9 * $coreFinal}] rise $tEnable]
+
+# No oscillation: the start-up time is only known to exceed the run, so the
+# end of the run is printed as its lower bound, with the residual amplitude.
 set cycles 16
+if {[llength [crossings $time $out [lindex $out end] rise [expr {$tEnd - 150e-6}]]] < 5} {
+    puts [format "t_start_us = %.2f" [expr {($tEnd - $tEnable) * 1e6}]]
+    puts [format "t_bias_us = %.2f" [expr {($tBias - $tEnable) * 1e6}]]
+    puts [format "amp_mv = %.3f" [expr {[amplitude $time $out [expr {$tEnd - 150e-6}] $tEnd] * 1e3}]]
+    puts "startup: no oscillation, V1 has under four cycles in the last 150 us;\
+          t_start_us is the end of the run, a lower bound"
+    exit 0
+}
+
+# settled oscillation, the last 16 cycles
 set period [expr {1.0 / [dict get [frequency $time $out [expr {$tEnd - 150e-6}] 4] freq]}]
 set settled [frequency $time $out [expr {$tEnd - ($cycles + 1.5) * $period}] $cycles]
 set start [dict get $settled start]
 set stop  [dict get $settled stop]
 set level [dict get $settled level]
 set amplitude [amplitude $time $out $start $stop]
-
-# constant-gm current, 90 percent of its final value
-lassign [window $time $core [expr {$tEnd - 50e-6}] $tEnd] lastTimes lastCurrents
-set coreFinal [level_at $lastTimes $lastCurrents]
-set tBias [event_time $time $core [expr {0.9 * $coreFinal}] rise $tEnable]
 
 # cycle amplitudes between rising crossings of the settled level
 set edges [crossings $time $out $level rise $tEnable]

@@ -14,7 +14,7 @@ XV1   V2  REF OUT OUT V2 REF TAIL IBX1 VDD VSS vdta
 XV2   VDD VDD OUT OUT V2 REF VDD  IBX2 VDD VSS vdta
 XC1   OUT VSS cap_c1
 XC2   V2  VSS cap_c2
-XR1   OUT VCM VSS rhigh w=0.5u l=493u   ; 1.46 Mohm, E = Gs R1 about 1.2
+XR1   OUT VCM VSS rhigh w=0.5u l=513u   ; 1.52 Mohm, E = Gs R1 about 1.25
 
 * start-up and squaring
 XKICK BRDY OUT VDD VSS kick
