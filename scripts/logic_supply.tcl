@@ -83,7 +83,11 @@ puts $handle "* synthesised calibration logic, supply current after DONE
 .include $header
 .include $cells
 .include $netlist
-.option method=gear reltol=1e-4 klu
+
+* The kit's PSP 103.6 returns NaN now and then at a clock edge, which ends
+* the run with a too small time step. A 0.01 fF shunt on every node avoids
+* it and adds well under 1 nA to the clocked current.
+.option method=gear reltol=1e-4 klu cshunt=1e-17
 
 * supplies: the logic alone on vdd_logic, bench gates on vdd_bench
 vdd_logic vdd    0 {vdd}

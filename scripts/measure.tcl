@@ -7,7 +7,7 @@ package provide neeso::measure 1.0
 
 namespace eval ::neeso::measure {
     namespace export read_raw vector crossings frequency amplitude thd \
-        harmonics event_time worst level_at window start_time
+        harmonics event_time worst level_at window start_time bench_raw bench_vdd
 }
 
 # ----------------------------------------------------------------------------
@@ -124,6 +124,21 @@ proc ::neeso::measure::read_raw {path} {
         }
     }
     return [dict create names $names data $columns points $points]
+}
+
+# A raw file in the run folder of a signoff bench, and the corner's supply.
+proc ::neeso::measure::bench_raw {name} {
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        error "SIGNOFF_DIR is not set"
+    }
+    return [read_raw [file join $::env(SIGNOFF_DIR) $name]]
+}
+
+proc ::neeso::measure::bench_vdd {} {
+    if {![info exists ::env(SIGNOFF_VDD)]} {
+        error "SIGNOFF_VDD is not set"
+    }
+    return $::env(SIGNOFF_VDD)
 }
 
 # One variable of a read raw file, by name (v(out), time, ...).

@@ -6,12 +6,8 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here measure.tcl]
 namespace import ::neeso::measure::*
 
-if {![info exists ::env(SIGNOFF_DIR)]} {
-    puts stderr "SIGNOFF_DIR is not set"
-    exit 1
-}
-set vdd [expr {[info exists ::env(SIGNOFF_VDD)] ? $::env(SIGNOFF_VDD) : 1.2}]
-set raw [read_raw [file join $::env(SIGNOFF_DIR) startup.raw]]
+set vdd [bench_vdd]
+set raw [bench_raw startup.raw]
 
 set time    [vector $raw time]
 set out     [vector $raw v(out)]

@@ -49,7 +49,38 @@ drawn yet.
 
 ## 2. Results
 
-RESULTS_TABLE
+All figures below are from the schematic with the wire-load estimates of
+`top/neeso_core.spice`, simulated by `signoff sim signoff/neeso.toml BENCH
+--corner CORNER` on the decks in `benches/`. The corners are tt (1.2 V,
+27 C), ss_cold (ss, wcs passives, 1.08 V, 0 C) and ff_hot (ff, bcs passives,
+1.32 V, 70 C).
+
+The calibration bench runs the whole circuit from enable through the search
+to the stopped clock, with the logic co-simulated in Icarus. Its figures are
+taken over 16 settled cycles that start 100 us after DONE.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Calibrated frequency (kHz) | 49 to 51 | 49.98 | 49.86 | 49.77 | calibration |
+| Final code | | 23 | 44 | 7 | calibration |
+| Enable to DONE (ms) | 2 max | 1.207 | 1.277 | 1.094 | calibration |
+| Amplitude at V1 (mV peak) | 60 to 200 | 122.6 | 80.9 | 170.8 | calibration |
+| THD (%) | 5 max, stretch 2 | 1.88 | 1.07 | 2.76 | calibration |
+| Enable to 60 mV at code 32 (us) | 500 max | 38.1 | 116.1 | 22.3 | startup |
+| Enable to constant-gm current (us) | 100 max | 2.2 | 3.5 | 1.6 | startup |
+| Supply current after DONE (uA) | 1.5 max, stretch 0.8 | SUPPLY_TT | | | supply |
+
+![V1 and the DAC code against time during calibration at tt](doc/calibration_tt.png)
+
+The plot is written by `scripts/plot_calibration.tcl` from the tt run of the
+calibration bench (`make demo`). The code starts at 32, visits 16, 24, 20,
+22, 23 and 22 in the six steps and the seventh count, and stays at 23 after
+DONE, when the comparator is disabled and the logic's clock is stopped.
+
+Rows that are not met, and parts of the specification that are not built yet
+(the drawn VDTA and capacitors, the real-number model, the trim, model, logic
+and flow benches and three of the four planted faults), are listed with their
+reasons in `signoff/pending`.
 
 ## 3. Set-up and use
 
