@@ -68,9 +68,9 @@ signoff/pending.
      - serious
      - The kick fires when BRDY rises and charges while BRDY is low.
      - Startup bench at every corner (row osc_start); restart bench at
-       every corner, EN pulsed low for 20 us after a settled run: *plain
-       print* of t_restart_us and of the amplitude and frequency before and
-       after the pulse.
+       every corner, EN pulsed low for 20 us after a settled run (own row
+       restart_start, 500 us at most, and a *plain print* of the amplitude
+       and frequency before and after the pulse).
    * - DR-7
      - EN was the logic's only reset, so DONE could power up high.
      - serious
@@ -79,8 +79,8 @@ signoff/pending.
      - Icarus reset test (scripts/logic_tests.tcl, reset bench with EN
        high from time zero and unknown registers), run by the test
        command; power_up bench at every corner, the calibration deck with
-       VDD ramping from 0 V under EN high: *plain print* of its t_done_ms,
-       final code, FAIL output and freq_khz.
+       VDD ramping from 0 V under EN high (own rows power_up_freq and
+       power_up_time, with the calibration limits).
    * - DR-8
      - The stopped logic draws more than 50 nA, because the closed clock
        gate still toggles its latch.

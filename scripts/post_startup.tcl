@@ -26,14 +26,16 @@ lassign [window $time $core [expr {$tEnd - 50e-6}] $tEnd] lastTimes lastCurrents
 set coreFinal [level_at $lastTimes $lastCurrents]
 set tBias [event_time $time $core [expr {0.9 * $coreFinal}] rise $tEnable]
 
-# No oscillation: the start-up time is only known to exceed the run, so the
-# end of the run is printed as its lower bound, with the residual amplitude.
+# No oscillation of 60 mV by the end: the start-up time is only known to
+# exceed the run, so the end of the run is printed as its lower bound, with
+# half the peak-to-peak swing of the last 150 us as the amplitude.
 set cycles 16
-if {[llength [crossings $time $out [lindex $out end] rise [expr {$tEnd - 150e-6}]]] < 5} {
+set residual [amplitude $time $out [expr {$tEnd - 150e-6}] $tEnd]
+if {$residual < 0.060} {
     puts [format "t_start_us = %.2f" [expr {($tEnd - $tEnable) * 1e6}]]
     puts [format "t_bias_us = %.2f" [expr {($tBias - $tEnable) * 1e6}]]
-    puts [format "amp_mv = %.3f" [expr {[amplitude $time $out [expr {$tEnd - 150e-6}] $tEnd] * 1e3}]]
-    puts "startup: no oscillation, V1 has under four cycles in the last 150 us;\
+    puts [format "amp_mv = %.3f" [expr {$residual * 1e3}]]
+    puts "startup: V1 swings under 60 mV in the last 150 us;\
           t_start_us is the end of the run, a lower bound"
     exit 0
 }
