@@ -68,6 +68,8 @@ taken over 16 settled cycles that start 100 us after DONE.
 | THD (%) | 5 max, stretch 2 | 1.88 | 1.07 | 2.76 | calibration |
 | Enable to 60 mV at code 32 (us) | 500 max | 38.1 | 116.1 | 22.3 | startup |
 | Enable to constant-gm current (us) | 100 max | 2.2 | 3.5 | 1.6 | startup |
+| Restart after a 20 us EN pulse (us) | 500 max, own row | 13.2 | 95.1 | 12.2 | restart |
+| Frequency after a supply ramp under EN high (kHz) | 49 to 51, own row | 49.98 | 49.86 | 49.77 | power_up |
 | Supply current after DONE (uA) | 1.5 max, stretch 0.8 | SUPPLY_TT | | | supply |
 
 ![V1 and the DAC code against time during calibration at tt](doc/calibration_tt.png)
