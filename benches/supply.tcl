@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------------
 
 # code that calibration ends on at tt
-set calibrated_code 32
+set calibrated_code 23
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts measure.tcl]

@@ -40,22 +40,23 @@ set threshold [expr {$vdd / 2.0}]
 # Schedule
 # ----------------------------------------------------------------------------
 
-# The run costs about 9 CPU seconds per clock cycle, so the search is driven
+# The run costs about 10 CPU seconds per clock cycle, so the search is driven
 # as fast as the logic allows. OSC runs at CLK/2 with its edges on the clock's
-# falling edges, so every level is sampled exactly once, and the search ends
-# after 58 OSC periods. Window limits sit 100 ns before a rising clock edge,
-# where no node moves.
+# falling edges, so every level is sampled exactly once, and DONE rises after
+# 58 OSC periods, near 61 us. Window limits sit 100 ns before a rising clock
+# edge, where no node moves.
 set clock_period  500e-9
 set clock_delay   100e-9
-set clock_pulses  148
+set clock_pulses  136
 set rdy_rise      300e-9
 set en_rise       600e-9
 set osc_period    1e-6
 set osc_delay     350e-9
-set clocked_from  70e-6
-set clocked_to    74e-6
-set leakage_from  76e-6
-set leakage_to    86e-6
+set clocked_from  64e-6
+set clocked_to    68e-6
+set leakage_from  70e-6
+set leakage_to    80e-6
+set stop          81e-6
 set done_by       [expr {$clocked_from - 2 * $clock_period}]
 set expected_code 0
 set charge_cap    1e-9
@@ -63,6 +64,17 @@ set charge_cap    1e-9
 set clock_stop [expr {$clock_delay + $clock_pulses * $clock_period}]
 if {$clock_stop <= $clocked_to || $clock_stop >= $leakage_from} {
     die "the clock stops at [expr {$clock_stop * 1e6}] us, outside the gap between the windows"
+}
+
+# clock waveform, rising edges at clock_delay + k * clock_period
+set slow_from [expr {$clocked_from - 2 * $clock_period}]
+set clock_points [list "+ 0 0"]
+for {set pulse 0} {$pulse < $clock_pulses} {incr pulse} {
+    set rise [expr {$clock_delay + $pulse * $clock_period}]
+    set edge [expr {$rise < $slow_from ? 200e-12 : 2e-9}]
+    set fall [expr {$rise + $clock_period / 2}]
+    lappend clock_points [format "+ %.9e 0 %.9e {vdd} %.9e {vdd} %.9e 0" \
+        $rise [expr {$rise + $edge}] $fall [expr {$fall + $edge}]]
 }
 
 # ----------------------------------------------------------------------------
@@ -84,24 +96,27 @@ puts $handle "* synthesised calibration logic, supply current after DONE
 .include $cells
 .include $netlist
 
-* The kit's PSP 103.6 returns NaN now and then at a clock edge, which ends
-* the run with a too small time step. A 0.01 fF shunt on every node avoids
-* it and adds well under 1 nA to the clocked current.
-.option method=gear reltol=1e-4 klu cshunt=1e-17
+.option method=gear reltol=1e-4 klu
 
 * supplies: the logic alone on vdd_logic, bench gates on vdd_bench
 vdd_logic vdd    0 {vdd}
 vdd_bench vbench 0 {vdd}
 
-* The supply charge is integrated on ccharge (1 V per nC), because an average
-* of the sampled current misses the edges' spikes by tens of percent. The
-* source is zero at the operating point, so the integral starts at zero.
+* The supply charge is integrated on ccharge (1 V per nC), because under gear
+* integration the average of the sampled current is not the charge drawn (3
+* percent low on a clocked stretch). The source is zero at the operating
+* point, so the integral starts at zero.
 bcharge 0 charge i = time > 0 ? -i(vdd_logic) : 0
 ccharge charge 0 $charge_cap
 rcharge charge 0 1e15
 
-* clock through 1 kohm with 2 ns edges
-vclk clk_source 0 pulse(0 {vdd} $clock_delay 2n 2n 248n $clock_period $clock_pulses)
+* The clock has 200 ps edges until two cycles before the clocked window and
+* 2 ns edges from then on. With 2 ns edges on the clock gate while it is open,
+* the kit's PSP model returns NaN at a clock edge every few tens of cycles and
+* the run stops with a too small time step.
+vclk clk_source 0 pwl(
+[join $clock_points \n]
++ )
 rclk clk_source clk 1k
 
 * EN and RDY release the reset
@@ -129,7 +144,7 @@ cfail  fail  0 5f
 
 .control
 save i(vdd_logic) v(charge) v(done) v(fail) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 10n $leakage_to 0 100n
+tran 10n $stop 0 100n
 meas tran t_done when v(done)=$threshold rise=1
 meas tran done_clocked find v(done) at=$clocked_from
 meas tran done_end find v(done) at=$leakage_to
