@@ -157,3 +157,38 @@ were each changed alone on four failing samples, and none cured all of them.
 *Fix.* The whole-circuit decks limit the step to 20 ns, so the first solve at
 every edge converges. All four failing samples and tt then finish; 100 ns
 still failed one sample.
+
+3.2 Core current above its budget
+---------------------------------
+
+*Failed.* The core draws 0.88 uA after DONE at tt and code 23 (supply bench's
+analog deck, schematic), against 0.56 uA budgeted for the VDTAs and bias, so
+the 0.8 uA stretch limit is missed. The 1.5 uA limit is met.
+
+*Cause.* The DAC current reaches gm1's PMOS tail through the 1:2 mirror of
+design note 1.2, so VDD supplies the DAC current once in the mirror diode
+and twice in the tail: about 0.55 uA at code 23. The budget counted the gm1
+tail alone.
+
+*Fix.* Not made yet. Scaling the DAC units down with a larger mirror ratio,
+or folding the DAC current straight into the tail, would save up to a third
+of the core current. The stretch miss stands in the pending list.
+
+3.3 Transistor-level logic stopped at 2 ns clock edges
+------------------------------------------------------
+
+*Failed.* The supply bench's run of the synthesised logic on the kit's
+transistor cells stopped with "Timestep too small" between 2 and 17 us, with
+every node at NaN in the debug output. The clock gate with three flip-flops
+alone failed within 40 to 200 clock cycles.
+
+*Cause.* A slow (2 ns) clock edge on the open clock gate drives the kit's PSP
+103.6 model to a point where it returns NaN, and ngspice retries from that
+iterate. Gear, trap, KLU, itl4, rshunt, trtol, maxord and tighter reltol did
+not help; edges of 100 to 300 ps ran 1000 cycles clean.
+
+*Fix.* The bench gives CLK 200 ps edges while the search is driven to DONE
+and switches to the specified 2 ns edges two cycles before the clocked
+window, so both current windows are measured on specified edges. The supply
+current of the logic is integrated on a capacitor, because the average of the
+sampled current read 2.6 percent low.

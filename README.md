@@ -50,8 +50,9 @@ drawn yet.
 ## 2. Results
 
 All figures below are from the schematic with the wire-load estimates of
-`top/neeso_core.spice`, simulated by `signoff sim signoff/neeso.toml BENCH
---corner CORNER` on the decks in `benches/`. The corners are tt (1.2 V,
+`top/neeso_core.spice`, simulated on the decks in `benches/` by `signoff run
+signoff/neeso.toml` (the CI run) and, bench by bench, by `signoff sim`, which
+gave the same values. The corners are tt (1.2 V,
 27 C), ss_cold (ss, wcs passives, 1.08 V, 0 C) and ff_hot (ff, bcs passives,
 1.32 V, 70 C).
 
@@ -70,9 +71,20 @@ taken over 16 settled cycles that start 100 us after DONE.
 | Enable to constant-gm current (us) | 100 max | 2.2 | 3.5 | 1.6 | startup |
 | Restart after a 20 us EN pulse (us) | 500 max, own row | 13.2 | 95.1 | 12.2 | restart |
 | Frequency after a supply ramp under EN high (kHz) | 49 to 51, own row | 49.98 | 49.86 | 49.77 | power_up |
-| Supply current after DONE (uA) | 1.5 max, stretch 0.8 | SUPPLY_TT | | | supply |
+| Supply current after DONE (uA) | 1.5 max, stretch 0.8 | 0.961 | | | supply |
+
+In 20 fixed-seed mismatch samples at tt (startup bench, code 32) every
+oscillator started, with amplitudes from 84.1 to 156.4 mV. The R1 fault
+planted by `tests/faults/r1_sheet_resistance.patch` stops start-up at every
+corner, and signoff's faults check catches it.
 
 ![V1 and the DAC code against time during calibration at tt](doc/calibration_tt.png)
+
+The supply figure adds the core's VDD current after DONE (code 23, comparator
+off) to the current of the synthesised logic on the kit's transistor cells,
+driven to DONE and measured with CLK running. The logic run uses 200 ps clock
+edges until two cycles before its measuring window, because the kit's PSP
+model stops that run at 2 ns edges (design notes 3.3).
 
 The plot is written by `scripts/plot_calibration.tcl` from the tt run of the
 calibration bench (`make demo`). The code starts at 32, visits 16, 24, 20,
