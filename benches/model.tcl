@@ -7,6 +7,7 @@ package require Tcl 8.6
 
 set ::neeso_model_here [file dirname [file normalize [info script]]]
 source [file join $::neeso_model_here .. scripts measure.tcl]
+source [file join $::neeso_model_here .. scripts core_deck.tcl]
 
 namespace eval ::neeso::model {
     namespace import ::neeso::measure::*
@@ -26,14 +27,7 @@ namespace eval ::neeso::model {
 
 # Bits of a DAC code, CODE0 first.
 proc ::neeso::model::code_bits {code} {
-    if {![string is integer -strict $code] || $code < 0 || $code > 63} {
-        error "DAC code must be a whole number from 0 to 63, not '$code'"
-    }
-    set bits {}
-    for {set bit 0} {$bit < 6} {incr bit} {
-        lappend bits [expr {($code >> $bit) & 1}]
-    }
-    return $bits
+    return [::neeso::core::code_bits $code]
 }
 
 # Least-squares line through (x, y). Returns a dict slope, intercept.
@@ -136,44 +130,8 @@ XDAC   IREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 EN TAIL VDD 0 dac
 proc ::neeso::model::core_deck {header netlist top code} {
     variable stopTime
     variable maxStep
-    set codeLines ""
-    set bit 0
-    foreach level [code_bits $code] {
-        append codeLines [format "%-7s%-8s%-7s1k\n" Rc$bit CODE$bit [expr {$level ? "hi" : "0"}]]
-        incr bit
-    }
-    return [string map [list @HEADER@ $header @NETLIST@ $netlist @TOP@ $top @CODE@ $code \
-        @CODE_LINES@ $codeLines @STOP@ [format %g $stopTime] @STEP@ [format %g $maxStep]] {NEESO core at code @CODE@
-.include "@HEADER@"
-.include "@NETLIST@"
-.include "@TOP@"
-.option method=gear reltol=1e-4
-
-* supply and enable
-Vdd    VDD     0      {vdd}
-Ven    en_in   0      PWL(0 0 10u 0 10.002u {vdd})
-Ren    en_in   EN     1k
-
-* reference current, 50 nA with 100 Mohm source resistance
-Iref   0       IREF   50n
-Rref   IREF    0      100Meg
-
-* code @CODE@, comparator off
-Vhi    hi      0      {vdd}
-@CODE_LINES@Rcmp   CMP_EN  0      1k
-
-XDUT   VDD 0 EN IREF OUT CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CMP_EN CMP_OUT BRDY
-+ neeso_core
-CL     OUT     0      2p
-CCMP   CMP_OUT 0      5f
-
-.control
-save time v(OUT) v(xdut.V2) v(xdut.TAIL)
-tran 0.2u @STOP@ 0 @STEP@
-write core_code@CODE@.raw
-.endc
-.end
-}]
+    return [::neeso::core::deck $header $netlist $top $code $stopTime $maxStep \
+        core_code$code.raw {time v(OUT) v(xdut.V2) v(xdut.TAIL)}]
 }
 
 # ----------------------------------------------------------------------------

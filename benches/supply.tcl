@@ -8,6 +8,7 @@ set calibrated_code 23
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts measure.tcl]
+source [file join $root scripts core_deck.tcl]
 namespace import ::neeso::measure::*
 
 # ----------------------------------------------------------------------------
@@ -76,16 +77,6 @@ proc check_log {log} {
     }
 }
 
-proc spiceinit {folder osdi} {
-    set handle [open [file join $folder .spiceinit] w]
-    puts $handle "set num_threads=1"
-    puts $handle "set ng_nomodcheck"
-    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
-        puts $handle "osdi [file join $osdi $model.osdi]"
-    }
-    close $handle
-}
-
 proc main {} {
     global env root calibrated_code
 
@@ -96,8 +87,6 @@ proc main {} {
     set header  [file normalize $env(SIGNOFF_HEADER)]
     set netlist [file normalize $env(SIGNOFF_NETLIST)]
     set core    [file join $root top neeso_core.spice]
-    set kit     [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-    set osdi    [file join $kit ihp-sg13g2 libs.tech ngspice osdi]
     set tclsh   [info nameofexecutable]
 
     foreach path [list $header $netlist $core] {
@@ -140,48 +129,10 @@ proc main {} {
     set stop   600e-6
     set cycles 16
 
-    set code_lines {}
-    for {set bit 0} {$bit < 6} {incr bit} {
-        set level [expr {($calibrated_code >> $bit) & 1 ? "hi" : "0"}]
-        lappend code_lines "rcode$bit code$bit $level 1k"
-    }
-
-    spiceinit $work $osdi
     set deck [file join $work supply_analog.sp]
     set handle [open $deck w]
-    puts $handle "NEESO core supply current at code $calibrated_code, comparator off
-.include $header
-.include $netlist
-.include $core
-.option method=gear reltol=1e-4
-
-* supply and enable
-vdd   vdd   0 {vdd}
-ven   en_in 0 pwl(0 0 10u 0 10.002u {vdd})
-ren   en_in en 1k
-
-* reference current, 50 nA with 100 Mohm source resistance
-iref  0 iref 50n
-rref  iref 0 100meg
-
-* calibrated code and a disabled comparator, as the logic leaves them
-vhi   hi 0 {vdd}
-[join $code_lines \n]
-rcmp  cmp_en 0 1k
-
-xcore vdd 0 en iref out code0 code1 code2 code3 code4 code5 cmp_en cmp_out brdy
-+ neeso_core
-cl    out 0 2p
-ccmp  cmp_out 0 5f
-cbrdy brdy 0 5f
-
-.control
-save time v(out) i(vdd)
-tran 0.2u $stop 0 0.5u
-write supply_analog.raw
-rusage everything
-.endc
-.end"
+    puts -nonewline $handle [::neeso::core::deck $header $netlist $core $calibrated_code \
+        $stop 100e-9 supply_analog.raw {time v(OUT) i(Vdd)}]
     close $handle
 
     set log [file join $work supply_analog.log]

@@ -93,13 +93,14 @@ V1. At the corner extremes f(63) at ss_cold is 53.6 kHz and f(0) at ff_hot
 *Failed.* With the bias block in place of bench bias, code 63 at ss_cold ran
 at 50.5 kHz with 55 mV at V1, so ss_cold could not calibrate with margin and
 its amplitude fell below 60 mV. At tt, code 0 ran at 34.0 kHz against 38.4 kHz
-with bench bias (model bench, schematic).
+with bench bias (model bench and benches/blocks/core_code.sp, schematic).
 
 *Cause.* R1 returns to VCM, whose decoupling (about 19 pF) is not an AC
 ground at 50 kHz. With R1 returned to an ideal 0.4 V the same core ran at
-37.6 kHz, so the finite VCM impedance lowers the running frequency by about
-10 percent and the amplitude at high codes, where gm1's output conductance
-already takes part of the negative conductance.
+37.6 kHz (a scratch copy of the model bench's deck, not kept), so the
+finite VCM impedance lowers the running frequency by about 10 percent and
+the amplitude at high codes, where gm1's output conductance already takes
+part of the negative conductance.
 
 *Fix.* C2 falls from 7.8 pF to 6.25 pF and R1 rises from 1.46 Mohm to
 1.52 Mohm (E about 1.25). Two variants of the model bench bracketed the
@@ -133,8 +134,9 @@ low, and the external 50 nA kept NBIAS up, so bit 5 fed 125 nA into the 1:2
 tail mirror of VDTA1.
 
 *Fix.* An NMOS clamp pulls NBIAS to VSS while EN is low, which also takes the
-external current off the IREF diode. The core draws 3 nA with EN low at tt
-(schematic, code 32 held by the bench).
+external current off the IREF diode. The core draws 3 nA with EN low at tt.
+Both figures come from a one-off schematic deck of the core with EN held low
+and code 32 from sources, which is not kept in the repository.
 
 3. Whole circuit
 ================
@@ -156,7 +158,8 @@ were each changed alone on four failing samples, and none cured all of them.
 
 *Fix.* The whole-circuit decks limit the step to 20 ns, so the first solve at
 every edge converges. All four failing samples and tt then finish; 100 ns
-still failed one sample.
+still failed one sample. These trials were copies of the startup bench's
+signoff decks (schematic), run outside CI and not kept.
 
 3.2 Core current above its budget
 ---------------------------------
@@ -187,8 +190,40 @@ alone failed within 40 to 200 clock cycles.
 iterate. Gear, trap, KLU, itl4, rshunt, trtol, maxord and tighter reltol did
 not help; edges of 100 to 300 ps ran 1000 cycles clean.
 
+These trials were scratch decks of the logic netlist (schematic), not kept.
+
 *Fix.* The bench gives CLK 200 ps edges while the search is driven to DONE
 and switches to the specified 2 ns edges two cycles before the clocked
 window, so both current windows are measured on specified edges. The supply
 current of the logic is integrated on a capacitor, because the average of the
 sampled current read 2.6 percent low.
+
+3.4 Calibration run of 40 minutes
+---------------------------------
+
+*Failed.* The calibration bench at tt had run 27 minutes when it was stopped,
+and 200 us of it took 224 s, so the 2.5 ms run would have taken about 40
+minutes, over the bench's limit of 30.
+
+*Cause.* CLK entered the co-simulated logic through a transistor buffer of
+the kit, whose fast internal edges at every clock edge set the time step.
+In 100 us runs of the calibration deck (schematic, not kept) the clock with
+the buffer took 101 s, the clock alone 31 s and no clock 15 s.
+
+*Fix.* CLK reaches only the clock gate, so its load in top/neeso_logic.spice
+is the gate's CLK pin capacitance from the kit's typical Liberty (4.9 fF). The
+bench now takes about 15 minutes a corner.
+
+3.5 Start-up bench crashed without oscillation
+----------------------------------------------
+
+*Failed.* With the planted R1 fault the startup bench's post script stopped
+with an error at ff_hot instead of printing figures, so signoff's faults
+check saw a crash, which is no catch.
+
+*Cause.* The script measured the last 16 cycles before it checked that V1
+oscillated at all; a flat V1 with microvolt ripple passed a crossing count.
+
+*Fix.* When V1 swings under 60 mV in the last 150 us, the script prints the
+end of the run as a lower bound of t_start_us, with the residual amplitude.
+The CI run then caught the fault at all three corners.
