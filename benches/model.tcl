@@ -95,10 +95,13 @@ XMREF1 iref1  IREF   0      0   sg13_lv_nmos w=0.3u l=10u m=13
 XMREF2 iref2  IREF   iref1  0   sg13_lv_nmos w=0.3u l=10u m=13
 XMREF3 IREF   IREF   iref2  0   sg13_lv_nmos w=0.3u l=10u m=13
 
-* TAIL is held by a copy of the vdta's PMOS diode (XM9), so the DAC sees
-* the drain voltage of the running core at every code and corner.
-XMTAIL tail_p tail_p VDD    VDD sg13_lv_pmos w=4u   l=8u
-Vtail  tail_p TAIL   0
+* TAIL feeds a copy of the vdta's input pair with both gates at the 0.4 V
+* common mode, so the DAC sees the source voltage of the running core at every
+* code and corner.
+Vtail  TAIL   tail_p 0
+Vgate  gate   0      0.4
+XMTA   0      gate   tail_p VDD sg13_lv_pmos w=8u   l=8u   ng=2
+XMTB   0      gate   tail_p VDD sg13_lv_pmos w=8u   l=8u   ng=2
 
 * code
 Vcode0 CODE0  0      0

@@ -14,14 +14,23 @@ Ren   en_in EN 1k
 Iref  0 IREF 50n
 Rref  IREF 0 100Meg
 
-* code 32, the logic's reset code, from stiff sources
-Vhi   hi 0 {vdd}
-Rc0   CODE0 0  1k
-Rc1   CODE1 0  1k
-Rc2   CODE2 0  1k
-Rc3   CODE3 0  1k
-Rc4   CODE4 0  1k
-Rc5   CODE5 hi 1k
+* code from stiff sources, by default 32, the logic's reset code
+.param code=32
+.param b0={code-2*floor(code/2)}            b1={floor(code/2)-2*floor(code/4)}
+.param b2={floor(code/4)-2*floor(code/8)}   b3={floor(code/8)-2*floor(code/16)}
+.param b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)}
+Vc0   c0 0 {b0*vdd}
+Vc1   c1 0 {b1*vdd}
+Vc2   c2 0 {b2*vdd}
+Vc3   c3 0 {b3*vdd}
+Vc4   c4 0 {b4*vdd}
+Vc5   c5 0 {b5*vdd}
+Rc0   c0 CODE0 1k
+Rc1   c1 CODE1 1k
+Rc2   c2 CODE2 1k
+Rc3   c3 CODE3 1k
+Rc4   c4 CODE4 1k
+Rc5   c5 CODE5 1k
 
 * comparator runs from bias ready, as after the logic's reset release
 XDUT  VDD 0 EN IREF OUT CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 BRDY CMP_OUT BRDY

@@ -1,15 +1,27 @@
 #!/usr/bin/env tclsh
 # ----------------------------------------------------------------------------
-# supply.tcl    supply current after DONE, core plus stopped logic
+# supply.tcl    supply current, running, calibrated and disabled
 # ----------------------------------------------------------------------------
-
-# code that calibration ends on at tt
-set calibrated_code 23
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts core_deck.tcl]
 namespace import ::neeso::measure::*
+
+# code 63 draws the most DAC current, so it bounds every part
+set bound_code  63
+set reset_code  32
+set bound_stop  600e-6
+set cycles      16
+
+# calibration run: settling after DONE before the window, and its length
+set settle      100e-6
+set after_done  500e-6
+set cal_stop    2.5e-3
+
+# disabled run and its window
+set disabled_stop 200e-6
+set disabled_from 100e-6
 
 # ----------------------------------------------------------------------------
 # Measurements
@@ -40,6 +52,59 @@ proc settled_supply {times out idd stop cycles} {
         amplitude [amplitude $times $out $from $to] start $from stop $to drift $drift]
 }
 
+# Mean supply current between from and to with no oscillation to follow.
+# Returns a dict idd and drift, as in settled_supply.
+proc quiet_supply {times idd from to} {
+    set middle [expr {($from + $to) / 2.0}]
+    lassign [window $times $idd $from $to] window_times window_currents
+    lassign [window $times $idd $from $middle] first_times first_currents
+    lassign [window $times $idd $middle $to] second_times second_currents
+    if {[llength $first_times] < 2 || [llength $second_times] < 2} {
+        error "too few samples between $from and $to"
+    }
+    set current [expr {-[level_at $window_times $window_currents]}]
+    if {$current == 0} {
+        error "no supply current in the window"
+    }
+    set drift [expr {abs([level_at $second_times $second_currents]
+                         - [level_at $first_times $first_currents]) / abs($current)}]
+    return [dict create idd $current drift $drift]
+}
+
+# DAC code at each sample from the six bit voltages, CODE0 first.
+proc code_trace {bits threshold} {
+    if {[llength $bits] != 6} {
+        error "six code bits are needed, not [llength $bits]"
+    }
+    set codes {}
+    foreach b0 [lindex $bits 0] b1 [lindex $bits 1] b2 [lindex $bits 2] \
+            b3 [lindex $bits 3] b4 [lindex $bits 4] b5 [lindex $bits 5] {
+        set code 0
+        set weight 1
+        foreach level [list $b0 $b1 $b2 $b3 $b4 $b5] {
+            if {$level eq ""} {
+                error "the code bits have unequal lengths"
+            }
+            if {$level > $threshold} { incr code $weight }
+            set weight [expr {$weight * 2}]
+        }
+        lappend codes $code
+    }
+    return $codes
+}
+
+# The one code held from from to the end, or an error naming the others.
+proc held_code {times codes from} {
+    set held {}
+    foreach t $times code $codes {
+        if {$t >= $from && $code ni $held} { lappend held $code }
+    }
+    if {[llength $held] != 1} {
+        error "the code is not steady after [format %.1f [expr {$from * 1e6}]] us: $held"
+    }
+    return [lindex $held 0]
+}
+
 # Figures from "name = number" lines. Any other line is an error.
 proc read_figures {text} {
     set figures [dict create]
@@ -58,6 +123,140 @@ proc read_figures {text} {
 }
 
 # ----------------------------------------------------------------------------
+# Runs side by side
+# ----------------------------------------------------------------------------
+
+# Starts every job at once, each a list {name command log} with its output
+# and errors going to log. Returns a dict name -> {status seconds}, where
+# status is ok or the reason the job failed.
+proc run_jobs {jobs} {
+    set ::supply_jobs_done {}
+    foreach job $jobs {
+        lassign $job name command log
+        set output [open $log w]
+        if {[catch {open |[list {*}$command 2>@1] r} channel]} {
+            close $output
+            lappend ::supply_jobs_done [list $name "cannot start: $channel" 0.0]
+            continue
+        }
+        fconfigure $channel -blocking 0
+        fileevent $channel readable \
+            [list collect_job $channel $output $name [clock milliseconds]]
+    }
+    while {[llength $::supply_jobs_done] < [llength $jobs]} {
+        vwait ::supply_jobs_done
+    }
+    set results [dict create]
+    foreach entry $::supply_jobs_done {
+        lassign $entry name status seconds
+        dict set results $name [list $status $seconds]
+    }
+    return $results
+}
+
+proc collect_job {channel output name started} {
+    puts -nonewline $output [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status ok
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        switch -- [lindex $code 0] {
+            CHILDSTATUS { set status "exit code [lindex $code 2]" }
+            CHILDKILLED { set status "killed by [lindex $code 2]" }
+            default     { set status "failed: $message" }
+        }
+    }
+    close $output
+    lappend ::supply_jobs_done \
+        [list $name $status [expr {([clock milliseconds] - $started) / 1000.0}]]
+}
+
+# Lines of an ngspice log that void its results.
+proc log_errors {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {Timestep too small|simulation\(s\) aborted|^\s*Error\M|failed!?$|unknown subckt|can't find model} $line]} {
+            lappend found [string trim $line]
+        }
+    }
+    return $found
+}
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+# The core deck with EN held low from the start.
+proc disabled_deck {header netlist core code stop raw saves} {
+    set text [::neeso::core::deck $header $netlist $core $code $stop 100e-9 $raw $saves]
+    set count [regsub -line {^(Ven\s+en_in\s+0\s+)PWL\(.*\)$} $text {\10} text]
+    if {$count != 1} {
+        error "the core deck has no single EN source to hold low"
+    }
+    return $text
+}
+
+# The calibration bench's circuit with its logic co-simulated from image,
+# run until after_done past DONE. Its includes become absolute, and its
+# control block is replaced by one that pauses at DONE, then resumes to the
+# end of the supply window. A run without DONE ends at stop.
+proc calibration_deck {source header netlist image kit vdd after_done stop raw} {
+    global root
+    set handle [open $source]
+    set text [read $handle]
+    close $handle
+
+    set control_at [string first "\n.control" $text]
+    if {$control_at < 0} {
+        error "$source has no control block"
+    }
+    set lines [split [string range $text 0 $control_at] \n]
+    set body {}
+    set images 0
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\.include\s+(\S+)\s*$} $line -> path]} {
+            set path [string map [list \$PDK_ROOT $kit] $path]
+            if {[file pathtype $path] ne "absolute"} {
+                set path [file join $root $path]
+            }
+            set line ".include $path"
+        }
+        incr images [regsub {"\$ROOT/build/logic/neeso_cal\.vvp"} $line "\"$image\"" line]
+        if {[string match {*$*} $line] && ![string match "\\**" $line]} {
+            error "$source: unexpanded name in '$line'"
+        }
+        lappend body $line
+    }
+    if {$images != 1} {
+        error "$source does not name the logic image once"
+    }
+
+    set threshold [expr {$vdd / 2.0}]
+    return "[lindex $lines 0]
+.include $header
+.include $netlist
+[join $body \n]
+.control
+save time v(OUT) v(DONE) v(FAIL) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5) i(Vdd)
+stop when v(DONE) > $threshold
+tran 0.1u $stop 0 20n
+let t_pause = time\[length(time) - 1\]
+if t_pause < [expr {$stop - $after_done}]
+  delete all
+  let t_end = t_pause + $after_done
+  stop when time > \$&t_end
+  resume
+end
+write $raw
+.endc
+.end
+"
+}
+
+# ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
 
@@ -66,53 +265,64 @@ proc die {message} {
     exit 1
 }
 
-proc check_log {log} {
-    set handle [open $log]
+proc read_text {path} {
+    set handle [open $path]
     set text [read $handle]
     close $handle
-    foreach pattern {{Timestep too small} {simulation\(s\) aborted} {^Error} {failed!?$}} {
-        if {[regexp -line -nocase $pattern $text line]} {
-            die "ngspice reported '[string trim $line]', see $log"
-        }
-    }
+    return $text
+}
+
+proc write_text {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
 }
 
 proc main {} {
-    global env root calibrated_code
+    global env root bound_code reset_code bound_stop cycles settle after_done cal_stop
+    global disabled_stop disabled_from
 
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
         if {![info exists env($name)] || $env($name) eq ""} { die "$name is not set" }
     }
     set work    [file normalize $env(SIGNOFF_DIR)]
     set header  [file normalize $env(SIGNOFF_HEADER)]
     set netlist [file normalize $env(SIGNOFF_NETLIST)]
+    set vdd     $env(SIGNOFF_VDD)
+    set kit     [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
     set core    [file join $root top neeso_core.spice]
+    set bench   [file join $root benches calibration.sp]
     set tclsh   [info nameofexecutable]
 
-    foreach path [list $header $netlist $core] {
+    foreach path [list $header $netlist $core $bench] {
         if {![file readable $path]} { die "cannot read $path" }
     }
-    foreach tool {ngspice yosys} {
+    if {![string is double -strict $vdd] || $vdd <= 0} { die "SIGNOFF_VDD is no supply: '$vdd'" }
+    foreach tool {ngspice yosys iverilog} {
         if {[auto_execok $tool] eq ""} { die "$tool not found" }
     }
 
     # The core's blocks must come from the bench's own netlist, so that a
     # drawn block is simulated as extracted.
-    set handle [open $netlist]
-    set netlist_text [read $handle]
-    close $handle
+    set netlist_text [read_text $netlist]
     foreach cell {vdta dac bias kick comparator cap_c1 cap_c2} {
         if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s" $netlist_text]} {
             die "cell $cell is not in $netlist, so the bench's cell list lacks it"
         }
     }
+    cd $work
 
     # ------------------------------------------------------------------------
-    # Logic synthesis
+    # Logic: Icarus image and synthesised netlist
     # ------------------------------------------------------------------------
 
     set logic [file join $work logic]
     file mkdir $logic
+    if {[catch {exec $tclsh [file join $root scripts logic_build.tcl] $logic 2>@1} message]} {
+        die "logic image failed: $message"
+    }
+    set image [file join $logic neeso_cal.vvp]
+
     set yosys_log [file join $logic yosys.log]
     if {[catch {exec yosys -c [file join $root syn synth.tcl] -- $logic >& $yosys_log}]} {
         die "synthesis failed, see $yosys_log"
@@ -123,71 +333,158 @@ proc main {} {
     }
 
     # ------------------------------------------------------------------------
-    # Analog core after DONE
+    # Decks
     # ------------------------------------------------------------------------
-
-    set stop   600e-6
-    set cycles 16
-
-    set deck [file join $work supply_analog.sp]
-    set handle [open $deck w]
-    puts -nonewline $handle [::neeso::core::deck $header $netlist $core $calibrated_code \
-        $stop 100e-9 supply_analog.raw {time v(OUT) i(Vdd)}]
-    close $handle
-
-    set log [file join $work supply_analog.log]
-    set start [clock milliseconds]
-    cd $work
-    if {[catch {exec ngspice -b $deck >& $log}]} { die "ngspice failed, see $log" }
-    set analog_seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    check_log $log
 
     if {[catch {
-        set raw  [read_raw [file join $work supply_analog.raw]]
-        set time [vector $raw time]
-        if {[lindex $time end] < 0.999 * $stop} {
-            error "the run ends at [lindex $time end] s, not $stop s"
-        }
-        set analog [settled_supply $time [vector $raw v(out)] [vector $raw i(vdd)] $stop $cycles]
+        write_text supply_bound.sp [::neeso::core::deck $header $netlist $core $bound_code \
+            $bound_stop 100e-9 supply_bound.raw {time v(OUT) i(Vdd)}]
+        write_text supply_disabled.sp [disabled_deck $header $netlist $core $reset_code \
+            $disabled_stop supply_disabled.raw {time v(EN) i(Vdd)}]
+        # The calibration bench's own circuit with the logic co-simulated, at
+        # this bench's corner, measured after DONE.
+        write_text supply_calibrated.sp [calibration_deck $bench $header $netlist $image $kit \
+            $vdd $after_done $cal_stop supply_calibrated.raw]
     } message]} {
-        die "analog measurement failed: $message"
+        die "deck: $message"
     }
-    if {[dict get $analog amplitude] < 0.030} {
-        die [format "the core does not oscillate (%.1f mV peak)" [expr {[dict get $analog amplitude] * 1e3}]]
-    }
-    if {[dict get $analog drift] > 0.01} {
-        die [format "the core current still moves by %.2f percent over the window" \
-            [expr {[dict get $analog drift] * 100}]]
-    }
-
-    puts [format "analog_freq_khz = %.3f" [expr {[dict get $analog freq] / 1e3}]]
-    puts [format "analog_amp_mv = %.1f" [expr {[dict get $analog amplitude] * 1e3}]]
-    puts [format "analog_window_us = %.1f" [expr {[dict get $analog start] * 1e6}]]
-    puts [format "analog_idd_ua = %.4f" [expr {[dict get $analog idd] * 1e6}]]
-    puts [format "analog_run_s = %.0f" $analog_seconds]
 
     # ------------------------------------------------------------------------
-    # Stopped logic on the kit's transistor cells
+    # Runs
     # ------------------------------------------------------------------------
 
-    if {[catch {exec $tclsh [file join $root scripts logic_supply.tcl] \
-            $header [file join $work logic_supply] $logic 2>@1} output]} {
-        die "logic run failed: $output"
+    set jobs [list \
+        [list calibrated [list ngspice -b supply_calibrated.sp] supply_calibrated.log] \
+        [list logic [list $tclsh [file join $root scripts logic_supply.tcl] \
+            $header [file join $work logic_supply] $logic] logic_supply.out] \
+        [list bound [list ngspice -b supply_bound.sp] supply_bound.log] \
+        [list disabled [list ngspice -b supply_disabled.sp] supply_disabled.log]]
+    set results [run_jobs $jobs]
+
+    set failures {}
+    foreach job $jobs {
+        lassign $job name command log
+        lassign [dict get $results $name] status seconds
+        if {$status eq "ok" && $name ne "logic"} {
+            set errors [log_errors [read_text $log]]
+            if {[llength $errors] > 0} { set status [lindex $errors 0] }
+        }
+        puts [format "supply run %s: %s after %.0f s" $name $status $seconds]
+        if {$status ne "ok"} {
+            lappend failures "$name: $status, see [file join $work $log]"
+        }
     }
-    if {[catch {read_figures $output} figures]} {
+    if {[llength $failures] > 0} {
+        if {[lindex [dict get $results logic] 0] ne "ok" && [file readable logic_supply.out]} {
+            puts stderr [string trim [read_text logic_supply.out]]
+        }
+        die [join $failures "\n"]
+    }
+
+    # ------------------------------------------------------------------------
+    # Bound: analog core at code 63
+    # ------------------------------------------------------------------------
+
+    if {[catch {
+        set raw  [read_raw supply_bound.raw]
+        set time [vector $raw time]
+        if {[lindex $time end] < 0.999 * $bound_stop} {
+            error "the run ends at [lindex $time end] s, not $bound_stop s"
+        }
+        set bound [settled_supply $time [vector $raw v(out)] [vector $raw i(vdd)] $bound_stop $cycles]
+    } message]} {
+        die "bound run: $message"
+    }
+    if {[dict get $bound amplitude] < 0.030} {
+        die [format "the core does not oscillate at code %d (%.1f mV peak)" \
+            $bound_code [expr {[dict get $bound amplitude] * 1e3}]]
+    }
+    if {[dict get $bound drift] > 0.01} {
+        die [format "the core current at code %d still moves by %.2f percent over the window" \
+            $bound_code [expr {[dict get $bound drift] * 100}]]
+    }
+
+    # ------------------------------------------------------------------------
+    # Calibrated: the whole circuit after DONE
+    # ------------------------------------------------------------------------
+
+    if {[catch {
+        set raw  [read_raw supply_calibrated.raw]
+        set time [vector $raw time]
+        set threshold [expr {$vdd / 2.0}]
+        set t_done [event_time $time [vector $raw v(done)] $threshold rise]
+        if {[lindex [vector $raw v(fail)] end] > $threshold} {
+            error "FAIL is set after DONE"
+        }
+        set codes [code_trace [lmap bit {0 1 2 3 4 5} {vector $raw v(code$bit)}] $threshold]
+        set calibrated_code [held_code $time $codes [expr {$t_done + 1e-6}]]
+        set calibrated [settled_supply $time [vector $raw v(out)] [vector $raw i(vdd)] \
+            [lindex $time end] $cycles]
+        if {[dict get $calibrated start] < $t_done + $settle} {
+            error [format "the window starts %.1f us after DONE, not %.0f us" \
+                [expr {([dict get $calibrated start] - $t_done) * 1e6}] [expr {$settle * 1e6}]]
+        }
+    } message]} {
+        die "calibrated run: $message"
+    }
+    if {[dict get $calibrated drift] > 0.01} {
+        die [format "the calibrated core current still moves by %.2f percent over the window" \
+            [expr {[dict get $calibrated drift] * 100}]]
+    }
+
+    # ------------------------------------------------------------------------
+    # Disabled: EN low, code 32 as the logic holds it in reset
+    # ------------------------------------------------------------------------
+
+    if {[catch {
+        set raw  [read_raw supply_disabled.raw]
+        set time [vector $raw time]
+        if {[lindex $time end] < 0.999 * $disabled_stop} {
+            error "the run ends at [lindex $time end] s, not $disabled_stop s"
+        }
+        set disabled [quiet_supply $time [vector $raw i(vdd)] $disabled_from $disabled_stop]
+    } message]} {
+        die "disabled run: $message"
+    }
+    if {[dict get $disabled drift] > 0.05} {
+        die [format "the disabled core current still moves by %.1f percent over the window" \
+            [expr {[dict get $disabled drift] * 100}]]
+    }
+
+    # ------------------------------------------------------------------------
+    # Logic on the kit's transistor cells
+    # ------------------------------------------------------------------------
+
+    if {[catch {read_figures [read_text logic_supply.out]} figures]} {
         die "logic_supply.tcl: $figures"
     }
-    foreach name {logic_clocked_na logic_leakage_na} {
+    foreach name {logic_disabled_na logic_clocked_na logic_leakage_na} {
         if {![dict exists $figures $name]} { die "logic_supply.tcl printed no $name" }
     }
-    puts [string trim $output]
+    set logic_clocked  [dict get $figures logic_clocked_na]
+    set logic_disabled [dict get $figures logic_disabled_na]
 
     # ------------------------------------------------------------------------
-    # Total
+    # Figures
     # ------------------------------------------------------------------------
 
-    set total [expr {[dict get $analog idd] * 1e6 + [dict get $figures logic_clocked_na] * 1e-3}]
-    puts [format "idd_ua = %.4f" $total]
+    puts [format "analog_code63_freq_khz = %.3f" [expr {[dict get $bound freq] / 1e3}]]
+    puts [format "analog_code63_amp_mv = %.1f" [expr {[dict get $bound amplitude] * 1e3}]]
+    puts [format "analog_code63_idd_ua = %.4f" [expr {[dict get $bound idd] * 1e6}]]
+
+    puts "calibrated_code = $calibrated_code"
+    puts [format "calibrated_done_ms = %.4f" [expr {$t_done * 1e3}]]
+    puts [format "calibrated_freq_khz = %.3f" [expr {[dict get $calibrated freq] / 1e3}]]
+    puts [format "analog_calibrated_idd_ua = %.4f" [expr {[dict get $calibrated idd] * 1e6}]]
+
+    puts [format "analog_disabled_na = %.3f" [expr {[dict get $disabled idd] * 1e9}]]
+
+    puts [string trim [read_text logic_supply.out]]
+
+    puts [format "idd_calibrated_ua = %.4f" \
+        [expr {[dict get $calibrated idd] * 1e6 + $logic_clocked * 1e-3}]]
+    puts [format "idd_disabled_na = %.3f" [expr {[dict get $disabled idd] * 1e9 + $logic_disabled}]]
+    puts [format "idd_ua = %.4f" [expr {[dict get $bound idd] * 1e6 + $logic_clocked * 1e-3}]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -15,8 +15,8 @@ XMENP en_b EN VDD VDD sg13_lv_pmos w=0.3u  l=0.13u  ; minimum inverter
 XMENN en_b EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; minimum inverter
 
 * constant-gm core
-XMP1   gate_p    gate_p      VDD         VDD         sg13_lv_pmos w=2u   l=4u    m=1  ; unit, weak inversion at 20 nA
-XMP2   gate_n    gate_p      core_source core_source sg13_lv_pmos w=2u   l=4u    m=8  ; K = 8, own well: I0*R = n*UT*ln 8
+XMP1   gate_p    gate_p      VDD         VDD         sg13_lv_pmos w=4u   l=8u    m=1  ; unit, large for the IBX mirrors
+XMP2   gate_n    gate_p      core_source core_source sg13_lv_pmos w=4u   l=8u    m=8  ; K = 8, own well: I0*R = n*UT*ln 8
 XRCORE VDD       core_source VSS                     rhigh        w=0.5u l=1135u      ; 3.4 Mohm, 2470 squares, I0 = 20.4 nA
 XMN1C  gate_p    gate_n      core_mid1   VSS         sg13_lv_nmos w=4u   l=2u         ; self-cascode top, 16x the bottom W/L
 XMN1   core_mid1 gate_n      VSS         VSS         sg13_lv_nmos w=1u   l=8u         ; unit bottom
@@ -31,7 +31,7 @@ XMOFFP gate_p EN   VDD VDD sg13_lv_pmos w=0.3u l=0.13u  ; short channel, low lea
 XMOFFN gate_n en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; short channel, low leakage when off
 
 * start-up
-XMDET  sense   gate_p VDD     VDD sg13_lv_pmos w=2u    l=4u     ; I0 copy, lifts sense once the core runs
+XMDET  sense   gate_p VDD     VDD sg13_lv_pmos w=4u    l=8u     ; I0 copy, lifts sense once the core runs
 XMSRST sense   en_b   VSS     VSS sg13_lv_nmos w=0.3u  l=0.13u  ; clears sense while EN is low
 XMSPD  sense   NBIAS  spd1    VSS sg13_lv_nmos w=0.3u  l=10u    ; one DAC unit, 3.85 nA, holds sense low
 XMSPD2 spd1    NBIAS  spd2    VSS sg13_lv_nmos w=0.3u  l=10u    ; while the core is off
@@ -49,9 +49,9 @@ XMINJS gate_n  sense  inject7 VDD sg13_lv_pmos w=0.15u l=0.13u  ; small gate, so
 * limiter chain stays there when the switch opens.
 
 * outputs
-XMO1 IBX1 gate_p VDD VDD sg13_lv_pmos w=2u l=4u  ; 1:1 with XMP1
-XMO2 IBX2 gate_p VDD VDD sg13_lv_pmos w=2u l=4u  ; 1:1 with XMP1
-XMO3 ICMP gate_p VDD VDD sg13_lv_pmos w=2u l=4u  ; 1:1 with XMP1, off at ICMP = VDD
+XMO1 IBX1 gate_p VDD VDD sg13_lv_pmos w=4u l=8u  ; 1:1 with XMP1, sets Gs and the amplitude
+XMO2 IBX2 gate_p VDD VDD sg13_lv_pmos w=4u l=8u  ; 1:1 with XMP1, sets Gs and the amplitude
+XMO3 ICMP gate_p VDD VDD sg13_lv_pmos w=4u l=8u  ; 1:1 with XMP1, off at ICMP = VDD
 
 * VCM level shifter
 XMA    level_a         gate_p  VDD     VDD     sg13_lv_pmos w=0.5u  l=8u          ; I0/8

@@ -1,60 +1,61 @@
 * ----------------------------------------------------------------------------
-* dac.spice    6-bit binary current DAC for the gm1 tail
+* dac.spice    6-bit PMOS current DAC sourcing the gm1 tail
 * ----------------------------------------------------------------------------
 
-* Each unit is three 0.3u/10u devices in series, matched to the IREF diode in
-* bias. A single 1u/8u unit ran with VGS = 45 mV at ff_hot, so the diode was
-* out of saturation and the mirror gained 50 percent.
+* The units source their current straight into the input pair's common
+* source, so VDD carries the DAC current once. NBIAS is turned into a PMOS
+* reference by one NMOS copy of four IREF units.
 
 .subckt dac NBIAS CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 EN TAIL VDD VSS
 
-* power-down clamp
-* The logic holds code 32 while EN is low, so the bits are cut at NBIAS. The
-* clamp also takes the external 50 nA off the IREF diode.
-XMIP en_b  EN   VDD VDD sg13_lv_pmos w=0.3u  l=0.13u    ; minimum inverter
-XMIN en_b  EN   VSS VSS sg13_lv_nmos w=0.15u l=0.13u    ; minimum inverter
-XMCL NBIAS en_b VSS VSS sg13_lv_nmos w=0.3u  l=0.13u    ; short channel, pA when off
+* enable and code inverters
+XMIP  en_b  EN    VDD VDD sg13_lv_pmos w=0.3u  l=0.13u    ; minimum inverter
+XMIN  en_b  EN    VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XI0P  on0_b CODE0 VDD VDD sg13_lv_pmos w=0.3u  l=0.13u    ; PMOS switches need active-low gates
+XI0N  on0_b CODE0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XI1P  on1_b CODE1 VDD VDD sg13_lv_pmos w=0.3u  l=0.13u
+XI1N  on1_b CODE1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XI2P  on2_b CODE2 VDD VDD sg13_lv_pmos w=0.3u  l=0.13u
+XI2N  on2_b CODE2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XI3P  on3_b CODE3 VDD VDD sg13_lv_pmos w=0.3u  l=0.13u
+XI3N  on3_b CODE3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XI4P  on4_b CODE4 VDD VDD sg13_lv_pmos w=0.3u  l=0.13u
+XI4N  on4_b CODE4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XI5P  on5_b CODE5 VDD VDD sg13_lv_pmos w=0.3u  l=0.13u
+XI5N  on5_b CODE5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* power-down clamps
+* The logic holds code 32 while EN is low, so the units are cut at their
+* gates. The NBIAS clamp also takes the external 50 nA off the IREF diode.
+XMCL  NBIAS en_b  VSS VSS sg13_lv_nmos w=0.3u  l=0.13u    ; short channel, pA when off
+XPCL  pbias EN    VDD VDD sg13_lv_pmos w=0.3u  l=0.13u    ; parks the PMOS gates at VDD
+
+* PMOS reference, 15.4 nA
+XMR1  r1    NBIAS VSS VSS sg13_lv_nmos w=0.3u  l=10u  m=4 ; four IREF units, stacked as the diode
+XMR2  r2    NBIAS r1  VSS sg13_lv_nmos w=0.3u  l=10u  m=4
+XMR3  pbias NBIAS r2  VSS sg13_lv_nmos w=0.3u  l=10u  m=4
+XPD   pbias pbias VDD VDD sg13_lv_pmos w=2u    l=10u  m=2 ; two units: 7.7 nA a unit
+
+* Units are 2u/10u PMOS in weak inversion, so they saturate at 0.1 V and
+* leave headroom for the tail at 1.08 V. Switches are PMOS with their gate at
+* VDD when off, so the off leakage is that of Vgs = 0 on a short PMOS.
 
 * base, 24 units
-XMB1 nb1 NBIAS VSS VSS sg13_lv_nmos w=0.3u l=10u m=24   ; 0.44 Inom: widened for the compressed f span
-XMB2 nb2 NBIAS nb1 VSS sg13_lv_nmos w=0.3u l=10u m=24
-XMB3 nb  NBIAS nb2 VSS sg13_lv_nmos w=0.3u l=10u m=24
-XSB  TAIL EN   nb  VSS sg13_lv_nmos w=1u   l=0.13u      ; short switch: off leakage in pA
+XPB   nb    pbias VDD VDD sg13_lv_pmos w=2u    l=10u  m=24 ; 185 nA, 0.44 of the nominal tail
+XSB   TAIL  en_b  nb  VDD sg13_lv_pmos w=0.3u  l=0.13u
 
-* bit 0, 1 unit of 3.85 nA
-XM01 a01 NBIAS VSS VSS sg13_lv_nmos w=0.3u l=10u m=1
-XM02 a02 NBIAS a01 VSS sg13_lv_nmos w=0.3u l=10u m=1
-XM03 n0  NBIAS a02 VSS sg13_lv_nmos w=0.3u l=10u m=1
-XS0  TAIL CODE0 n0 VSS sg13_lv_nmos w=1u   l=0.13u
-
-* bit 1, 2 units
-XM11 a11 NBIAS VSS VSS sg13_lv_nmos w=0.3u l=10u m=2
-XM12 a12 NBIAS a11 VSS sg13_lv_nmos w=0.3u l=10u m=2
-XM13 n1  NBIAS a12 VSS sg13_lv_nmos w=0.3u l=10u m=2
-XS1  TAIL CODE1 n1 VSS sg13_lv_nmos w=1u   l=0.13u
-
-* bit 2, 4 units
-XM21 a21 NBIAS VSS VSS sg13_lv_nmos w=0.3u l=10u m=4
-XM22 a22 NBIAS a21 VSS sg13_lv_nmos w=0.3u l=10u m=4
-XM23 n2  NBIAS a22 VSS sg13_lv_nmos w=0.3u l=10u m=4
-XS2  TAIL CODE2 n2 VSS sg13_lv_nmos w=1u   l=0.13u
-
-* bit 3, 8 units
-XM31 a31 NBIAS VSS VSS sg13_lv_nmos w=0.3u l=10u m=8
-XM32 a32 NBIAS a31 VSS sg13_lv_nmos w=0.3u l=10u m=8
-XM33 n3  NBIAS a32 VSS sg13_lv_nmos w=0.3u l=10u m=8
-XS3  TAIL CODE3 n3 VSS sg13_lv_nmos w=1u   l=0.13u
-
-* bit 4, 16 units
-XM41 a41 NBIAS VSS VSS sg13_lv_nmos w=0.3u l=10u m=16
-XM42 a42 NBIAS a41 VSS sg13_lv_nmos w=0.3u l=10u m=16
-XM43 n4  NBIAS a42 VSS sg13_lv_nmos w=0.3u l=10u m=16
-XS4  TAIL CODE4 n4 VSS sg13_lv_nmos w=1u   l=0.13u
-
-* bit 5, 32 units
-XM51 a51 NBIAS VSS VSS sg13_lv_nmos w=0.3u l=10u m=32
-XM52 a52 NBIAS a51 VSS sg13_lv_nmos w=0.3u l=10u m=32
-XM53 n5  NBIAS a52 VSS sg13_lv_nmos w=0.3u l=10u m=32
-XS5  TAIL CODE5 n5 VSS sg13_lv_nmos w=1u   l=0.13u
+* binary bits
+XP0   n0    pbias VDD VDD sg13_lv_pmos w=2u    l=10u  m=1
+XS0   TAIL  on0_b n0  VDD sg13_lv_pmos w=0.3u  l=0.13u
+XP1   n1    pbias VDD VDD sg13_lv_pmos w=2u    l=10u  m=2
+XS1   TAIL  on1_b n1  VDD sg13_lv_pmos w=0.3u  l=0.13u
+XP2   n2    pbias VDD VDD sg13_lv_pmos w=2u    l=10u  m=4
+XS2   TAIL  on2_b n2  VDD sg13_lv_pmos w=0.3u  l=0.13u
+XP3   n3    pbias VDD VDD sg13_lv_pmos w=2u    l=10u  m=8
+XS3   TAIL  on3_b n3  VDD sg13_lv_pmos w=0.3u  l=0.13u
+XP4   n4    pbias VDD VDD sg13_lv_pmos w=2u    l=10u  m=16
+XS4   TAIL  on4_b n4  VDD sg13_lv_pmos w=0.3u  l=0.13u
+XP5   n5    pbias VDD VDD sg13_lv_pmos w=2u    l=10u  m=32
+XS5   TAIL  on5_b n5  VDD sg13_lv_pmos w=0.3u  l=0.13u
 
 .ends dac

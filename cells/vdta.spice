@@ -7,39 +7,41 @@
 
 .subckt vdta P N Z XP XN REF TAIL IBX VDD VSS
 
-* tail references
-XM5   IBX  IBX  VSS  VSS sg13_lv_nmos w=1u   l=8u    ; IBX from bias, 1:1
-XM6   pb   IBX  VSS  VSS sg13_lv_nmos w=1u   l=8u    ; copy into the PMOS tail diode
-XM7   pb   pb   VDD  VDD sg13_lv_pmos w=6u   l=8u    ; 6:4, X tails 0.67 IBX
-XM9   TAIL TAIL VDD  VDD sg13_lv_pmos w=4u   l=8u    ; the DAC sinks its code current here
-XM8   sp   TAIL VDD  VDD sg13_lv_pmos w=8u   l=8u    ; 1:2, gm1 tail twice the DAC current
+* X-tail reference
+* Gs, and with it the amplitude, follows the X tails, so this path is sized
+* for matching rather than area.
+XM5   IBX  IBX  VSS  VSS sg13_lv_nmos w=4u   l=10u        ; IBX diode
+XM6   pb   IBX  VSS  VSS sg13_lv_nmos w=4u   l=10u        ; 1:1 into the PMOS diode
+XM7   pb   pb   VDD  VDD sg13_lv_pmos w=12u  l=8u   ng=3  ; three units, 3:2 to each tail
 
 * input pair, Z = gm1 (P - N)
-XM1   d1   P    sp   VDD sg13_lv_pmos w=8u   l=8u    ; IC 0.2 to 0.7 over the code range
-XM2   Z    N    sp   VDD sg13_lv_pmos w=8u   l=8u    ; matched to XM1
-XM3   d1   d1   VSS  VSS sg13_lv_nmos w=1u   l=10u   ; narrow load: VGS near V1, small offset
-XM4   Z    d1   VSS  VSS sg13_lv_nmos w=1u   l=10u   ; mirror of XM3
+* TAIL is the pair's common source. The DAC sources the tail current into it
+* from VDD, so the supply carries that current once.
+XM1   d1   P    TAIL VDD sg13_lv_pmos w=8u   l=8u   ng=2  ; IC 0.2 to 0.7 over the code range
+XM2   Z    N    TAIL VDD sg13_lv_pmos w=8u   l=8u   ng=2  ; matched to XM1
+XM3   d1   d1   VSS  VSS sg13_lv_nmos w=1u   l=10u        ; narrow load: VGS near V1, small offset
+XM4   Z    d1   VSS  VSS sg13_lv_nmos w=1u   l=10u        ; mirror of XM3
 
 * X+ pair, XP = +gx (Z - REF)
-XM10  d10  Z    s10  VDD sg13_lv_pmos w=1u   l=10u   ; VSG 0.25 V at ff_hot over a 150 mV swing
-XM11  XP   REF  s11  VDD sg13_lv_pmos w=1u   l=10u   ; matched to XM10
-XR10  s10  s11  VSS      rhigh        w=0.5u l=100u  ; 0.3 Mohm, light degeneration
-XM12  s10  pb   VDD  VDD sg13_lv_pmos w=4u   l=8u    ; split tail, 13.7 nA
-XM13  s11  pb   VDD  VDD sg13_lv_pmos w=4u   l=8u    ; split tail, 13.7 nA
-XM14a d10m d10  VSS  VSS sg13_lv_nmos w=0.3u l=10u   ; stacked load: diode sits near V1,
-XM14b d10  d10  d10m VSS sg13_lv_nmos w=0.3u l=10u   ; so the mirror adds little offset
-XM15a XPm  d10  VSS  VSS sg13_lv_nmos w=0.3u l=10u   ; mirror of XM14
+XM10  d10  Z    s10  VDD sg13_lv_pmos w=1u   l=10u  ng=2  ; VSG 0.25 V at ff_hot over a 150 mV swing
+XM11  XP   REF  s11  VDD sg13_lv_pmos w=1u   l=10u  ng=2  ; matched to XM10
+XR10  s10  s11  VSS      rhigh        w=0.5u l=100u       ; 0.3 Mohm, light degeneration
+XM12  s10  pb   VDD  VDD sg13_lv_pmos w=8u   l=8u   ng=2  ; split tail, 13.7 nA
+XM13  s11  pb   VDD  VDD sg13_lv_pmos w=8u   l=8u   ng=2  ; split tail, 13.7 nA
+XM14a d10m d10  VSS  VSS sg13_lv_nmos w=0.3u l=10u        ; stacked load: diode sits near V1,
+XM14b d10  d10  d10m VSS sg13_lv_nmos w=0.3u l=10u        ; so the mirror adds little offset
+XM15a XPm  d10  VSS  VSS sg13_lv_nmos w=0.3u l=10u        ; mirror of XM14
 XM15b XP   d10  XPm  VSS sg13_lv_nmos w=0.3u l=10u
 
 * X- pair, XN = -gx (Z - REF)
-XM20  XN   Z    s20  VDD sg13_lv_pmos w=1u   l=10u   ; as XM10
-XM21  d21  REF  s21  VDD sg13_lv_pmos w=1u   l=10u   ; matched to XM20
-XR20  s20  s21  VSS      rhigh        w=0.5u l=100u  ; as XR10
-XM22  s20  pb   VDD  VDD sg13_lv_pmos w=4u   l=8u    ; split tail, 13.7 nA
-XM23  s21  pb   VDD  VDD sg13_lv_pmos w=4u   l=8u    ; split tail, 13.7 nA
-XM24a d21m d21  VSS  VSS sg13_lv_nmos w=0.3u l=10u   ; stacked load, as XM14
+XM20  XN   Z    s20  VDD sg13_lv_pmos w=1u   l=10u  ng=2  ; as XM10
+XM21  d21  REF  s21  VDD sg13_lv_pmos w=1u   l=10u  ng=2  ; matched to XM20
+XR20  s20  s21  VSS      rhigh        w=0.5u l=100u       ; as XR10
+XM22  s20  pb   VDD  VDD sg13_lv_pmos w=8u   l=8u   ng=2  ; split tail, 13.7 nA
+XM23  s21  pb   VDD  VDD sg13_lv_pmos w=8u   l=8u   ng=2  ; split tail, 13.7 nA
+XM24a d21m d21  VSS  VSS sg13_lv_nmos w=0.3u l=10u        ; stacked load, as XM14
 XM24b d21  d21  d21m VSS sg13_lv_nmos w=0.3u l=10u
-XM25a XNm  d21  VSS  VSS sg13_lv_nmos w=0.3u l=10u   ; mirror of XM24
+XM25a XNm  d21  VSS  VSS sg13_lv_nmos w=0.3u l=10u        ; mirror of XM24
 XM25b XN   d21  XNm  VSS sg13_lv_nmos w=0.3u l=10u
 
 .ends vdta

@@ -42,19 +42,30 @@ module neeso_cal (
     // --------------------------------------------------------------------
 
     logic       reset_n;
+    logic       gate_open;
     logic       gclk;
     logic [1:0] release_sync;
     logic       released;
 
-    assign reset_n  = en & rdy;
-    assign released = release_sync[1];
+    // always_comb runs once at time zero after the flip-flops have started,
+    // so a reset held low from power-up reaches them as an edge. With the
+    // gate closed in reset there is no clock edge to clear them instead.
+    always_comb reset_n = en & rdy;
+
+    assign released  = release_sync[1];
+
+    // The gate closes while the reset is asserted as well as after DONE, so
+    // no flip-flop is clocked in power-down. It opens on the asynchronous
+    // reset_n, not on the synchronised release, because the release
+    // synchroniser itself needs the gated clock.
+    assign gate_open = reset_n & ~done;
 
     // The kit's integrated clock gate is instantiated by hand because its
     // Liberty marks it dont_use. CLK must reach no other pin.
     sg13g2_lgcp_1 clock_gate (
         .GCLK (gclk),
         .CLK  (clk),
-        .GATE (~done)
+        .GATE (gate_open)
     );
 
     always_ff @(posedge gclk or negedge reset_n)

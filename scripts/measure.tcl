@@ -7,7 +7,8 @@ package provide neeso::measure 1.0
 
 namespace eval ::neeso::measure {
     namespace export read_raw vector crossings frequency amplitude thd \
-        harmonics event_time worst level_at window start_time bench_raw bench_vdd
+        harmonics event_time worst level_at window start_time bench_raw bench_vdd \
+        growth_rate
 }
 
 # ----------------------------------------------------------------------------
@@ -366,4 +367,55 @@ proc ::neeso::measure::worst {values sense} {
         }
     }
     return [list $bestName [dict get $values $bestName]]
+}
+
+# Exponential growth rate of an oscillation about level, in 1/s: a
+# least-squares line through ln(peak) of each half cycle (between crossings
+# of level after from) whose peak lies between low and high. Negative for a
+# decaying oscillation. Returns a dict rate, peaks (the number fitted),
+# first and last (the times of the first and last fitted peak).
+proc ::neeso::measure::growth_rate {times values level from low high} {
+    if {$low <= 0 || $high <= $low} {
+        error "growth band must satisfy 0 < low < high, not $low to $high"
+    }
+    set edges [crossings $times $values $level both $from]
+    set peakTimes {}
+    set peaks {}
+    set index 0
+    foreach begin [lrange $edges 0 end-1] end [lrange $edges 1 end] {
+        set peak 0.0
+        set peakTime $begin
+        while {$index < [llength $times] && [lindex $times $index] < $begin} {
+            incr index
+        }
+        for {set i $index} {$i < [llength $times] && [lindex $times $i] <= $end} {incr i} {
+            set deviation [expr {abs([lindex $values $i] - $level)}]
+            if {$deviation > $peak} {
+                set peak $deviation
+                set peakTime [lindex $times $i]
+            }
+        }
+        if {$peak >= $low && $peak <= $high} {
+            lappend peakTimes $peakTime
+            lappend peaks [expr {log($peak)}]
+        }
+    }
+    set count [llength $peaks]
+    if {$count < 4} {
+        error "$count half cycles peak between $low and $high after $from, 4 needed"
+    }
+    set meanT 0.0
+    set meanP 0.0
+    foreach t $peakTimes p $peaks {
+        set meanT [expr {$meanT + $t / $count}]
+        set meanP [expr {$meanP + $p / $count}]
+    }
+    set stt 0.0
+    set stp 0.0
+    foreach t $peakTimes p $peaks {
+        set stt [expr {$stt + ($t - $meanT) ** 2}]
+        set stp [expr {$stp + ($t - $meanT) * ($p - $meanP)}]
+    }
+    return [dict create rate [expr {$stp / $stt}] peaks $count \
+        first [lindex $peakTimes 0] last [lindex $peakTimes end]]
 }

@@ -246,4 +246,56 @@ test raw-missing-2 {a missing variable fails} -body {
     vector [read_raw [file join $scratch sine_ascii.raw]] v(b)
 } -returnCodes error -match glob -result {*no variable v(b)*}
 
+# ----------------------------------------------------------------------------
+# Growth rate
+# ----------------------------------------------------------------------------
+
+# A sine about 0.4 V whose envelope is a0 exp(rate t), 50 kHz.
+proc envelope_sine {rate a0 stop {samplesPerCycle 200}} {
+    set pi [expr {acos(-1)}]
+    set times {}
+    set values {}
+    set count [expr {int($stop * 50e3 * $samplesPerCycle)}]
+    for {set k 0} {$k <= $count} {incr k} {
+        set t [expr {$k / (50e3 * $samplesPerCycle)}]
+        lappend times $t
+        lappend values [expr {0.4 + $a0 * exp($rate * $t) * sin(2 * $pi * 50e3 * $t)}]
+    }
+    return [list $times $values]
+}
+
+test growth-1 {a growing sine gives its rate} -body {
+    lassign [envelope_sine 2.0e4 1e-4 300e-6] t v
+    set rate [dict get [growth_rate $t $v 0.4 0 2e-4 5e-2] rate]
+    near $rate 2.0e4 200
+} -result 1
+
+test growth-2 {a decaying sine gives a negative rate} -body {
+    lassign [envelope_sine -1.0e4 2e-2 300e-6] t v
+    set rate [dict get [growth_rate $t $v 0.4 0 1e-4 5e-2] rate]
+    near $rate -1.0e4 100
+} -result 1
+
+test growth-3 {only peaks inside the band are fitted} -body {
+    lassign [envelope_sine 2.0e4 1e-4 300e-6] t v
+    set result [growth_rate $t $v 0.4 0 1e-3 1e-2]
+    list [near [dict get $result rate] 2.0e4 200] \
+        [expr {[dict get $result peaks] >= 8 && [dict get $result peaks] <= 12}]
+} -result {1 1}
+
+test growth-4 {a rate twice as fast is told apart} -body {
+    lassign [envelope_sine 4.0e4 1e-4 150e-6] t v
+    set rate [dict get [growth_rate $t $v 0.4 0 2e-4 5e-2] rate]
+    near $rate 4.0e4 400
+} -result 1
+
+test growth-5 {a flat line fails} -body {
+    set t {0 1e-5 2e-5 3e-5}
+    growth_rate $t {0.4 0.4 0.4 0.4} 0.4 0 1e-4 1e-2
+} -returnCodes error -match glob -result {0 half cycles*}
+
+test growth-6 {a band with low above high fails} -body {
+    growth_rate {0 1} {0 1} 0 0 1e-2 1e-3
+} -returnCodes error -match glob -result {growth band*}
+
 cleanupTests

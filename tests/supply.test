@@ -78,12 +78,180 @@ test supply-7 {a flat output is an error, not a figure} -body {
 } -returnCodes error -match glob -result {*rising edges*}
 
 # ----------------------------------------------------------------------------
+# Quiet supply current
+# ----------------------------------------------------------------------------
+
+# a supply branch current of -(mean + slope * t), sampled every 0.5 us
+proc steady {duration mean {slope 0}} {
+    set times {}
+    set idd {}
+    for {set k 0} {$k * 0.5e-6 <= $duration + 1e-12} {incr k} {
+        set t [expr {$k * 0.5e-6}]
+        lappend times $t
+        lappend idd [expr {-($mean + $slope * $t)}]
+    }
+    return [list $times $idd]
+}
+
+test quiet-1 {a steady current of 3 nA reads 3 nA with no drift} -body {
+    lassign [steady 200e-6 3e-9] times idd
+    set result [quiet_supply $times $idd 100e-6 200e-6]
+    list [near [dict get $result idd] 3e-9 1e-15] [expr {[dict get $result drift] < 1e-9}]
+} -result {1 1}
+
+test quiet-2 {a current rising from 2 to 4 nA over the window drifts by a third} -body {
+    lassign [steady 200e-6 0 2e-5] times idd
+    set result [quiet_supply $times $idd 100e-6 200e-6]
+    list [near [dict get $result idd] 3e-9 1e-11] [near [dict get $result drift] [expr {1.0 / 3}] 0.01]
+} -result {1 1}
+
+test quiet-3 {a window past the end of the run is an error} -body {
+    lassign [steady 200e-6 3e-9] times idd
+    quiet_supply $times $idd 300e-6 400e-6
+} -returnCodes error -match glob -result {too few samples*}
+
+# ----------------------------------------------------------------------------
+# DAC code from the bit voltages
+# ----------------------------------------------------------------------------
+
+test code-1 {bit voltages give codes, CODE0 first} -body {
+    code_trace {{0 1.2 0} {0 0 1.2} {0 1.2 1.2} {0 0 1.2} {0 0 1.2} {1.2 1.2 1.2}} 0.6
+} -result {32 37 62}
+
+test code-2 {bits of unequal length are an error} -body {
+    code_trace {{0 1.2} {0} {0 0} {0 0} {0 0} {0 0}} 0.6
+} -returnCodes error -result {the code bits have unequal lengths}
+
+test code-3 {five bits are an error} -body {
+    code_trace {{0} {0} {0} {0} {0}} 0.6
+} -returnCodes error -result {six code bits are needed, not 5}
+
+test held-1 {the code after a time is the one held to the end} -body {
+    held_code {0 1e-6 2e-6 3e-6} {32 16 23 23} 1.5e-6
+} -result 23
+
+test held-2 {a code that changes after the time is an error naming both} -body {
+    held_code {0 1e-6 2e-6 3e-6} {32 23 23 22} 0.5e-6
+} -returnCodes error -match glob -result {*not steady*: 23 22}
+
+test held-3 {the same change in the other order is an error too} -body {
+    held_code {0 1e-6 2e-6 3e-6} {32 22 22 23} 0.5e-6
+} -returnCodes error -match glob -result {*not steady*: 22 23}
+
+# ----------------------------------------------------------------------------
+# Runs side by side
+# ----------------------------------------------------------------------------
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] supply_test_[pid]]
+file mkdir $scratch
+set tclsh [info nameofexecutable]
+
+proc job {name script} {
+    global scratch tclsh
+    set path [file join $scratch $name.tcl]
+    set handle [open $path w]
+    puts $handle $script
+    close $handle
+    return [list $name [list $tclsh $path] [file join $scratch $name.log]]
+}
+
+proc slurp {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+test jobs-1 {two one-second jobs run side by side} -body {
+    set started [clock milliseconds]
+    set results [run_jobs [list [job first {after 1000; puts first}] [job second {after 1000; puts second}]]]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    list [lindex [dict get $results first] 0] [lindex [dict get $results second] 0] \
+        [expr {$seconds < 1.8}] [string trim [slurp [file join $scratch first.log]]]
+} -result {ok ok 1 first}
+
+test jobs-2 {a failing job is named with its exit code and the other still ends} -body {
+    set results [run_jobs [list [job good {after 300; puts done}] [job bad {puts stderr broken; exit 3}]]]
+    list [lindex [dict get $results good] 0] [lindex [dict get $results bad] 0] \
+        [string trim [slurp [file join $scratch bad.log]]]
+} -result {ok {exit code 3} broken}
+
+test jobs-3 {a program that does not exist is a failure} -body {
+    set results [run_jobs [list [list missing {no_such_program_here} [file join $scratch missing.log]]]]
+    string match "cannot start*" [lindex [dict get $results missing] 0]
+} -result 1
+
+# ----------------------------------------------------------------------------
+# ngspice logs
+# ----------------------------------------------------------------------------
+
+test log-1 {a stopped transient is found} -body {
+    log_errors "Reference value : 1e-6\ndoAnalyses: TRAN:  Timestep too small; trouble with en\n"
+} -result {{doAnalyses: TRAN:  Timestep too small; trouble with en}}
+
+test log-2 {a clean log has no errors} -body {
+    log_errors "No. of Data Rows : 46720\nNote: Simulation executed from .control section\n"
+} -result {}
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+test deck-1 {the disabled deck holds EN low from the start} -body {
+    set text [disabled_deck /h.spi /n.spice /core.spice 32 200e-6 d.raw {time i(Vdd)}]
+    list [regexp -line {^Ven\s+en_in\s+0\s+0$} $text] [string match *PWL(0*10u* $text] \
+        [regexp -line {^Rc5\s+CODE5\s+hi} $text]
+} -result {1 0 1}
+
+set source [file join $scratch calibration.sp]
+proc calibration_source {image} {
+    global source
+    set handle [open $source w]
+    puts $handle "NEESO calibration
+* comment with \$ROOT
+.include top/neeso_top.spice
+.include \$PDK_ROOT/lib/cells.spice
+.model neeso_cal_cosim d_cosim simulation=\"ivlng\" delay=250p
++ sim_args=\[$image\]
+Vdd VDD 0 {vdd}
+.control
+save time v(OUT)
+tran 0.1u 2.5m 0 20n
+write calibration.raw
+.endc
+.end"
+    close $handle
+}
+
+test deck-2 {the calibration deck keeps the circuit and replaces the control block} -body {
+    calibration_source {"$ROOT/build/logic/neeso_cal.vvp"}
+    set text [calibration_deck $source /h.spi /n.spice /w/logic.vvp /kit 1.2 500e-6 2.5e-3 s.raw]
+    list [lindex [split $text \n] 0] \
+        [string match "*.include [file join $root top neeso_top.spice]\n*" $text] \
+        [string match "*.include /kit/lib/cells.spice\n*" $text] \
+        [expr {[string first {sim_args=["/w/logic.vvp"]} $text] > 0}] \
+        [string match "*stop when v(DONE) > 0.6\n*" $text] \
+        [string match "*calibration.raw*" $text] [string match "*write s.raw*" $text]
+} -result {{NEESO calibration} 1 1 1 1 0 1}
+
+test deck-3 {a calibration bench that does not name the logic image is an error} -body {
+    calibration_source {"/elsewhere/neeso_cal.vvp"}
+    calibration_deck $source /h.spi /n.spice /w/logic.vvp /kit 1.2 500e-6 2.5e-3 s.raw
+} -returnCodes error -match glob -result {*does not name the logic image once}
+
+test deck-4 {a missing calibration bench is an error} -body {
+    calibration_deck [file join $scratch none.sp] /h.spi /n.spice /w/logic.vvp /kit 1.2 500e-6 2.5e-3 s.raw
+} -returnCodes error -match glob -result {couldn't open*}
+
+file delete -force $scratch
+
+# ----------------------------------------------------------------------------
 # Figure lines
 # ----------------------------------------------------------------------------
 
 test figures-1 {name = number lines give a dict} -body {
-    read_figures "logic_clocked_na = 41.20\nlogic_leakage_na = 12.5\n"
-} -result {logic_clocked_na 41.20 logic_leakage_na 12.5}
+    read_figures "logic_disabled_na = 31.5\nlogic_clocked_na = 41.20\nlogic_leakage_na = 12.5\n"
+} -result {logic_disabled_na 31.5 logic_clocked_na 41.20 logic_leakage_na 12.5}
 
 test figures-2 {a line that is no figure is an error} -body {
     read_figures "logic_clocked_na = 41.20\nngspice: warning\n"

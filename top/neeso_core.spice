@@ -11,13 +11,13 @@ XDAC  NBIAS CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 EN TAIL VDD VSS dac
 
 * gm-C loop, V1 = OUT
 XV1   V2  REF OUT OUT V2 REF TAIL IBX1 VDD VSS vdta
-XV2   VDD VDD OUT OUT V2 REF VDD  IBX2 VDD VSS vdta
+XV2   VDD VDD OUT OUT V2 REF VDD  IBX2 VDD VSS vdta   ; pair and tail off at VDD
 XC1   OUT VSS cap_c1
 XC2   V2  VSS cap_c2
 XR1   OUT VCM VSS rhigh w=0.5u l=513u   ; 1.52 Mohm, E = Gs R1 about 1.25
 
 * start-up and squaring
-XKICK BRDY OUT VDD VSS kick
+XKICK BRDY OUT V2 REF VDD VSS kick
 XCMP  OUT REF CMP_EN ICMP CMP_OUT VDD VSS comparator
 
 * wire-load estimates

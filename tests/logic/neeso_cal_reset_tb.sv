@@ -31,6 +31,10 @@ module neeso_cal_reset_tb;
     int failures        = 0;
     int unknown_outputs = 0;
 
+    // clock edges seen while the reset is asserted
+    int reset_clk_edges  [UNITS];
+    int reset_gclk_edges [UNITS];
+
     always #(CLK_PERIOD_NS / 2.0) clk = ~clk;
 
     for (genvar unit = 0; unit < UNITS; unit++) begin : units
@@ -50,6 +54,19 @@ module neeso_cal_reset_tb;
             .cmp_en (cmp_en[unit]),
             .osc    (osc[unit])
         );
+
+        // Any gated clock edge while EN or RDY is low is a failure, an edge
+        // to or from X included, because posedge counts those too.
+        always @(posedge dut.gclk)
+            if (en[unit] !== 1'b1 || rdy[unit] !== 1'b1) begin
+                reset_gclk_edges[unit]++;
+                if (reset_gclk_edges[unit] == 1)
+                    $display("FAIL unit %0d first gated clock edge in reset at %0t (EN %b RDY %b)",
+                             unit, $time, en[unit], rdy[unit]);
+            end
+
+        always @(posedge clk)
+            if (en[unit] !== 1'b1 || rdy[unit] !== 1'b1) reset_clk_edges[unit]++;
     end
 
     // ------------------------------------------------------------------------
@@ -179,6 +196,12 @@ module neeso_cal_reset_tb;
         #6.0e6;
         for (int unit = 0; unit < 3; unit++)
             check(finished_well(unit), $sformatf("unit %0d calibration", unit));
+
+        // units 1 to 4 each spend some clock cycles in reset
+        for (int unit = 1; unit < UNITS; unit++)
+            check(reset_clk_edges[unit] > 0 && reset_gclk_edges[unit] == 0,
+                  $sformatf("unit %0d gated clock still over %0d clock cycles in reset (%0d edges)",
+                            unit, reset_clk_edges[unit], reset_gclk_edges[unit]));
         sample_unknowns();
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("failures = %0d", failures);

@@ -1,0 +1,14 @@
+# ----------------------------------------------------------------------------
+# cap_c2.tcl    C2, one cap_cmim with its port leads
+# ----------------------------------------------------------------------------
+
+set width      64.5
+set length     64.5
+set leadWidth  2.0
+set leadLength 2.0
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+layout::build cap_c2 {
+    layout::mim_cell $width $length $leadWidth $leadLength
+}

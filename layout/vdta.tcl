@@ -1,0 +1,489 @@
+# ----------------------------------------------------------------------------
+# vdta.tcl    VDTA, matched rows of kit devices wired by hand
+# ----------------------------------------------------------------------------
+
+# Finger sizes in um. A device with ng fingers in the schematic is drawn as ng
+# fingers of w/ng, and XM3 to XM6 as two halves, so LVS merges them back.
+set tailW    4.0     ;# XM7, XM12, XM13, XM22, XM23
+set tailL    8.0
+set pairW    4.0     ;# XM1, XM2
+set pairL    8.0
+set xW       0.5     ;# XM10, XM11, XM20, XM21
+set xL       10.0
+set loadW    0.5     ;# XM3, XM4
+set loadL    10.0
+set refW     2.0     ;# XM5, XM6
+set refL     10.0
+set stackW   0.3     ;# XM14a to XM25b
+set stackL   10.0
+set resW     0.5     ;# XR10, XR20, two series segments each
+set resL     100.0
+
+# wiring
+set wire     0.3     ;# every routed wire and via pad
+set pitch    0.6     ;# track pitch in the channels
+set margin   0.6     ;# device edge to the first track
+set gap      0.6     ;# diffusion gap between islands of one row
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# ----------------------------------------------------------------------------
+# Drawing primitives
+# ----------------------------------------------------------------------------
+
+proc snap {value} {
+    format %.3f [expr {round($value * 200.0) / 200.0}]
+}
+
+proc box_at {layer x1 y1 x2 y2} {
+    layout::rect $layer [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
+        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
+}
+
+# Vias are painted last, so that no later wire paints over a cut.
+set vias {}
+
+proc pad {layer x y} {
+    lappend ::vias [list $layer $x $y]
+}
+
+proc draw_vias {} {
+    set half [expr {$::wire / 2.0}]
+    foreach via $::vias {
+        lassign $via layer x y
+        box_at $layer [expr {$x - $half}] [expr {$y - $half}] \
+            [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+# Every M2 and M4 segment is kept with its net, so that a short between two
+# of them stops the build instead of reaching LVS.
+set segments {}
+
+proc vwire {layer x y1 y2 net} {
+    set half [expr {$::wire / 2.0}]
+    box_at $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+    lappend ::segments [list $layer $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}] $net]
+}
+
+proc hwire {layer y x1 x2} {
+    set half [expr {$::wire / 2.0}]
+    box_at $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+proc check_segments {} {
+    set clear [expr {$::wire + 0.21}]
+    set count [llength $::segments]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $::segments $i] layer x y1 y2 net
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $::segments $j] otherLayer otherX otherY1 otherY2 otherNet
+            if {$layer ne $otherLayer || $net eq $otherNet} continue
+            if {abs($x - $otherX) < $clear && $y1 < $otherY2 + $clear && $otherY1 < $y2 + $clear} {
+                error "$layer of $net at x = $x runs into $otherNet at x = $otherX"
+            }
+        }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Kit devices
+# ----------------------------------------------------------------------------
+
+# Fingers carry their own top and bottom gate contacts and no gate ring, so
+# each gate is wired to its own net.
+proc mos {device w l nf} {
+    magic::gencell_makecell sg13g2::$device w $w l $l nf $nf m 1 \
+        guard 0 gate_ring 0 conn_gates 0 viagate 0 topc 1 botc 1 doports 0
+}
+
+proc place {cell x y {orient 0}} {
+    box values 0 0 0 0
+    getcell $cell $orient child 0 0 parent [snap $x]um [snap $y]um
+}
+
+# A row of diffusion islands, each of nf fingers, centred on x0. Returns the
+# x of every source or drain column and of every gate, left to right.
+proc mos_row {device w l islands x0 y} {
+    set fingerPitch [expr {$l + 0.38}]
+    set left [expr {$x0 - [row_width $l $islands] / 2.0}]
+    set columns {}
+    set gates {}
+    foreach nf $islands {
+        set center [expr {$left + 0.15 + $nf * $fingerPitch / 2.0}]
+        place [mos $device $w $l $nf] $center $y
+        for {set k 0} {$k <= $nf} {incr k} {
+            lappend columns [expr {$center + ($k - $nf / 2.0) * $fingerPitch}]
+        }
+        for {set k 0} {$k < $nf} {incr k} {
+            lappend gates [expr {$center + ($k + 0.5 - $nf / 2.0) * $fingerPitch}]
+        }
+        set left [expr {$left + $nf * $fingerPitch + 0.3 + $::gap}]
+    }
+    return [list $columns $gates]
+}
+
+# ----------------------------------------------------------------------------
+# Channels and tracks
+# ----------------------------------------------------------------------------
+
+# Horizontal Metal3 tracks run in the channels between rows. Metal2 stubs
+# rise from the devices to them, and Metal4 links join one net's tracks
+# across rows.
+proc tracks {channel yFirst direction nets} {
+    set y $yFirst
+    foreach net $nets {
+        set ::track($channel,$net) $y
+        set y [expr {$y + $direction * $::pitch}]
+    }
+    return [expr {$y - $direction * $::pitch}]
+}
+
+proc reach {channel net x} {
+    lappend ::reached($channel,$net) $x
+}
+
+# A supply stub that crosses its tap strip on the way to the track is
+# tied to the strip there.
+proc tie {x channel net} {
+    if {[info exists ::tie($channel,$net)]} {
+        pad via1 $x $::tie($channel,$net)
+    }
+}
+
+# source or drain column to its track
+proc column {x yRow channel net} {
+    set yTrack $::track($channel,$net)
+    vwire m2 $x $yRow $yTrack $net
+    pad via2 $x $yTrack
+    tie $x $channel $net
+    reach $channel $net $x
+}
+
+# gate contact to its track
+proc gate {x yPad channel net} {
+    set yTrack $::track($channel,$net)
+    pad via1 $x $yPad
+    vwire m2 $x $yPad $yTrack $net
+    pad via2 $x $yTrack
+    tie $x $channel $net
+    reach $channel $net $x
+}
+
+# Columns of one row. Route maps a net to its channel, and "*" to the
+# channel of every other net. A column with no net gets a Metal2 pad,
+# because the generator's own strip is too small to stand alone.
+proc wire_columns {columns nets yRow route} {
+    foreach x $columns net $nets {
+        if {$net eq ""} {
+            box_at m2 [expr {$x - 0.15}] [expr {$yRow - 0.3}] \
+                [expr {$x + 0.15}] [expr {$yRow + 0.3}]
+        } elseif {[dict exists $route $net]} {
+            column $x $yRow [dict get $route $net] $net
+        } else {
+            column $x $yRow [dict get $route *] $net
+        }
+    }
+}
+
+# Gates by finger, from the top or bottom contact row. An empty net
+# leaves the finger to another call or to a bus.
+proc wire_gates {gates nets yRow w side channel} {
+    set offset [pad_offset $w]
+    set yPad [expr {$side eq "top" ? $yRow + $offset : $yRow - $offset}]
+    foreach x $gates net $nets {
+        if {$net ni {"" bus}} {
+            gate $x $yPad $channel $net
+        }
+    }
+}
+
+# Metal1 across the gate contacts of fingers first to last
+proc gate_bus {gates first last yPad} {
+    box_at m1 [lindex $gates $first] [expr {$yPad - 0.08}] \
+        [lindex $gates $last] [expr {$yPad + 0.08}]
+}
+
+proc row_width {l islands} {
+    set width [expr {$::gap * ([llength $islands] - 1)}]
+    foreach nf $islands {
+        set width [expr {$width + $nf * ($l + 0.38) + 0.3}]
+    }
+    return $width
+}
+
+proc link {net x channels} {
+    set ys {}
+    foreach channel $channels {
+        set y $::track($channel,$net)
+        pad via3 $x $y
+        reach $channel $net $x
+        lappend ys $y
+    }
+    set ys [lsort -real $ys]
+    vwire m4 $x [lindex $ys 0] [lindex $ys end] $net
+}
+
+proc draw_tracks {} {
+    foreach key [array names ::reached] {
+        set xs [lsort -real $::reached($key)]
+        hwire m3 $::track($key) [lindex $xs 0] [lindex $xs end]
+    }
+}
+
+# The label sits on the track between its two westmost vias.
+proc port {name index channel} {
+    set xs [lsort -real $::reached($channel,$name)]
+    set x [expr {([lindex $xs 0] + [lindex $xs 1]) / 2.0}]
+    set y $::track($channel,$name)
+    set half [expr {$::wire / 2.0}]
+    layout::pin $name $index m3 [snap [expr {$x - 0.1}]] [snap [expr {$y - $half}]] \
+        [snap [expr {$x + 0.1}]] [snap [expr {$y + $half}]]
+}
+
+# Tap strip of one contact row along x1 to x2
+proc tap {diffusion contact x1 x2 y} {
+    box_at $diffusion [expr {$x1 - 0.07}] [expr {$y - 0.15}] \
+        [expr {$x2 + 0.07}] [expr {$y + 0.15}]
+    box_at m1 [expr {$x1 - 0.05}] [expr {$y - 0.08}] \
+        [expr {$x2 + 0.05}] [expr {$y + 0.08}]
+    box_at $contact $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
+}
+
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+
+proc half_height {w} {
+    expr {$w / 2.0 + 0.37}
+}
+
+proc pad_offset {w} {
+    expr {$w / 2.0 + 0.22}
+}
+
+layout::build vdta {
+
+    # rows and channels, top to bottom
+    set yVddTop [expr {0.0}]
+    set yTapTop [expr {$yVddTop - $pitch}]
+    set yA      [expr {$yTapTop - 0.8 - [half_height $tailW]}]
+    set yLast   [tracks AB [expr {$yA - [half_height $tailW] - $margin}] -1 \
+                    {pb s10 s20 s21 s11 VDD}]
+    set yTapAB  [expr {$yLast - $pitch}]
+    set yB      [expr {$yTapAB - 0.8 - [half_height $xW]}]
+    set yLast   [tracks BC [expr {$yB - [half_height $xW] - $margin}] -1 \
+                    {d10 REF XP Z XN VDD d21}]
+    set yC      [expr {$yLast - $margin - [half_height $pairW]}]
+    set yLast   [tracks CE [expr {$yC - [half_height $pairW] - 1.6}] -1 \
+                    {P N TAIL Z d1 pb IBX}]
+    set yE      [expr {$yLast - $margin - [half_height $refW]}]
+    set yTapEF  [expr {$yE - [half_height $refW] - $margin}]
+    set yVssEF  [expr {$yTapEF - $pitch}]
+    set yLast   [tracks EF [expr {$yVssEF - $pitch}] -1 {d10 XP d21 XN}]
+    set yF      [expr {$yLast - $margin - [half_height $stackW]}]
+    set yTapBot [expr {$yF - [half_height $stackW] - $margin}]
+    set yVssBot [expr {$yTapBot - $pitch}]
+
+    set track(top,VDD) $yVddTop
+    set track(EF,VSS)  $yVssEF
+    set track(bot,VSS) $yVssBot
+    set tie(top,VDD)   $yTapTop
+    set tie(AB,VDD)    $yTapAB
+    set tie(EF,VSS)    $yTapEF
+    set tie(bot,VSS)   $yTapBot
+
+    # ------------------------------------------------------------------------
+    # Row A: PMOS diode and split tails
+    # ------------------------------------------------------------------------
+
+    # Eleven unit fingers on one diffusion. XM12/XM13 and XM22/XM23 each sit
+    # symmetric about the XM7 pair, and the third XM7 finger takes the odd
+    # place at the east end.
+    lassign [mos_row sg13_lv_pmos $tailW $tailL {12 1} 0.0 $yA] columns gates
+    wire_columns $columns {
+        VDD VDD s10 VDD s20 VDD pb VDD s21 VDD s11 VDD pb  VDD VDD
+    } $yA {VDD top * AB}
+    wire_gates $gates {VDD bus bus bus bus bus bus bus bus bus bus bus VDD} \
+        $yA $tailW top top
+    set yPad [expr {$yA - [pad_offset $tailW]}]
+    gate_bus $gates 1 11 $yPad
+    gate [lindex $gates 5] $yPad AB pb
+
+    # ------------------------------------------------------------------------
+    # Row B: degenerated X pairs
+    # ------------------------------------------------------------------------
+
+    # XM10 XM11 XM11 XM10 and XM20 XM21 XM21 XM20 between dummies. The two
+    # devices of a pair share no net, so every device is its own island.
+    lassign [mos_row sg13_lv_pmos $xW $xL {1 1 2 1 1 1 2 1 1} 0.0 $yB] columns gates
+    wire_columns $columns {
+        VDD VDD  s10 d10  XP s11 XP  d10 s10  VDD VDD
+        s20 XN  d21 s21 d21  XN s20  VDD VDD
+    } $yB {VDD AB s10 AB s11 AB s20 AB s21 AB * BC}
+    wire_gates $gates {VDD {} {} {} {} VDD {} {} {} {} VDD} $yB $xW top AB
+    wire_gates $gates {{} Z REF REF Z {} Z REF REF Z {}} $yB $xW bottom BC
+    set xWestB [expr {[lindex $columns 0] - 0.15}]
+    set xEastB [expr {[lindex $columns end] + 0.15}]
+
+    # ------------------------------------------------------------------------
+    # Row C: input pair and degeneration resistors
+    # ------------------------------------------------------------------------
+
+    # XM1 XM2 XM2 XM1 on one diffusion between dummy islands
+    set xPair -33.5
+    lassign [mos_row sg13_lv_pmos $pairW $pairL {1 4 1} $xPair $yC] columns gates
+    wire_columns $columns {VDD VDD  d1 TAIL Z TAIL d1  VDD VDD} $yC {VDD BC * CE}
+    wire_gates $gates {VDD {} {} {} {} VDD} $yC $pairW top BC
+    wire_gates $gates {{} P N N P {}} $yC $pairW bottom CE
+    set xPairEast [expr {[lindex $columns end] + 0.15}]
+
+    # Four strips of half length, XR10 XR20 XR20 XR10 from the south. The
+    # generator draws them upright, so the cell is turned a quarter.
+    set segment  [expr {$resL / 2.0}]
+    set resPitch [expr {$resW + 0.48}]
+    set xEnd     [expr {$segment / 2.0 + 0.24}]
+    set xLinks   [expr {$xPairEast + 2.0}]
+    set xRes     [expr {$xLinks + 3 * $pitch + 1.5 + $xEnd}]
+    set resistor [magic::gencell_makecell sg13g2::rhigh w $resW l $segment \
+                     nx 4 m 1 guard 0 bar 0 doports 0]
+    place $resistor $xRes $yC 90
+    set strips {}
+    for {set i 0} {$i < 4} {incr i} {
+        lappend strips [expr {$yC + ($i - 1.5) * $resPitch}]
+    }
+    set xWest [expr {$xRes - $xEnd}]
+    set xEast [expr {$xRes + $xEnd}]
+
+    # The generator's Metal2 at the resistor ends is short of the minimum
+    # area, so every end gets a larger pad.
+    foreach y $strips {
+        foreach x [list $xWest $xEast] {
+            box_at m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        }
+    }
+
+    # XR10 turns on Metal3 past the XR20 strips, XR20 on Metal2
+    foreach i {0 3} {
+        pad via2 $xEast [lindex $strips $i]
+    }
+    box_at m3 [expr {$xEast - 0.15}] [expr {[lindex $strips 0] - 0.15}] \
+        [expr {$xEast + 0.15}] [expr {[lindex $strips 3] + 0.15}]
+    box_at m2 [expr {$xEast - 0.15}] [expr {[lindex $strips 1] - 0.15}] \
+        [expr {$xEast + 0.15}] [expr {[lindex $strips 2] + 0.15}]
+
+    # resistor ends on Metal3 to their links
+    foreach i {0 1 2 3} net {s10 s20 s21 s11} {
+        set y [lindex $strips $i]
+        set track(R$i,$net) $y
+        pad via2 $xWest $y
+        reach R$i $net $xWest
+    }
+
+    # ------------------------------------------------------------------------
+    # Row E: NMOS mirrors
+    # ------------------------------------------------------------------------
+
+    # XM3 XM4 XM4 XM3 and XM5 XM6 XM6 XM5 between dummy islands
+    set xGroup [expr {([row_width $loadL {1 4 1}] + 1.0) / 2.0}]
+    foreach side {-1 1} w [list $loadW $refW] l [list $loadL $refL] \
+        diode {d1 IBX} out {Z pb} {
+        lassign [mos_row sg13_lv_nmos $w $l {1 4 1} [expr {$side * $xGroup}] $yE] \
+            columns gates
+        wire_columns $columns [list VSS VSS  $diode VSS $out VSS $diode  VSS VSS] \
+            $yE {VSS EF * CE}
+        wire_gates $gates {VSS {} {} {} {} VSS} $yE $w bottom EF
+        set yPad [expr {$yE + [pad_offset $w]}]
+        gate_bus $gates 1 4 $yPad
+        gate [lindex $gates 2] $yPad CE $diode
+        if {$side < 0} {
+            set xWestE [expr {[lindex $columns 0] - 0.15}]
+        } else {
+            set xEastE [expr {[lindex $columns end] + 0.15}]
+        }
+    }
+
+    # ------------------------------------------------------------------------
+    # Row F: stacked X loads
+    # ------------------------------------------------------------------------
+
+    # Each diode stack and its mirror stack share the VSS column, so the
+    # inner nodes d10m, XPm, d21m and XNm stay inside the diffusion. The
+    # columns of 0.3 um fingers get wider Metal1, because the generator's
+    # own falls short of the minimum area.
+    # The diode ends face the middle of the cell, next to their links.
+    foreach side {-1 1} nets {{XP {} VSS {} d10} {d21 {} VSS {} XN}} \
+        diode {d10 d21} finger {4 1} {
+        lassign [mos_row sg13_lv_nmos $stackW $stackL {1 4 1} [expr {$side * $xGroup}] $yF] \
+            columns gates
+        foreach x $columns {
+            box_at m1 [expr {$x - 0.25}] [expr {$yF - 0.105}] \
+                [expr {$x + 0.25}] [expr {$yF + 0.105}]
+        }
+        wire_columns $columns [list VSS VSS {*}$nets VSS VSS] $yF {VSS bot * EF}
+        wire_gates $gates {VSS {} {} {} {} VSS} $yF $stackW bottom bot
+        set yPad [expr {$yF + [pad_offset $stackW]}]
+        gate_bus $gates 1 4 $yPad
+        gate [lindex $gates $finger] $yPad EF $diode
+    }
+
+    # ------------------------------------------------------------------------
+    # Links between channels
+    # ------------------------------------------------------------------------
+
+    set xWestEdge [expr {min($xWestB, $xWestE) - 1.0}]
+    set xEastEdge [expr {max($xEastB, $xEastE) + 1.0}]
+
+    foreach x [list $xWestEdge $xEastEdge] {
+        link VDD $x {top AB BC}
+        link VSS $x {EF bot}
+    }
+    foreach i {0 1 2 3} net {s10 s20 s21 s11} {
+        link $net [expr {$xLinks + $i * $pitch}] [list AB R$i]
+    }
+    link pb  30.0  {AB CE}
+    link Z   -33.0 {BC CE}
+    link d10 -14.5 {BC EF}
+    link XP  -45.0 {BC EF}
+    link d21 14.5  {BC EF}
+    link XN  45.0  {BC EF}
+
+    check_segments
+    draw_tracks
+
+    # ------------------------------------------------------------------------
+    # Taps and wells
+    # ------------------------------------------------------------------------
+
+    set xTapWest [expr {$xWestEdge + 0.6}]
+    set xTapEast [expr {$xEastEdge - 0.6}]
+    tap nsd nsc $xTapWest $xTapEast $yTapTop
+    tap nsd nsc $xTapWest $xTapEast $yTapAB
+    tap psd psc $xTapWest $xTapEast $yTapEF
+    tap psd psc $xTapWest $xTapEast $yTapBot
+
+    set yWellBottom [expr {$yB - [half_height $xW] - 0.5}]
+    box_at nwell [expr {$xTapWest - 0.5}] [expr {$yTapTop + 0.7}] \
+        [expr {$xTapEast + 0.5}] $yWellBottom
+    box_at nwell [expr {$xTapWest - 0.5}] $yWellBottom \
+        [expr {$xPairEast + 0.6}] [expr {$yC - [half_height $pairW] - 0.6}]
+
+    # ------------------------------------------------------------------------
+    # Ports
+    # ------------------------------------------------------------------------
+
+    port P    1  CE
+    port N    2  CE
+    port Z    3  CE
+    port XP   4  BC
+    port XN   5  BC
+    port REF  6  BC
+    port TAIL 7  CE
+    port IBX  8  CE
+    port VDD  9  top
+    port VSS  10 bot
+
+    draw_vias
+}

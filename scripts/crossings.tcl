@@ -1,0 +1,357 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# crossings.tcl    block benches at the corner crossings
+# ----------------------------------------------------------------------------
+#
+# Usage: tclsh scripts/crossings.tcl ?output_folder? ?document?
+#        (defaults build/crossings and doc/crossings.rst)
+
+set root     [file dirname [file dirname [file normalize [info script]]]]
+set out      [expr {[llength $argv] > 0 ? [file normalize [lindex $argv 0]] : [file join $root build crossings]}]
+set document [expr {[llength $argv] > 1 ? [file normalize [lindex $argv 1]] : [file join $root doc crossings.rst]}]
+set parallel 2
+
+# ----------------------------------------------------------------------------
+# Crossings and benches
+# ----------------------------------------------------------------------------
+
+# name, process, vdd, temp, passives (typ leaves them at the model's typical),
+# and the words for the table
+set crossings {
+    {ss_0c_bcs    ss 1.08  0 bcs "ss, 1.08 V, 0 C, bcs passives"}
+    {ff_70c_1v08  ff 1.08 70 bcs "ff, 1.08 V, 70 C, bcs passives"}
+    {ff_70c_wcs   ff 1.32 70 wcs "ff, 1.32 V, 70 C, wcs passives"}
+    {ss_70c_wcs   ss 1.08 70 wcs "ss, 1.08 V, 70 C, wcs passives"}
+    {sf_27c       sf 1.2  27 typ "sf, 1.2 V, 27 C, typical passives"}
+    {fs_27c       fs 1.2  27 typ "fs, 1.2 V, 27 C, typical passives"}
+}
+
+# name, configuration lines, cores it takes, and what it shows. The core is
+# run at codes 0 and 63 with the bias block. benches/blocks/core_code.sp is
+# left out, because its bench bias is typed in for the three locked corners
+# and prints no figure.
+set benches {
+    {bias_start  {deck = "benches/blocks/bias_start.sp"} 1
+        "bias block start-up, VCM, REF and output currents"}
+    {vdta_gm     {deck = "benches/blocks/vdta_gm.sp"} 1
+        "VDTA transconductances at 0.5 V"}
+    {comparator  {deck = "benches/blocks/comparator.sp"} 1
+        "comparator trip points, delays and supply current"}
+    {core_codes  {command = "tclsh scripts/core_codes.tcl"
+                  cell    = ["dac", "vdta", "bias", "kick", "comparator", "cap_c1", "cap_c2"]} 2
+        "core at codes 0 and 63 with the bias block, comparator off"}
+}
+
+proc die {message} {
+    puts stderr "crossings: $message"
+    exit 1
+}
+
+proc read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc write_text {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# ----------------------------------------------------------------------------
+# Scratch configuration
+# ----------------------------------------------------------------------------
+
+# The project's configuration with a corner for each crossing and a bench for
+# each block. A crossing of process and passives cannot be reached from the
+# locked corners with --at, so the corners live in this scratch copy.
+proc scratch_configuration {source crossings benches} {
+    set text [read_text $source]
+    append text "\n# ----------------------------------------------------------------------------\n"
+    append text "# Crossings, written by scripts/crossings.tcl\n"
+    append text "# ----------------------------------------------------------------------------\n"
+    foreach crossing $crossings {
+        lassign $crossing name process vdd temp passives
+        append text "\n\[\[corner\]\]\n"
+        append text [format "%-8s= \"%s\"\n" name $name]
+        append text [format "%-8s= \"%s\"\n" process $process]
+        append text [format "%-8s= %s\n" vdd $vdd]
+        append text [format "%-8s= %s\n" temp $temp]
+        if {$passives ne "typ"} {
+            foreach kind {res cap hbt} {
+                append text [format "%-8s= \"%s\"\n" $kind $passives]
+            }
+        }
+    }
+    foreach bench $benches {
+        lassign $bench name lines
+        append text "\n\[\[bench\]\]\nname = \"$name\"\n"
+        foreach line [split $lines \n] {
+            append text "[string trim $line]\n"
+        }
+    }
+    return $text
+}
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+# Figures from the output of signoff sim: every "name = number" line of the
+# bench's own output and the summary line "bench corner: a=1, b=2".
+proc parse_figures {text bench corner} {
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[regexp "^$bench $corner: (.*)$" $line -> list]} {
+            foreach item [split $list ,] {
+                if {[regexp {^\s*(\w+)=(\S+)\s*$} $item -> name value]} {
+                    dict set figures $name $value
+                }
+            }
+        }
+    }
+    return $figures
+}
+
+# Runs each job, a list {key weight command log}, with at most parallel
+# cores busy. Returns a dict key -> {status seconds}.
+proc run_all {jobs parallel} {
+    set ::crossings_done {}
+    set busy 0
+    set running 0
+    set queue $jobs
+    while {[llength $queue] > 0 || $running > 0} {
+        while {[llength $queue] > 0} {
+            lassign [lindex $queue 0] key weight command log
+            if {$busy > 0 && $busy + $weight > $parallel} break
+            set queue [lrange $queue 1 end]
+            set output [open $log w]
+            if {[catch {open |[list {*}$command 2>@1] r} channel]} {
+                close $output
+                lappend ::crossings_done [list $key "cannot start: $channel" 0.0 0]
+                continue
+            }
+            incr busy $weight
+            incr running
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list collect $channel $output $key $weight [clock milliseconds]]
+        }
+        if {$running > 0} {
+            set count [llength $::crossings_done]
+            while {[llength $::crossings_done] == $count} { vwait ::crossings_done }
+            set weight [lindex $::crossings_done end 3]
+            incr busy -$weight
+            incr running -1
+        }
+    }
+    set results [dict create]
+    foreach entry $::crossings_done {
+        lassign $entry key status seconds
+        dict set results $key [list $status $seconds]
+    }
+    return $results
+}
+
+proc collect {channel output key weight started} {
+    puts -nonewline $output [read $channel]
+    flush $output
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
+    set status ok
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? "exit code [lindex $code 2]" : "failed: $message"}]
+    }
+    close $output
+    lappend ::crossings_done \
+        [list $key $status [expr {([clock milliseconds] - $started) / 1000.0}] $weight]
+}
+
+# The lines of a run's logs that tell why it stopped.
+proc stop_reasons {folder} {
+    set reasons {}
+    foreach log [glob -nocomplain -directory $folder -types f */*/*/*.log */*/*/*/*.log] {
+        foreach line [split [read_text $log] \n] {
+            if {[regexp -nocase {Timestep too small|simulation\(s\) aborted|^\s*Error\M|unknown subckt|can't find} $line]} {
+                lappend reasons "[file tail [file dirname $log]]/[file tail $log]: [string trim $line]"
+            }
+        }
+    }
+    return [lsort -unique $reasons]
+}
+
+# ----------------------------------------------------------------------------
+# Document
+# ----------------------------------------------------------------------------
+
+proc rst_table {header rows} {
+    set widths {}
+    foreach cell $header { lappend widths [string length $cell] }
+    foreach row $rows {
+        set index 0
+        foreach cell $row {
+            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
+            incr index
+        }
+    }
+    set rule [join [lmap width $widths {string repeat = $width}] "  "]
+    set lines [list $rule]
+    lappend lines [join [lmap cell $header width $widths {format %-*s $width $cell}] "  "]
+    lappend lines $rule
+    foreach row $rows {
+        lappend lines [string trimright [join [lmap cell $row width $widths {format %-*s $width $cell}] "  "]]
+    }
+    lappend lines $rule
+    return [join $lines \n]
+}
+
+proc heading {text mark} {
+    return "$text\n[string repeat $mark [string length $text]]\n"
+}
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+if {[auto_execok signoff] eq ""} { die "signoff not found" }
+cd $root
+file mkdir $out
+set configuration [file join $out neeso_crossings.toml]
+write_text $configuration [scratch_configuration [file join $root signoff neeso.toml] $crossings $benches]
+if {[catch {exec signoff validate $configuration 2>@1} message]} {
+    die "the scratch configuration is not valid: $message"
+}
+
+set jobs {}
+foreach bench $benches {
+    lassign $bench bench_name - weight
+    foreach crossing $crossings {
+        set corner [lindex $crossing 0]
+        set folder [file join $out runs $corner $bench_name]
+        lappend jobs [list $corner/$bench_name $weight \
+            [list signoff sim $configuration $bench_name --corner $corner --out $folder -j 1] \
+            [file join $out runs $corner.$bench_name.log]]
+    }
+}
+file mkdir [file join $out runs]
+set started [clock seconds]
+set results [run_all $jobs $parallel]
+
+# figures and stopped runs
+set failed {}
+foreach job $jobs {
+    lassign $job key - - log
+    lassign [split $key /] corner bench_name
+    lassign [dict get $results $key] status seconds
+    set text [read_text $log]
+    set figures($key) [parse_figures $text $bench_name $corner]
+    puts [format "crossings %-24s %s after %.0f s, %d figures" $key $status $seconds [dict size $figures($key)]]
+    if {$status ne "ok" || [dict size $figures($key)] == 0} {
+        set reasons [stop_reasons [file join $out runs $corner $bench_name]]
+        if {[llength $reasons] == 0} {
+            set reasons [list [string trim [lindex [split [string trim $text] \n] end]]]
+        }
+        lappend failed [list $key $status $reasons]
+    }
+}
+
+# git state of the run
+set commit "unknown"
+catch {set commit [exec git -C $root rev-parse --short HEAD]}
+set changes ""
+catch {
+    if {[exec git -C $root status --porcelain --untracked-files=no] ne ""} {
+        set changes " with local changes"
+    }
+}
+
+set rst ".. Generated by scripts/crossings.tcl (make crossings) from its run of\n"
+append rst "   [clock format $started -format {%Y-%m-%d %H:%M} -gmt 1] UTC on commit $commit$changes,\n"
+append rst "   run folder [file join {*}[lrange [file split $out] end-1 end]]. Every figure is from the schematic.\n\n"
+append rst "[string repeat = 26]\nNEESO corner crossings\n[string repeat = 26]\n\n"
+append rst "Each block's shortest bench is run once at six crossings of process, supply,\n"
+append rst "temperature and passives that the three locked corners do not reach. The\n"
+append rst "figures come from the schematic netlists with the wire-load estimates of\n"
+append rst "the core, simulated by signoff sim on a scratch configuration that adds the\n"
+append rst "crossings as corners. No limit is judged here.\n\n"
+
+append rst [heading "1. Crossings" =]
+append rst "\nThe crossings are listed in the following table.\n\n"
+set rows {}
+foreach crossing $crossings {
+    lassign $crossing name process vdd temp passives words
+    lappend rows [list $name $process $vdd $temp $passives]
+}
+append rst [rst_table {Crossing Process "VDD (V)" "Temp (C)" Passives} $rows]\n\n
+
+append rst [heading "2. Tuning range" =]
+append rst "\nThe following table gives the core frequency at codes 0 and 63 and whether\n"
+append rst "the range between them covers 49 to 51 kHz.\n\n"
+set rows {}
+foreach crossing $crossings {
+    set corner [lindex $crossing 0]
+    set values $figures($corner/core_codes)
+    set row [list $corner]
+    foreach name {freq_khz_code0 freq_khz_code63 amp_mv_code0 amp_mv_code63} {
+        lappend row [expr {[dict exists $values $name] ? [dict get $values $name] : "stopped"}]
+    }
+    if {[dict exists $values range_covers_band]} {
+        lappend row [expr {[dict get $values range_covers_band] ? "yes" : "no"}]
+    } else {
+        lappend row "not known"
+    }
+    lappend rows $row
+}
+append rst [rst_table {Crossing "f(0) kHz" "f(63) kHz" "V1 at 0 (mV)" "V1 at 63 (mV)" "Covers 49 to 51 kHz"} $rows]\n\n
+
+append rst [heading "3. Block figures" =]
+set section 0
+foreach bench $benches {
+    lassign $bench bench_name - - words
+    incr section
+    append rst "\n[heading "3.$section $bench_name" -]"
+    append rst "\nThe following table gives the figures that the $bench_name bench prints ($words).\n\n"
+    set names {}
+    foreach crossing $crossings {
+        foreach name [dict keys $figures([lindex $crossing 0]/$bench_name)] {
+            if {$name ni $names} { lappend names $name }
+        }
+    }
+    set rows {}
+    foreach name $names {
+        set row [list $name]
+        foreach crossing $crossings {
+            set values $figures([lindex $crossing 0]/$bench_name)
+            lappend row [expr {[dict exists $values $name] ? [dict get $values $name] : "-"}]
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] == 0} {
+        append rst "No run of this bench printed a figure.\n"
+    } else {
+        append rst [rst_table [concat Figure [lmap crossing $crossings {lindex $crossing 0}]] $rows]\n
+    }
+}
+
+append rst "\n[heading "4. Runs that stopped" =]"
+if {[llength $failed] == 0} {
+    append rst "\nEvery run finished and printed its figures.\n"
+} else {
+    append rst "\nThe following runs stopped or printed no figure, with the messages their logs\nhold.\n\n"
+    foreach entry $failed {
+        lassign $entry key status reasons
+        append rst "- $key ($status):\n"
+        foreach reason $reasons {
+            append rst "  ``$reason``\n"
+        }
+    }
+}
+
+write_text $document $rst
+puts "crossings: wrote $document"
+if {[llength $failed] > 0} {
+    puts "crossings: [llength $failed] of [llength $jobs] runs stopped or printed no figure"
+    exit 1
+}
