@@ -5,12 +5,11 @@
 TCLSH   ?= tclsh
 SIGNOFF ?= signoff
 MAGIC   ?= magic
-PYTHON  ?= $(PYTHON_EXE)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic layout test signoff ci demo clean
+.PHONY: all logic layout test signoff ci demo crossings mismatch clean
 
 all: logic
 
@@ -27,8 +26,8 @@ build/logic/neeso_cal.vvp: rtl/neeso_cal.sv scripts/logic_build.tcl
 # Layout
 # ----------------------------------------------------------------------------
 
-# Every layout/CELL.tcl but common.tcl draws one cell.
-LAYOUT_CELLS := $(filter-out common,$(basename $(notdir $(wildcard layout/*.tcl))))
+# Every layout/CELL.tcl but common.tcl and the gds_*.tcl helpers draws one cell.
+LAYOUT_CELLS := $(filter-out common gds_%,$(basename $(notdir $(wildcard layout/*.tcl))))
 LAYOUT_GDS   := $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 layout: $(LAYOUT_GDS)
@@ -39,16 +38,18 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@ || { echo "layout: $< wrote no $@"; exit 1; }
 
-doc/%.png: build/layout/%.gds layout/gds_post.py
-	$(PYTHON) layout/gds_post.py png $< $@ 600
+doc/%.png: build/layout/%.gds layout/gds_image.tcl scripts/rules.tcl
+	$(TCLSH) layout/gds_image.tcl $< $@ 600
 
-# Magic writes rhigh without its nSD and EXTBlock, which gds_post.py adds.
-build/layout/vdta.gds: layout/vdta.tcl layout/common.tcl layout/gds_post.py
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/vdta.tcl
-	$(PYTHON) layout/gds_post.py markers $@ || { rm -f $@; exit 1; }
+# Magic writes rhigh without its nSD and EXTBlock, which gds_markers.tcl adds.
+build/layout/vdta.gds: layout/vdta.tcl layout/common.tcl layout/gds_markers.tcl
+	@test -f $(MAGICRC) || { echo "layout: no Magic start-up file $(MAGICRC)"; exit 1; }
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/vdta.tcl < /dev/null
+	@test -s $@ || { echo "layout: layout/vdta.tcl wrote no $@"; exit 1; }
+	$(TCLSH) layout/gds_markers.tcl $@ || { rm -f $@; exit 1; }
 
-doc/vdta.png: build/layout/vdta.gds layout/gds_post.py
-	$(PYTHON) layout/gds_post.py png $< $@ 1200
+doc/vdta.png: build/layout/vdta.gds layout/gds_image.tcl scripts/rules.tcl
+	$(TCLSH) layout/gds_image.tcl $< $@ 1200
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -59,11 +60,35 @@ test: logic layout
 	$(TCLSH) scripts/logic_tests.tcl build/logic
 	$(TCLSH) scripts/rules.tcl $(LAYOUT_GDS)
 
+# Every configuration runs side by side. The whole circuit gets six of the 8
+# cores, because its whole-circuit decks set the wall time, and each block
+# configuration gets one.
+SIGNOFF_JOBS       ?= 1
+SIGNOFF_JOBS_neeso ?= 6
+SIGNOFF_LOGS       := build/signoff_logs
+signoff_name        = $(basename $(notdir $(1)))
+signoff_jobs        = $(or $(SIGNOFF_JOBS_$(call signoff_name,$(1))),$(SIGNOFF_JOBS))
+
 signoff: logic layout
-	@for config in $(CONFIGS); do \
-	    echo "== $(SIGNOFF) run $$config"; \
-	    $(SIGNOFF) run $$config || exit 1; \
-	done
+	@mkdir -p $(SIGNOFF_LOGS)
+	@pids=""; \
+	$(foreach config,$(CONFIGS), \
+	    echo "== $(SIGNOFF) run -j $(call signoff_jobs,$(config)) $(config)"; \
+	    $(SIGNOFF) run -j $(call signoff_jobs,$(config)) $(config) \
+	        > $(SIGNOFF_LOGS)/$(call signoff_name,$(config)).log 2>&1 & \
+	    pids="$$pids $$!";) \
+	status=0; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	    echo "== $(SIGNOFF_LOGS)/$$(basename $$config .toml).log"; \
+	    cat $(SIGNOFF_LOGS)/$$(basename $$config .toml).log; \
+	done; \
+	echo "== verdicts"; \
+	for config in $(CONFIGS); do \
+	    verdict=$$(grep '^SIGNOFF ' $(SIGNOFF_LOGS)/$$(basename $$config .toml).log | tail -n 1); \
+	    printf '%-24s %s\n' "$$config" "$${verdict:-no verdict}"; \
+	done; \
+	exit $$status
 
 ci: test signoff
 
@@ -76,6 +101,19 @@ demo: logic
 	$(TCLSH) scripts/plot_calibration.tcl \
 	    build/signoff/neeso.sim.calibration/spec/calibration/tt/calibration.raw \
 	    doc/calibration_tt.png
+
+# ----------------------------------------------------------------------------
+# Runs outside CI, with their tables committed in doc/
+# ----------------------------------------------------------------------------
+
+# each block's shortest bench at the corner crossings, two runs at a time
+crossings:
+	$(TCLSH) scripts/crossings.tcl build/crossings doc/crossings.rst
+
+# the startup bench with 20 mismatch samples at ss_cold and ff_hot, codes 0
+# and 63, on two cores
+mismatch:
+	$(TCLSH) scripts/mismatch.tcl build/mismatch doc/mismatch.rst
 
 clean:
 	rm -rf build

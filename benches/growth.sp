@@ -50,7 +50,7 @@ Rstep  step_in step   10k
 Cstep  step    OUT    10f
 
 .control
-save time v(OUT) v(BRDY) @n.xdut.xv1.xm5.nsg13_lv_nmos[ids]
+save time v(OUT) v(BRDY) @n.xdut.xbias.xmo1.nsg13_lv_pmos[ids]
 tran 0.2u 800u 0 100n
 write growth.raw
 .endc

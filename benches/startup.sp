@@ -40,7 +40,7 @@ CCMP  CMP_OUT 0 5f
 
 .control
 save time v(OUT) v(EN) v(BRDY) v(CMP_OUT) v(xdut.VCM) v(xdut.REF)
-+ @n.xdut.xv1.xm5.nsg13_lv_nmos[ids]
++ @n.xdut.xbias.xmo1.nsg13_lv_pmos[ids]
 tran 0.2u 900u 0 20n
 write startup.raw
 .endc

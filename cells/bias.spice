@@ -18,10 +18,10 @@ XMENN en_b EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; minimum inverter
 XMP1   gate_p    gate_p      VDD         VDD         sg13_lv_pmos w=4u   l=8u    m=1  ; unit, large for the IBX mirrors
 XMP2   gate_n    gate_p      core_source core_source sg13_lv_pmos w=4u   l=8u    m=8  ; K = 8, own well: I0*R = n*UT*ln 8
 XRCORE VDD       core_source VSS                     rhigh        w=0.5u l=1135u      ; 3.4 Mohm, 2470 squares, I0 = 20.4 nA
-XMN1C  gate_p    gate_n      core_mid1   VSS         sg13_lv_nmos w=4u   l=2u         ; self-cascode top, 16x the bottom W/L
-XMN1   core_mid1 gate_n      VSS         VSS         sg13_lv_nmos w=1u   l=8u         ; unit bottom
-XMN2C  gate_n    gate_n      core_mid2   VSS         sg13_lv_nmos w=4u   l=2u         ; diode, matches XMN1C
-XMN2   core_mid2 gate_n      VSS         VSS         sg13_lv_nmos w=1u   l=8u         ; diode, matches XMN1
+XMN1C  gate_p    gate_n      core_mid1   VSS         sg13_lv_nmos w=8u   l=2u         ; self-cascode top, 16x the bottom W/L
+XMN1   core_mid1 gate_n      VSS         VSS         sg13_lv_nmos w=2u   l=8u         ; unit bottom, large: its mismatch moves I0
+XMN2C  gate_n    gate_n      core_mid2   VSS         sg13_lv_nmos w=8u   l=2u         ; diode, matches XMN1C
+XMN2   core_mid2 gate_n      VSS         VSS         sg13_lv_nmos w=2u   l=8u         ; diode, matches XMN1
 
 * The long lv NMOS gains about 30% in drain current from 0.2 V to 0.9 V of
 * drain voltage, so every NMOS mirror of the core is a self-cascode pair.
@@ -57,13 +57,13 @@ XMO3 ICMP gate_p VDD VDD sg13_lv_pmos w=4u l=8u  ; 1:1 with XMP1, off at ICMP = 
 XMA    level_a         gate_p  VDD     VDD     sg13_lv_pmos w=0.5u  l=8u          ; I0/8
 XPA    VSS             VSS     level_a level_a sg13_lv_pmos w=0.3u  l=10u         ; dense PMOS, VSG about 0.4 V
 XNB    follower_supply level_a level_b VSS     sg13_lv_nmos w=1u    l=2u          ; NMOS follower, W/L 0.5 sets VCM at 0.4 V
-XMBC   level_b         gate_n  sink_b  VSS     sg13_lv_nmos w=0.5u  l=2u          ; I0/8 sink, top
-XMB    sink_b          gate_n  VSS     VSS     sg13_lv_nmos w=0.15u l=10u         ; I0/8 sink, bottom
+XMBC   level_b         gate_n  sink_b  VSS     sg13_lv_nmos w=1u    l=2u          ; I0/8 sink, top
+XMB    sink_b          gate_n  VSS     VSS     sg13_lv_nmos w=0.3u  l=10u         ; I0/8 sink, bottom
 XMC    level_c         gate_p  VDD     VDD     sg13_lv_pmos w=1u    l=4u          ; I0/2
 XPC    VSS             level_b level_c level_c sg13_lv_pmos w=0.3u  l=10u         ; matches XPA
 XNV    follower_supply level_c VCM     VSS     sg13_lv_nmos w=1u    l=2u          ; VCM follower, matches XNB
-XMVC   VCM             gate_n  sink_v  VSS     sg13_lv_nmos w=6u    l=2u          ; 1.5 I0 sink, top
-XMV    sink_v          gate_n  VSS     VSS     sg13_lv_nmos w=1.5u  l=8u          ; 1.5 I0 sink, bottom
+XMVC   VCM             gate_n  sink_v  VSS     sg13_lv_nmos w=12u   l=2u ng=3          ; 1.5 I0 sink, top
+XMV    sink_v          gate_n  VSS     VSS     sg13_lv_nmos w=3u    l=8u          ; 1.5 I0 sink, bottom
 XMVSUP follower_supply en_b    VDD     VDD     sg13_lv_pmos w=1u    l=0.13u       ; cuts follower leakage while EN is low
 XMAOFF level_a         en_b    VSS     VSS     sg13_lv_nmos w=0.3u  l=0.13u       ; defined nodes while EN is low
 XMBOFF level_b         en_b    VSS     VSS     sg13_lv_nmos w=0.3u  l=0.13u       ; defined nodes while EN is low
@@ -79,8 +79,8 @@ XMBSTV boost_drain boost_b    follower_supply VDD sg13_lv_pmos w=2u   l=0.13u   
 XNVB   boost_drain level_c    VCM             VSS sg13_lv_nmos w=1u   l=2u    m=8  ; 8 more followers, same density
 XMGNS  boost_gate  boost      gate_n          VSS sg13_lv_nmos w=0.3u l=0.13u      ; minimum switch on the gates
 XMGNO  boost_gate  boost_b    VSS             VSS sg13_lv_nmos w=0.3u l=0.13u      ; minimum clamp, off gates at VSS
-XMVBC  VCM         boost_gate sink_boost      VSS sg13_lv_nmos w=24u  l=1u         ; 12 I0 sink, top
-XMVB   sink_boost  boost_gate VSS             VSS sg13_lv_nmos w=6u   l=4u         ; 12 I0 sink, bottom
+XMVBC  VCM         boost_gate sink_boost      VSS sg13_lv_nmos w=48u  l=1u ng=10         ; 12 I0 sink, top
+XMVB   sink_boost  boost_gate VSS             VSS sg13_lv_nmos w=12u  l=4u ng=3         ; 12 I0 sink, bottom
 XMREFS VCM         ready_b    REF             VSS sg13_lv_nmos w=1u   l=0.13u      ; shorts XRREF until BRDY
 
 * The boost sink is switched at its gates, not in its drain, because its

@@ -37,25 +37,27 @@ XMR3  pbias NBIAS r2  VSS sg13_lv_nmos w=0.3u  l=10u  m=4
 XPD   pbias pbias VDD VDD sg13_lv_pmos w=2u    l=10u  m=2 ; two units: 7.7 nA a unit
 
 * Units are 2u/10u PMOS in weak inversion, so they saturate at 0.1 V and
-* leave headroom for the tail at 1.08 V. Switches are PMOS with their gate at
-* VDD when off, so the off leakage is that of Vgs = 0 on a short PMOS.
+* leave headroom for the tail at 1.08 V. An off switch sits at Vgs = 0 with
+* 0.5 V across it. At ff_hot a 0.3u/0.13u switch leaked 0.54 nA, which made
+* the 31 to 32 step 10.3 nA against 7.5 nA for 0 to 1. At l=1u it leaks
+* about 0.06 nA and the two steps are 8.3 and 8.0 nA.
 
 * base, 24 units
 XPB   nb    pbias VDD VDD sg13_lv_pmos w=2u    l=10u  m=24 ; 185 nA, 0.44 of the nominal tail
-XSB   TAIL  en_b  nb  VDD sg13_lv_pmos w=0.3u  l=0.13u
+XSB   TAIL  en_b  nb  VDD sg13_lv_pmos w=0.3u  l=1u
 
 * binary bits
 XP0   n0    pbias VDD VDD sg13_lv_pmos w=2u    l=10u  m=1
-XS0   TAIL  on0_b n0  VDD sg13_lv_pmos w=0.3u  l=0.13u
+XS0   TAIL  on0_b n0  VDD sg13_lv_pmos w=0.3u  l=1u
 XP1   n1    pbias VDD VDD sg13_lv_pmos w=2u    l=10u  m=2
-XS1   TAIL  on1_b n1  VDD sg13_lv_pmos w=0.3u  l=0.13u
+XS1   TAIL  on1_b n1  VDD sg13_lv_pmos w=0.3u  l=1u
 XP2   n2    pbias VDD VDD sg13_lv_pmos w=2u    l=10u  m=4
-XS2   TAIL  on2_b n2  VDD sg13_lv_pmos w=0.3u  l=0.13u
+XS2   TAIL  on2_b n2  VDD sg13_lv_pmos w=0.3u  l=1u
 XP3   n3    pbias VDD VDD sg13_lv_pmos w=2u    l=10u  m=8
-XS3   TAIL  on3_b n3  VDD sg13_lv_pmos w=0.3u  l=0.13u
+XS3   TAIL  on3_b n3  VDD sg13_lv_pmos w=0.3u  l=1u
 XP4   n4    pbias VDD VDD sg13_lv_pmos w=2u    l=10u  m=16
-XS4   TAIL  on4_b n4  VDD sg13_lv_pmos w=0.3u  l=0.13u
+XS4   TAIL  on4_b n4  VDD sg13_lv_pmos w=0.3u  l=1u
 XP5   n5    pbias VDD VDD sg13_lv_pmos w=2u    l=10u  m=32
-XS5   TAIL  on5_b n5  VDD sg13_lv_pmos w=0.3u  l=0.13u
+XS5   TAIL  on5_b n5  VDD sg13_lv_pmos w=0.3u  l=1u
 
 .ends dac

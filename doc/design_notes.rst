@@ -227,3 +227,102 @@ oscillated at all; a flat V1 with microvolt ripple passed a crossing count.
 *Fix.* When V1 swings under 60 mV in the last 150 us, the script prints the
 end of the run as a lower bound of t_start_us, with the residual amplitude.
 The CI run then caught the fault at all three corners.
+
+4. Repairs after the whole-circuit review
+=========================================
+
+The entries below belong to the review of the first whole circuit (NEESO
+design review, findings DR-10 to DR-17). Figures come from ``signoff sim``
+runs of the named bench at the named corner (schematic), with scratch copies
+of the cells where an entry says so.
+
+4.1 Gm1 tail drew the DAC current three times
+---------------------------------------------
+
+*Failed.* The core drew 0.88 uA at tt and code 23, and about 1.35 uA at code
+63 by the same arithmetic (design note 3.2).
+
+*Cause.* The NMOS DAC sank its current from a PMOS diode in the VDTA, which a
+1:2 mirror copied into the input pair's tail.
+
+*Fix.* The DAC is now PMOS and sources its current straight into the input
+pair's common source (the VDTA's TAIL pin). NBIAS reaches it through one NMOS
+copy of four IREF units into a PMOS diode of two units, so each PMOS unit
+carries 7.7 nA, the former tail current per code. The model bench's DAC sweep
+gives 187 to 682 nA at tt (LSB 7.85 nA, INL 0.04 LSB), as before, while the
+supply carries the tail current once. VDTA2's TAIL pin goes to VDD, which
+turns its unused pair off and defines its common source.
+
+4.2 DAC switches leaked at 70 C
+-------------------------------
+
+*Failed.* With the PMOS DAC and 0.3u/0.13u series switches the 31 to 32 step
+at ff_hot was 10.3 nA against 7.5 nA for 0 to 1 (DNL +0.35 LSB, INL 0.24
+LSB in the model bench's sweep).
+
+*Cause.* An off switch sits at Vgs = 0 with about 0.5 V across it and leaked
+0.54 nA, so each bit that turns off adds its leakage to the next step.
+
+*Fix.* Switch length 1 um. The same sweep gives 8.3 nA for 31 to 32 and 8.0
+nA for 0 to 1 (about 0.06 nA each). Lengths of 0.26 um and 0.5 um gave 8.8
+and 8.5 nA, and two short switches in series 9.1 nA.
+
+4.3 Operating point with EN low fell back to a transient
+--------------------------------------------------------
+
+*Failed.* Every whole-circuit deck starts with EN low, and its operating
+point came only from ngspice's transient fallback.
+
+*Cause.* V2 and VDTA2's common source had no DC path while the bias was off.
+With both defined (4.1 and a V2 clamp in the kick block, which holds V2 at
+REF while BRDY is low) the operating point converged at tt and ff_hot, but
+still failed at ss_cold. A bisection in a scratch deck of the bias block
+alone with 10 Gohm resistors on its internal nodes found no single floating
+node: any one of several leakage-defined nodes (the boost follower drain,
+the VCM sink's middle node) made it converge, and some pairs did not.
+
+*Fix.* The whole-circuit configuration sets ``rshunt=1e12``, 1 Tohm from every
+node to ground, which stands for junction leakage that the models give as
+almost zero at 0 C. It adds 1 pA at 1 V against the smallest bias current of
+4 nA. The EN-low deck then converges directly at ss_cold.
+
+4.4 Growth bench could not settle its operating point
+-----------------------------------------------------
+
+*Failed.* The growth bench starts from the operating point with EN high. At
+ss_cold BRDY came out low and VCM at 0.19 V, the state of a running boost.
+
+*Cause.* The boost and ready timers are latches on 4 nA currents with no
+unique DC state.
+
+*Fix.* The bench places both timer nodes at VDD with ``.ic``, which only
+chooses the run-out state of the timers. At every corner the quiescent V1
+then moves by less than 0.5 uV before the step.
+
+4.5 Amplitude window without room for mismatch
+----------------------------------------------
+
+*Failed.* With the PMOS DAC and larger X-tail devices the model bench gave 85
+to 212 mV over the corners and codes (ss_cold at code 63 to ff_hot at code
+0), a ratio of 2.5, with ff_hot over the 200 mV limit. Twenty mismatch
+samples at tt (startup bench, code 32) spread from 97.7 to 167.5 mV.
+
+*Cause.* Three parts. The X-tail reference copied IBX through a single long
+NMOS diode that sits below 4 UT at ff_hot, and a DC sweep of the X stage
+showed that it copied IBX 1.35 times at ss_cold and 1.60 times at ff_hot, so
+Gs rose with temperature faster than R1 fell. The X pairs at 1u/10u run in
+moderate inversion at ff_hot, which widens their linear range to 136 mV
+against 86 mV at ss_cold. The input stage's Z output conductance at V1 rose
+from 35 nS at code 0 to 87 nS at code 63 (ss_cold), about a tenth of 1/R1,
+so the amplitude fell with code.
+
+*Attempts and fix.* Heavy degeneration of the X pairs (D about 1.5, 1.6
+Mohm) in a scratch copy gave 124 to 289 mV, because the degenerated pair's
+linear range is wider still. Less degeneration (0.1 Mohm) or a shorter R1
+moved the whole range without narrowing it. The cells now have the IBX
+mirror stacked as two 0.5u/10u devices a side (gain 1.09 and 1.10 at the two
+extremes), X pairs of 2u/5u in weak inversion, and a stacked input-stage load
+that cuts the Z conductance by a fifth. The model bench then gives 83 to 153
+mV (ratio 1.85) at every corner and code, centred on 112 mV. C2 fell to 5.96
+pF to centre the tuning range: f(63) is 55.4 kHz at ss_cold and f(0) 44.9
+kHz at ff_hot.

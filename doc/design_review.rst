@@ -6,7 +6,8 @@ NEESO design review
 ==============================
 
 The plan was reviewed once before any circuit was drawn (NEESO design review,
-findings DR-1 to DR-9). Each finding is listed below with the case that
+findings DR-1 to DR-9), and the first whole circuit once more before its core
+was drawn (findings DR-10 to DR-17). Each finding is listed below with the case that
 failed, its severity, the fix that the circuit or logic now carries and the
 test or run that covers it. A covering run marked *plain print* prints its
 figure in the bench log without a specification row behind it. Where the
@@ -95,3 +96,58 @@ signoff/pending.
      - Icarus search bench (scripts/logic_tests.tcl), cases exactly_63,
        slow and saturating, which end at code 63 after 52 oscillator edges
        instead of 58.
+   * - DR-10
+     - The clock gate opened whenever DONE was low, so with EN low and CLK
+       running every flip-flop took the clock (about 3 uA).
+     - serious
+     - The gate's enable is the released reset and not DONE, so it is
+       closed while EN or BRDY is low.
+     - Icarus reset test (scripts/logic_tests.tcl), which counts gated clock
+       edges while EN or BRDY is low as failures; supply bench at tt,
+       *plain print* of the disabled current with CLK running
+       (idd_disabled_na) and its parts.
+   * - DR-11
+     - The amplitude window had no room for mismatch at ss_cold and
+       ff_hot at the extreme codes.
+     - serious
+     - Stacked IBX mirror, X pairs in weak inversion, stacked input-stage
+       load, larger bias-core mirror (design note 4.5).
+     - ``make mismatch``: the startup bench with 20 seeds at ss_cold and
+       ff_hot, codes 0 and 63, results in doc/mismatch.rst; rows
+       amplitude and start_mismatch.
+   * - DR-12
+     - Mismatch transients at ff_hot stopped with "Timestep too small".
+     - serious
+     - See design note 4.6.
+     - The ff_hot runs of ``make mismatch`` (doc/mismatch.rst lists every
+       run that stopped).
+   * - DR-13
+     - Start-up was shown only from the large enable transient.
+     - serious
+     - Growth bench: the loop at its quiescent point with the bias settled,
+       disturbed by a 0.4 mV step through 10 kohm and 10 fF.
+     - Own row growth (at least 1 per ms at codes 0 and 63, every corner).
+   * - DR-14
+     - The supply figure was taken at a copied code, and the DAC current
+       was drawn three times.
+     - margin
+     - PMOS DAC sourcing the tail (design note 4.1); the supply bench
+       measures at code 63.
+     - Supply bench at tt: row supply on idd_ua at code 63, *plain print*
+       of the current at the code that its own calibration run finds.
+   * - DR-15
+     - VCM doubles the process skew at sf and fs.
+     - margin
+     - The crossings include sf and fs.
+     - ``make crossings``, results in doc/crossings.rst.
+   * - DR-16
+     - V2 and VDTA2's tail floated while EN was low.
+     - minor
+     - V2 held at REF until BRDY, VDTA2's tail at VDD, rshunt for the
+       EN-low operating point at ss_cold (design note 4.3).
+     - No transient-fallback note in the CI run.
+   * - DR-17
+     - DAC switches leaked about 0.7 nA each at ff_hot.
+     - minor
+     - 1 um PMOS switches, 0.06 nA each (design note 4.2).
+     - Model bench DAC sweep at ff_hot, *plain print* dac_inl_lsb.

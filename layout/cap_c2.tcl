@@ -2,8 +2,8 @@
 # cap_c2.tcl    C2, one cap_cmim with its port leads
 # ----------------------------------------------------------------------------
 
-set width      64.5
-set length     64.5
+set width      60.5
+set length     60.5
 set leadWidth  2.0
 set leadLength 2.0
 

@@ -2,17 +2,17 @@
 # vdta.tcl    VDTA, matched rows of kit devices wired by hand
 # ----------------------------------------------------------------------------
 
-# Finger sizes in um. A device with ng fingers in the schematic is drawn as ng
-# fingers of w/ng, and XM3 to XM6 as two halves, so LVS merges them back.
+# Finger sizes in um. A device with ng fingers in the schematic is drawn as
+# ng fingers of w/ng, which LVS merges back.
 set tailW    4.0     ;# XM7, XM12, XM13, XM22, XM23
 set tailL    8.0
 set pairW    4.0     ;# XM1, XM2
 set pairL    8.0
-set xW       0.5     ;# XM10, XM11, XM20, XM21
-set xL       10.0
-set loadW    0.5     ;# XM3, XM4
-set loadL    10.0
-set refW     2.0     ;# XM5, XM6
+set xW       1.0     ;# XM10, XM11, XM20, XM21
+set xL       5.0
+set loadW    1.0     ;# XM3a to XM4b
+set loadL    5.0
+set refW     0.5     ;# XM5a to XM6b
 set refL     10.0
 set stackW   0.3     ;# XM14a to XM25b
 set stackL   10.0
@@ -39,6 +39,9 @@ proc box_at {layer x1 y1 x2 y2} {
     layout::rect $layer [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
         [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
 }
+
+# west and east ends of every row
+set outline {}
 
 # Vias are painted last, so that no later wire paints over a cut.
 set vias {}
@@ -92,11 +95,21 @@ proc check_segments {} {
 # Kit devices
 # ----------------------------------------------------------------------------
 
-# Fingers carry their own top and bottom gate contacts and no gate ring, so
-# each gate is wired to its own net.
-proc mos {device w l nf} {
+# Fingers carry their own gate contacts and no gate ring, so each gate is
+# wired to its own net. Bottom 0 leaves out the bottom contact row.
+proc mos {device w l nf bottom} {
     magic::gencell_makecell sg13g2::$device w $w l $l nf $nf m 1 \
-        guard 0 gate_ring 0 conn_gates 0 viagate 0 topc 1 botc 1 doports 0
+        guard 0 gate_ring 0 conn_gates 0 viagate 0 topc 1 botc $bottom doports 0
+}
+
+# The generator's gate contact row sits pad_offset from the middle of the
+# device, and the poly ends half_height from it.
+proc pad_offset {w} {
+    expr {$w / 2.0 + 0.22}
+}
+
+proc half_height {w} {
+    expr {$w / 2.0 + 0.37}
 }
 
 proc place {cell x y {orient 0}} {
@@ -106,14 +119,26 @@ proc place {cell x y {orient 0}} {
 
 # A row of diffusion islands, each of nf fingers, centred on x0. Returns the
 # x of every source or drain column and of every gate, left to right.
-proc mos_row {device w l islands x0 y} {
+proc mos_row {device w l islands x0 y {bottom 1}} {
     set fingerPitch [expr {$l + 0.38}]
     set left [expr {$x0 - [row_width $l $islands] / 2.0}]
     set columns {}
     set gates {}
+    lappend ::outline $left [expr {$left + [row_width $l $islands]}]
     foreach nf $islands {
         set center [expr {$left + 0.15 + $nf * $fingerPitch / 2.0}]
-        place [mos $device $w $l $nf] $center $y
+        set instance [place [mos $device $w $l $nf $bottom] $center $y]
+
+        # The generator centres a device on its outline, so one without
+        # bottom contacts lands low. Its top contact row fixes the shift.
+        select cell $instance
+        set shift [expr {$y + [half_height $w] - [lindex [box values] 3]}]
+        if {$shift > 0.001} {
+            move n [snap $shift]um
+        } elseif {$shift < -0.001} {
+            move s [snap [expr {-$shift}]]um
+        }
+        select clear
         for {set k 0} {$k <= $nf} {incr k} {
             lappend columns [expr {$center + ($k - $nf / 2.0) * $fingerPitch}]
         }
@@ -132,13 +157,13 @@ proc mos_row {device w l islands x0 y} {
 # Horizontal Metal3 tracks run in the channels between rows. Metal2 stubs
 # rise from the devices to them, and Metal4 links join one net's tracks
 # across rows.
-proc tracks {channel yFirst direction nets} {
+proc tracks {channel yFirst nets} {
     set y $yFirst
     foreach net $nets {
         set ::track($channel,$net) $y
-        set y [expr {$y + $direction * $::pitch}]
+        set y [expr {$y - $::pitch}]
     }
-    return [expr {$y - $direction * $::pitch}]
+    return [expr {$y + $::pitch}]
 }
 
 proc reach {channel net x} {
@@ -147,9 +172,11 @@ proc reach {channel net x} {
 
 # A supply stub that crosses its tap strip on the way to the track is
 # tied to the strip there.
-proc tie {x channel net} {
-    if {[info exists ::tie($channel,$net)]} {
-        pad via1 $x $::tie($channel,$net)
+proc tie {x channel net yFrom} {
+    if {![info exists ::tie($channel,$net)]} return
+    set yTap $::tie($channel,$net)
+    if {($yTap - $yFrom) * ($yTap - $::track($channel,$net)) < 0} {
+        pad via1 $x $yTap
     }
 }
 
@@ -158,7 +185,7 @@ proc column {x yRow channel net} {
     set yTrack $::track($channel,$net)
     vwire m2 $x $yRow $yTrack $net
     pad via2 $x $yTrack
-    tie $x $channel $net
+    tie $x $channel $net $yRow
     reach $channel $net $x
 }
 
@@ -168,7 +195,7 @@ proc gate {x yPad channel net} {
     pad via1 $x $yPad
     vwire m2 $x $yPad $yTrack $net
     pad via2 $x $yTrack
-    tie $x $channel $net
+    tie $x $channel $net $yPad
     reach $channel $net $x
 }
 
@@ -226,10 +253,18 @@ proc link {net x channels} {
     vwire m4 $x [lindex $ys 0] [lindex $ys end] $net
 }
 
+# A track that only joins a stub to a link on top of it is stretched to
+# the minimum Metal3 area.
 proc draw_tracks {} {
     foreach key [array names ::reached] {
         set xs [lsort -real $::reached($key)]
-        hwire m3 $::track($key) [lindex $xs 0] [lindex $xs end]
+        set x1 [lindex $xs 0]
+        set x2 [lindex $xs end]
+        if {$x2 - $x1 < 0.3} {
+            set x1 [expr {$x1 - 0.15}]
+            set x2 [expr {$x2 + 0.15}]
+        }
+        hwire m3 $::track($key) $x1 $x2
     }
 }
 
@@ -256,33 +291,28 @@ proc tap {diffusion contact x1 x2 y} {
 # Floorplan
 # ----------------------------------------------------------------------------
 
-proc half_height {w} {
-    expr {$w / 2.0 + 0.37}
-}
-
-proc pad_offset {w} {
-    expr {$w / 2.0 + 0.22}
-}
-
 layout::build vdta {
 
     # rows and channels, top to bottom
-    set yVddTop [expr {0.0}]
+    set yVddTop 0.0
     set yTapTop [expr {$yVddTop - $pitch}]
     set yA      [expr {$yTapTop - 0.8 - [half_height $tailW]}]
-    set yLast   [tracks AB [expr {$yA - [half_height $tailW] - $margin}] -1 \
+    set yLast   [tracks AB [expr {$yA - [half_height $tailW] - $margin}] \
                     {pb s10 s20 s21 s11 VDD}]
     set yTapAB  [expr {$yLast - $pitch}]
     set yB      [expr {$yTapAB - 0.8 - [half_height $xW]}]
-    set yLast   [tracks BC [expr {$yB - [half_height $xW] - $margin}] -1 \
+    set yLast   [tracks BC [expr {$yB - [half_height $xW] - $margin}] \
                     {d10 REF XP Z XN VDD d21}]
     set yC      [expr {$yLast - $margin - [half_height $pairW]}]
-    set yLast   [tracks CE [expr {$yC - [half_height $pairW] - 1.6}] -1 \
+
+    # The well of the input pair ends in the first 1.6 um below it.
+    set yLast   [tracks CE [expr {$yC - [half_height $pairW] - 1.6}] \
                     {P N TAIL Z d1 pb IBX}]
-    set yE      [expr {$yLast - $margin - [half_height $refW]}]
-    set yTapEF  [expr {$yE - [half_height $refW] - $margin}]
+    set hE      [half_height [expr {max($loadW, $refW)}]]
+    set yE      [expr {$yLast - $margin - $hE}]
+    set yTapEF  [expr {$yE - $hE - $margin}]
     set yVssEF  [expr {$yTapEF - $pitch}]
-    set yLast   [tracks EF [expr {$yVssEF - $pitch}] -1 {d10 XP d21 XN}]
+    set yLast   [tracks EF [expr {$yVssEF - $pitch}] {d10 XP d21 XN}]
     set yF      [expr {$yLast - $margin - [half_height $stackW]}]
     set yTapBot [expr {$yF - [half_height $stackW] - $margin}]
     set yVssBot [expr {$yTapBot - $pitch}]
@@ -325,8 +355,6 @@ layout::build vdta {
     } $yB {VDD AB s10 AB s11 AB s20 AB s21 AB * BC}
     wire_gates $gates {VDD {} {} {} {} VDD {} {} {} {} VDD} $yB $xW top AB
     wire_gates $gates {{} Z REF REF Z {} Z REF REF Z {}} $yB $xW bottom BC
-    set xWestB [expr {[lindex $columns 0] - 0.15}]
-    set xEastB [expr {[lindex $columns end] + 0.15}]
 
     # ------------------------------------------------------------------------
     # Row C: input pair and degeneration resistors
@@ -336,6 +364,7 @@ layout::build vdta {
     set xPair -33.5
     lassign [mos_row sg13_lv_pmos $pairW $pairL {1 4 1} $xPair $yC] columns gates
     wire_columns $columns {VDD VDD  d1 TAIL Z TAIL d1  VDD VDD} $yC {VDD BC * CE}
+    set column(Z) [lindex $columns 4]
     wire_gates $gates {VDD {} {} {} {} VDD} $yC $pairW top BC
     wire_gates $gates {{} P N N P {}} $yC $pairW bottom CE
     set xPairEast [expr {[lindex $columns end] + 0.15}]
@@ -386,24 +415,21 @@ layout::build vdta {
     # Row E: NMOS mirrors
     # ------------------------------------------------------------------------
 
-    # XM3 XM4 XM4 XM3 and XM5 XM6 XM6 XM5 between dummy islands
-    set xGroup [expr {([row_width $loadL {1 4 1}] + 1.0) / 2.0}]
-    foreach side {-1 1} w [list $loadW $refW] l [list $loadL $refL] \
+    # The XM3/XM4 and XM5/XM6 stacks, each diode stack beside its mirror
+    # on one diffusion, as in row F. XM3/XM4 sit under the input pair.
+    set xLoad $xPair
+    set xRef  [expr {([row_width $refL {1 4 1}] + 1.0) / 2.0}]
+    foreach x [list $xLoad $xRef] w [list $loadW $refW] l [list $loadL $refL] \
         diode {d1 IBX} out {Z pb} {
-        lassign [mos_row sg13_lv_nmos $w $l {1 4 1} [expr {$side * $xGroup}] $yE] \
-            columns gates
-        wire_columns $columns [list VSS VSS  $diode VSS $out VSS $diode  VSS VSS] \
+        lassign [mos_row sg13_lv_nmos $w $l {1 4 1} $x $yE] columns gates
+        wire_columns $columns [list VSS VSS  $diode {} VSS {} $out  VSS VSS] \
             $yE {VSS EF * CE}
         wire_gates $gates {VSS {} {} {} {} VSS} $yE $w bottom EF
         set yPad [expr {$yE + [pad_offset $w]}]
         gate_bus $gates 1 4 $yPad
         gate [lindex $gates 2] $yPad CE $diode
-        if {$side < 0} {
-            set xWestE [expr {[lindex $columns 0] - 0.15}]
-        } else {
-            set xEastE [expr {[lindex $columns end] + 0.15}]
-        }
     }
+    set column(pb) [lindex $columns 6]
 
     # ------------------------------------------------------------------------
     # Row F: stacked X loads
@@ -411,19 +437,24 @@ layout::build vdta {
 
     # Each diode stack and its mirror stack share the VSS column, so the
     # inner nodes d10m, XPm, d21m and XNm stay inside the diffusion. The
-    # columns of 0.3 um fingers get wider Metal1, because the generator's
-    # own falls short of the minimum area.
-    # The diode ends face the middle of the cell, next to their links.
+    # diode ends face the middle of the cell, next to their links, and the
+    # fingers have no bottom gate contacts, which would only load d10 and
+    # d21. The columns of 0.3 um fingers get wider Metal1, because the
+    # generator's own falls short of the minimum area.
+    set xGroup [expr {([row_width $stackL {1 4 1}] + 1.0) / 2.0}]
     foreach side {-1 1} nets {{XP {} VSS {} d10} {d21 {} VSS {} XN}} \
         diode {d10 d21} finger {4 1} {
-        lassign [mos_row sg13_lv_nmos $stackW $stackL {1 4 1} [expr {$side * $xGroup}] $yF] \
-            columns gates
+        lassign [mos_row sg13_lv_nmos $stackW $stackL {1 4 1} [expr {$side * $xGroup}] \
+            $yF 0] columns gates
         foreach x $columns {
             box_at m1 [expr {$x - 0.25}] [expr {$yF - 0.105}] \
                 [expr {$x + 0.25}] [expr {$yF + 0.105}]
         }
         wire_columns $columns [list VSS VSS {*}$nets VSS VSS] $yF {VSS bot * EF}
-        wire_gates $gates {VSS {} {} {} {} VSS} $yF $stackW bottom bot
+        foreach x [lrange $columns 2 6] net $nets {
+            set column($net) $x
+        }
+        wire_gates $gates {VSS {} {} {} {} VSS} $yF $stackW top EF
         set yPad [expr {$yF + [pad_offset $stackW]}]
         gate_bus $gates 1 4 $yPad
         gate [lindex $gates $finger] $yPad EF $diode
@@ -433,8 +464,8 @@ layout::build vdta {
     # Links between channels
     # ------------------------------------------------------------------------
 
-    set xWestEdge [expr {min($xWestB, $xWestE) - 1.0}]
-    set xEastEdge [expr {max($xEastB, $xEastE) + 1.0}]
+    set xWestEdge [expr {[tcl::mathfunc::min {*}$outline] - 1.0}]
+    set xEastEdge [expr {[tcl::mathfunc::max {*}$outline] + 1.0}]
 
     foreach x [list $xWestEdge $xEastEdge] {
         link VDD $x {top AB BC}
@@ -443,12 +474,12 @@ layout::build vdta {
     foreach i {0 1 2 3} net {s10 s20 s21 s11} {
         link $net [expr {$xLinks + $i * $pitch}] [list AB R$i]
     }
-    link pb  30.0  {AB CE}
-    link Z   -33.0 {BC CE}
-    link d10 -14.5 {BC EF}
-    link XP  -45.0 {BC EF}
-    link d21 14.5  {BC EF}
-    link XN  45.0  {BC EF}
+    # Each link stands beside a column of its own net in the lower channel.
+    link pb  [expr {$column(pb) + $pitch}] {AB CE}
+    link Z   [expr {$column(Z)  + $pitch}] {BC CE}
+    foreach net {d10 XP d21 XN} {
+        link $net $column($net) {BC EF}
+    }
 
     check_segments
     draw_tracks

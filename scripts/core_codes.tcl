@@ -82,5 +82,8 @@ foreach code $codes {
 }
 
 # the tuning range must reach both ends of the calibrated band
-set covers [expr {$freq(0) <= $low_freq && $freq(63) >= $high_freq}]
-puts "range_covers_band = $covers"
+if {$freq(0) <= $low_freq && $freq(63) >= $high_freq} {
+    puts "core_codes: the range covers 49 to 51 kHz"
+} else {
+    puts "core_codes: the range does not cover 49 to 51 kHz"
+}

@@ -11,6 +11,10 @@ set out      [expr {[llength $argv] > 0 ? [file normalize [lindex $argv 0]] : [f
 set document [expr {[llength $argv] > 1 ? [file normalize [lindex $argv 1]] : [file join $root doc crossings.rst]}]
 set parallel 2
 
+# band that the tuning range must cover, in kHz
+set band_low  49.0
+set band_high 51.0
+
 # ----------------------------------------------------------------------------
 # Crossings and benches
 # ----------------------------------------------------------------------------
@@ -26,16 +30,16 @@ set crossings {
     {fs_27c       fs 1.2  27 typ "fs, 1.2 V, 27 C, typical passives"}
 }
 
-# name, configuration lines, cores it takes, and what it shows. The core is
-# run at codes 0 and 63 with the bias block. benches/blocks/core_code.sp is
-# left out, because its bench bias is typed in for the three locked corners
-# and prints no figure.
+# name, block deck or command lines, cores it takes, and what it shows. The
+# core is run at codes 0 and 63 with the bias block. benches/blocks/core_code.sp
+# is left out, because its bench bias is typed in for the three locked
+# corners and it prints no figure.
 set benches {
-    {bias_start  {deck = "benches/blocks/bias_start.sp"} 1
+    {bias_start  benches/blocks/bias_start.sp 1
         "bias block start-up, VCM, REF and output currents"}
-    {vdta_gm     {deck = "benches/blocks/vdta_gm.sp"} 1
+    {vdta_gm     benches/blocks/vdta_gm.sp 1
         "VDTA transconductances at 0.5 V"}
-    {comparator  {deck = "benches/blocks/comparator.sp"} 1
+    {comparator  benches/blocks/comparator.sp 1
         "comparator trip points, delays and supply current"}
     {core_codes  {command = "tclsh scripts/core_codes.tcl"
                   cell    = ["dac", "vdta", "bias", "kick", "comparator", "cap_c1", "cap_c2"]} 2
@@ -64,10 +68,29 @@ proc write_text {path text} {
 # Scratch configuration
 # ----------------------------------------------------------------------------
 
+# A block deck without its corner.spi, which the block decks include for
+# runs by hand. signoff supplies the corner's models itself.
+proc scratch_deck {source} {
+    set lines {}
+    set dropped 0
+    foreach line [split [read_text $source] \n] {
+        if {[regexp -nocase {^\.include\s+"?corner\.spi"?\s*$} $line]} {
+            incr dropped
+            continue
+        }
+        lappend lines $line
+    }
+    if {$dropped != 1} {
+        error "$source does not include corner.spi once"
+    }
+    return [join $lines \n]
+}
+
 # The project's configuration with a corner for each crossing and a bench for
 # each block. A crossing of process and passives cannot be reached from the
-# locked corners with --at, so the corners live in this scratch copy.
-proc scratch_configuration {source crossings benches} {
+# locked corners with --at, so the corners live in this scratch copy. decks
+# maps a block deck to its scratch copy.
+proc scratch_configuration {source crossings benches decks} {
     set text [read_text $source]
     append text "\n# ----------------------------------------------------------------------------\n"
     append text "# Crossings, written by scripts/crossings.tcl\n"
@@ -88,6 +111,9 @@ proc scratch_configuration {source crossings benches} {
     foreach bench $benches {
         lassign $bench name lines
         append text "\n\[\[bench\]\]\nname = \"$name\"\n"
+        if {[dict exists $decks $lines]} {
+            set lines "deck = \"[dict get $decks $lines]\""
+        }
         foreach line [split $lines \n] {
             append text "[string trim $line]\n"
         }
@@ -99,16 +125,17 @@ proc scratch_configuration {source crossings benches} {
 # Runs
 # ----------------------------------------------------------------------------
 
-# Figures from the output of signoff sim: every "name = number" line of the
-# bench's own output and the summary line "bench corner: a=1, b=2".
-proc parse_figures {text bench corner} {
+# Figures of one signoff sim run: the "name = number" lines of its logs whose
+# name carries a unit (t_bias_us, freq_khz_code0), which leaves out the raw
+# measures that a block deck turns into its figures.
+proc run_figures {folder} {
     set figures [dict create]
-    foreach line [split $text \n] {
-        if {[regexp "^$bench $corner: (.*)$" $line -> list]} {
-            foreach item [split $list ,] {
-                if {[regexp {^\s*(\w+)=(\S+)\s*$} $item -> name value]} {
-                    dict set figures $name $value
-                }
+    foreach log [lsort [glob -nocomplain -types f -directory $folder spec/*/*/run.log spec/*/*/post.log]] {
+        foreach line [split [read_text $log] \n] {
+            if {[regexp {^\s*(\w+)\s*=\s*(\S+)} $line -> name value]
+                    && [string is double -strict $value]
+                    && [regexp {(^|_)(us|ns|ms|na|ua|mv|v|khz|pct|lsb)(_|$)} $name]} {
+                dict set figures $name $value
             }
         }
     }
@@ -215,143 +242,168 @@ proc heading {text mark} {
 # Main
 # ----------------------------------------------------------------------------
 
-if {[auto_execok signoff] eq ""} { die "signoff not found" }
-cd $root
-file mkdir $out
-set configuration [file join $out neeso_crossings.toml]
-write_text $configuration [scratch_configuration [file join $root signoff neeso.toml] $crossings $benches]
-if {[catch {exec signoff validate $configuration 2>@1} message]} {
-    die "the scratch configuration is not valid: $message"
-}
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[auto_execok signoff] eq ""} { die "signoff not found" }
+    cd $root
+    file mkdir $out
+    set configuration [file join $out neeso_crossings.toml]
+    set decks [dict create]
+    file mkdir [file join $out decks]
+    foreach bench $benches {
+        set source [lindex $bench 1]
+        if {[string match *.sp $source]} {
+            set copy [file join $out decks [file tail $source]]
+            if {[catch {write_text $copy [scratch_deck [file join $root $source]]} message]} {
+                die $message
+            }
+            dict set decks $source $copy
+        }
+    }
+    write_text $configuration [scratch_configuration [file join $root signoff neeso.toml] \
+        $crossings $benches $decks]
+    if {[catch {exec signoff validate $configuration 2>@1} message]} {
+        die "the scratch configuration is not valid: $message"
+    }
 
-set jobs {}
-foreach bench $benches {
-    lassign $bench bench_name - weight
+    set jobs {}
+    foreach bench $benches {
+        lassign $bench bench_name - weight
+        foreach crossing $crossings {
+            set corner [lindex $crossing 0]
+            set folder [file join $out runs $corner $bench_name]
+            lappend jobs [list $corner/$bench_name $weight \
+                [list signoff sim $configuration $bench_name --corner $corner --schematic --out $folder -j 1] \
+                [file join $out runs $corner.$bench_name.log]]
+        }
+    }
+    file mkdir [file join $out runs]
+    set started [clock seconds]
+    set results [run_all $jobs $parallel]
+
+    # figures and stopped runs
+    set failed {}
+    foreach job $jobs {
+        lassign $job key - - log
+        lassign [split $key /] corner bench_name
+        lassign [dict get $results $key] status seconds
+        set text [read_text $log]
+        set figures($key) {}
+        if {$status eq "ok"} {
+            set figures($key) [run_figures [file join $out runs $corner $bench_name]]
+        }
+        puts [format "crossings %-24s %s after %.0f s, %d figures" $key $status $seconds [dict size $figures($key)]]
+        if {$status ne "ok" || [dict size $figures($key)] == 0} {
+            set reasons [stop_reasons [file join $out runs $corner $bench_name]]
+            foreach line [split $text \n] {
+                if {[string match "$bench_name $corner: *" $line] || [string match "SIGNOFF ERROR*" $line]} {
+                    lappend reasons [string trim $line]
+                }
+            }
+            if {[llength $reasons] == 0} {
+                set reasons [list [string trim [lindex [split [string trim $text] \n] end]]]
+            }
+            lappend failed [list $key $status $reasons]
+        }
+    }
+
+    # git state of the run
+    set commit "unknown"
+    catch {set commit [exec git -C $root rev-parse --short HEAD]}
+    set changes ""
+    catch {
+        if {[exec git -C $root status --porcelain --untracked-files=no] ne ""} {
+            set changes " with local changes"
+        }
+    }
+
+    set rst ".. Generated by scripts/crossings.tcl (make crossings) from its run of\n"
+    append rst "   [clock format $started -format {%Y-%m-%d %H:%M} -gmt 1] UTC on commit $commit$changes,\n"
+    append rst "   run folder [file join {*}[lrange [file split $out] end-1 end]]. Every figure is from the schematic.\n\n"
+    append rst "[string repeat = 26]\nNEESO corner crossings\n[string repeat = 26]\n\n"
+    append rst "Each block's shortest bench is run once at six crossings of process, supply,\n"
+    append rst "temperature and passives that the three locked corners do not reach. The\n"
+    append rst "figures come from the schematic netlists with the wire-load estimates of\n"
+    append rst "the core, simulated by signoff sim on a scratch configuration that adds the\n"
+    append rst "crossings as corners. No limit is judged here.\n\n"
+
+    append rst [heading "1. Crossings" =]
+    append rst "\nThe crossings are listed in the following table.\n\n"
+    set rows {}
+    foreach crossing $crossings {
+        lassign $crossing name process vdd temp passives words
+        lappend rows [list $name $process $vdd $temp $passives]
+    }
+    append rst [rst_table {Crossing Process "VDD (V)" "Temp (C)" Passives} $rows]\n\n
+
+    append rst [heading "2. Tuning range" =]
+    append rst "\nThe following table gives the core frequency at codes 0 and 63 and whether\n"
+    append rst "the range between them covers 49 to 51 kHz.\n\n"
+    set rows {}
     foreach crossing $crossings {
         set corner [lindex $crossing 0]
-        set folder [file join $out runs $corner $bench_name]
-        lappend jobs [list $corner/$bench_name $weight \
-            [list signoff sim $configuration $bench_name --corner $corner --out $folder -j 1] \
-            [file join $out runs $corner.$bench_name.log]]
-    }
-}
-file mkdir [file join $out runs]
-set started [clock seconds]
-set results [run_all $jobs $parallel]
-
-# figures and stopped runs
-set failed {}
-foreach job $jobs {
-    lassign $job key - - log
-    lassign [split $key /] corner bench_name
-    lassign [dict get $results $key] status seconds
-    set text [read_text $log]
-    set figures($key) [parse_figures $text $bench_name $corner]
-    puts [format "crossings %-24s %s after %.0f s, %d figures" $key $status $seconds [dict size $figures($key)]]
-    if {$status ne "ok" || [dict size $figures($key)] == 0} {
-        set reasons [stop_reasons [file join $out runs $corner $bench_name]]
-        if {[llength $reasons] == 0} {
-            set reasons [list [string trim [lindex [split [string trim $text] \n] end]]]
+        set values $figures($corner/core_codes)
+        set row [list $corner]
+        foreach name {freq_khz_code0 freq_khz_code63 amp_mv_code0 amp_mv_code63} {
+            lappend row [expr {[dict exists $values $name] ? [dict get $values $name] : "stopped"}]
         }
-        lappend failed [list $key $status $reasons]
-    }
-}
-
-# git state of the run
-set commit "unknown"
-catch {set commit [exec git -C $root rev-parse --short HEAD]}
-set changes ""
-catch {
-    if {[exec git -C $root status --porcelain --untracked-files=no] ne ""} {
-        set changes " with local changes"
-    }
-}
-
-set rst ".. Generated by scripts/crossings.tcl (make crossings) from its run of\n"
-append rst "   [clock format $started -format {%Y-%m-%d %H:%M} -gmt 1] UTC on commit $commit$changes,\n"
-append rst "   run folder [file join {*}[lrange [file split $out] end-1 end]]. Every figure is from the schematic.\n\n"
-append rst "[string repeat = 26]\nNEESO corner crossings\n[string repeat = 26]\n\n"
-append rst "Each block's shortest bench is run once at six crossings of process, supply,\n"
-append rst "temperature and passives that the three locked corners do not reach. The\n"
-append rst "figures come from the schematic netlists with the wire-load estimates of\n"
-append rst "the core, simulated by signoff sim on a scratch configuration that adds the\n"
-append rst "crossings as corners. No limit is judged here.\n\n"
-
-append rst [heading "1. Crossings" =]
-append rst "\nThe crossings are listed in the following table.\n\n"
-set rows {}
-foreach crossing $crossings {
-    lassign $crossing name process vdd temp passives words
-    lappend rows [list $name $process $vdd $temp $passives]
-}
-append rst [rst_table {Crossing Process "VDD (V)" "Temp (C)" Passives} $rows]\n\n
-
-append rst [heading "2. Tuning range" =]
-append rst "\nThe following table gives the core frequency at codes 0 and 63 and whether\n"
-append rst "the range between them covers 49 to 51 kHz.\n\n"
-set rows {}
-foreach crossing $crossings {
-    set corner [lindex $crossing 0]
-    set values $figures($corner/core_codes)
-    set row [list $corner]
-    foreach name {freq_khz_code0 freq_khz_code63 amp_mv_code0 amp_mv_code63} {
-        lappend row [expr {[dict exists $values $name] ? [dict get $values $name] : "stopped"}]
-    }
-    if {[dict exists $values range_covers_band]} {
-        lappend row [expr {[dict get $values range_covers_band] ? "yes" : "no"}]
-    } else {
-        lappend row "not known"
-    }
-    lappend rows $row
-}
-append rst [rst_table {Crossing "f(0) kHz" "f(63) kHz" "V1 at 0 (mV)" "V1 at 63 (mV)" "Covers 49 to 51 kHz"} $rows]\n\n
-
-append rst [heading "3. Block figures" =]
-set section 0
-foreach bench $benches {
-    lassign $bench bench_name - - words
-    incr section
-    append rst "\n[heading "3.$section $bench_name" -]"
-    append rst "\nThe following table gives the figures that the $bench_name bench prints ($words).\n\n"
-    set names {}
-    foreach crossing $crossings {
-        foreach name [dict keys $figures([lindex $crossing 0]/$bench_name)] {
-            if {$name ni $names} { lappend names $name }
-        }
-    }
-    set rows {}
-    foreach name $names {
-        set row [list $name]
-        foreach crossing $crossings {
-            set values $figures([lindex $crossing 0]/$bench_name)
-            lappend row [expr {[dict exists $values $name] ? [dict get $values $name] : "-"}]
+        if {[dict exists $values freq_khz_code0] && [dict exists $values freq_khz_code63]} {
+            set covers [expr {[dict get $values freq_khz_code0] <= $band_low
+                              && [dict get $values freq_khz_code63] >= $band_high}]
+            lappend row [expr {$covers ? "yes" : "no"}]
+        } else {
+            lappend row "not known"
         }
         lappend rows $row
     }
-    if {[llength $rows] == 0} {
-        append rst "No run of this bench printed a figure.\n"
-    } else {
-        append rst [rst_table [concat Figure [lmap crossing $crossings {lindex $crossing 0}]] $rows]\n
-    }
-}
+    append rst [rst_table {Crossing "f(0) kHz" "f(63) kHz" "V1 at 0 (mV)" "V1 at 63 (mV)" "Covers 49 to 51 kHz"} $rows]\n\n
 
-append rst "\n[heading "4. Runs that stopped" =]"
-if {[llength $failed] == 0} {
-    append rst "\nEvery run finished and printed its figures.\n"
-} else {
-    append rst "\nThe following runs stopped or printed no figure, with the messages their logs\nhold.\n\n"
-    foreach entry $failed {
-        lassign $entry key status reasons
-        append rst "- $key ($status):\n"
-        foreach reason $reasons {
-            append rst "  ``$reason``\n"
+    append rst [heading "3. Block figures" =]
+    set section 0
+    foreach bench $benches {
+        lassign $bench bench_name - - words
+        incr section
+        append rst "\n[heading "3.$section $bench_name" -]"
+        append rst "\nThe following table gives the figures that the $bench_name bench prints ($words).\n\n"
+        set names {}
+        foreach crossing $crossings {
+            foreach name [dict keys $figures([lindex $crossing 0]/$bench_name)] {
+                if {$name ni $names} { lappend names $name }
+            }
+        }
+        set rows {}
+        foreach name $names {
+            set row [list $name]
+            foreach crossing $crossings {
+                set values $figures([lindex $crossing 0]/$bench_name)
+                lappend row [expr {[dict exists $values $name] ? [format %.4g [dict get $values $name]] : "-"}]
+            }
+            lappend rows $row
+        }
+        if {[llength $rows] == 0} {
+            append rst "No run of this bench printed a figure.\n"
+        } else {
+            append rst [rst_table [concat Figure [lmap crossing $crossings {lindex $crossing 0}]] $rows]\n
         }
     }
-}
 
-write_text $document $rst
-puts "crossings: wrote $document"
-if {[llength $failed] > 0} {
-    puts "crossings: [llength $failed] of [llength $jobs] runs stopped or printed no figure"
-    exit 1
+    append rst "\n[heading "4. Runs that stopped" =]"
+    if {[llength $failed] == 0} {
+        append rst "\nEvery run finished and printed its figures.\n"
+    } else {
+        append rst "\nThe following runs stopped or printed no figure, with the messages their logs\nhold.\n\n"
+        foreach entry $failed {
+            lassign $entry key status reasons
+            append rst "- $key ($status):\n"
+            foreach reason $reasons {
+                append rst "  ``$reason``\n"
+            }
+        }
+    }
+
+    write_text $document $rst
+    puts "crossings: wrote $document"
+    if {[llength $failed] > 0} {
+        puts "crossings: [llength $failed] of [llength $jobs] runs stopped or printed no figure"
+        exit 1
+    }
 }

@@ -16,7 +16,6 @@ set kit  [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set cell_verilog [file join $kit ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
 
 if {[auto_execok iverilog] eq ""} { die "iverilog not found" }
-file mkdir $out
 
 # ----------------------------------------------------------------------------
 # Clock gate model
@@ -45,6 +44,34 @@ proc gate_model {path} {
     close $handle
 }
 
+# Models of every kit cell that a synthesised netlist uses, with the latch
+# and flip-flop primitives, for a gate-level run. Icarus cannot elaborate
+# ifnone with an edge-sensitive path, so those specify lines are dropped.
+# Every delay in them is zero.
+proc cell_models {netlist path} {
+    global cell_verilog
+    if {[catch {open $netlist} handle]} { die "cannot read $netlist" }
+    set cells [lsort -unique [regexp -all -inline {\msg13g2_\w+} [read $handle]]]
+    close $handle
+    set handle [open [file join $cell_verilog sg13g2_stdcell.v]]
+    set library [read $handle]
+    close $handle
+    set handle [open [file join $cell_verilog sg13g2_udp.v]]
+    set primitives [read $handle]
+    close $handle
+
+    set output [open $path w]
+    puts $output "`timescale 1ns / 10ps"
+    puts $output $primitives
+    foreach cell $cells {
+        set model [extract [file join $cell_verilog sg13g2_stdcell.v] "\nmodule $cell " "\nendmodule"]
+        set kept [lsearch -all -inline -not -glob [split $model \n] *ifnone*]
+        puts $output "`celldefine\n[join $kept \n]\n`endcelldefine"
+    }
+    close $output
+    return $cells
+}
+
 # ----------------------------------------------------------------------------
 # Compile
 # ----------------------------------------------------------------------------
@@ -63,6 +90,7 @@ proc compile {name top sources} {
 }
 
 if {[info script] eq $argv0} {
+    file mkdir $out
     compile neeso_cal neeso_cal [list [file join $root rtl neeso_cal.sv]]
     puts "logic_build: [file join $out neeso_cal.vvp]"
 }

@@ -1,10 +1,13 @@
 #!/usr/bin/env tclsh
 # ----------------------------------------------------------------------------
-# logic_supply.tcl    supply current of the synthesised logic after DONE
+# logic_supply.tcl    supply current of the synthesised logic on kit cells
 # ----------------------------------------------------------------------------
 #
 # Usage: tclsh scripts/logic_supply.tcl corner_header work_folder ?logic_folder?
-#        (logic_folder holds neeso_cal_syn.spice, default build/logic)
+#        (logic_folder holds neeso_cal_syn.v and .spice, default build/logic)
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts logic_build.tcl]
 
 proc die {message} {
     puts stderr "logic_supply: $message"
@@ -13,19 +16,21 @@ proc die {message} {
 
 if {[llength $argv] < 2} { die "usage: logic_supply.tcl corner_header work_folder ?logic_folder?" }
 
-set root    [file dirname [file dirname [file normalize [info script]]]]
 set header  [file normalize [lindex $argv 0]]
 set work    [file normalize [lindex $argv 1]]
 set logic   [expr {[llength $argv] > 2 ? [file normalize [lindex $argv 2]] : [file join $root build logic]}]
 set kit     [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set cells   [file join $kit ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 set osdi    [file join $kit ihp-sg13g2 libs.tech ngspice osdi]
+set verilog [file join $logic neeso_cal_syn.v]
 set netlist [file join $logic neeso_cal_syn.spice]
 
-foreach path [list $header $cells $netlist] {
+foreach path [list $header $cells $verilog $netlist] {
     if {![file readable $path]} { die "cannot read $path" }
 }
-if {[auto_execok ngspice] eq ""} { die "ngspice not found" }
+foreach tool {ngspice iverilog vvp} {
+    if {[auto_execok $tool] eq ""} { die "$tool not found" }
+}
 file mkdir $work
 
 set handle [open $header]
@@ -37,53 +42,175 @@ if {![regexp -line {^\.param\s+vdd\s*=\s*([0-9.eE+-]+)} $header_text -> vdd]} {
 set threshold [expr {$vdd / 2.0}]
 
 # ----------------------------------------------------------------------------
-# Schedule
+# Stimulus
 # ----------------------------------------------------------------------------
 
-# The run starts disabled, EN and RDY low with CLK running, for the disabled
-# window. The search is then driven as fast as the logic allows: OSC runs at
-# CLK/2 with its edges on the clock's falling edges, so every level is
-# sampled exactly once, and DONE rises after 58 OSC periods, about 60 us after
-# EN. Window limits sit 100 ns before a rising clock edge, where no node moves.
+# The search is driven as fast as the logic allows: OSC runs at CLK/2 with its
+# edges on the clock's falling edges, so every level is sampled exactly once,
+# and DONE rises after 58 OSC periods, about 60 us after EN. CLK rises at
+# clock_delay + k * clock_period. The state is sampled at k * clock_period,
+# 100 ns before a rising edge, where no node moves.
 set clock_period  500e-9
 set clock_delay   100e-9
-set clock_pulses  146
-set disabled_from 1e-6
-set disabled_to   5e-6
-set rdy_rise      5.2e-6
-set en_rise       5.45e-6
+set rdy_rise      300e-9
+set en_rise       600e-9
 set osc_period    1e-6
 set osc_delay     350e-9
-set clocked_from  69e-6
-set clocked_to    73e-6
-set leakage_from  75e-6
-set leakage_to    85e-6
-set stop          86e-6
-set done_by       [expr {$clocked_from - 2 * $clock_period}]
 set expected_code 0
 set reset_code    32
+set search_limit  400
+
+# Cycles of the search run on transistors before DONE, and the windows
+set lead_cycles     4
+set clocked_cycles  8
+set leakage_time    10e-6
+set disabled_cycles 8
+
 set charge_cap    1e-9
-set options       "method=gear reltol=1e-4 klu"
+set options       "method=gear reltol=1e-4 klu rshunt=1e18"
 set slow_edge     2e-9
 set fast_edge     200e-12
 
-set clock_stop [expr {$clock_delay + $clock_pulses * $clock_period}]
-if {$clock_stop <= $clocked_to || $clock_stop >= $leakage_from} {
-    die "the clock stops at [expr {$clock_stop * 1e6}] us, outside the gap between the windows"
+# ----------------------------------------------------------------------------
+# Search on the gate-level netlist
+# ----------------------------------------------------------------------------
+
+# The synthesised netlist runs the whole search in Icarus on the kit's cell
+# models, and the state of every flip-flop is printed at each sample time.
+# The transistor run then starts from the state a few cycles before DONE, so
+# that the 120 search cycles are not spent on transistors.
+
+set handle [open $verilog]
+set verilog_text [read $handle]
+close $handle
+set flops [regexp -all -inline {sg13g2_dfrbpq_1\s+(\S+)\s*\(} $verilog_text]
+set flops [lmap {match name} $flops {set name}]
+if {[llength $flops] == 0} { die "no flip-flops in $verilog" }
+
+proc verilog_name {name} {
+    return [expr {[regexp {^[A-Za-z_][A-Za-z0-9_$]*$} $name] ? $name : "$name "}]
 }
 
-# Rising edges at clock_delay + k * clock_period. Edges are 2 ns while the
-# gate is closed, in the disabled window and from two cycles before the
-# clocked window, and 200 ps in between.
-set fast_from [expr {$disabled_to}]
-set slow_from [expr {$clocked_from - 2 * $clock_period}]
+set bench [file join $work neeso_cal_supply_tb.sv]
+set handle [open $bench w]
+puts $handle "`timescale 1ns / 1ps
+module neeso_cal_supply_tb;
+    logic       clk     = 1'b0;
+    logic       en      = 1'b0;
+    logic       rdy     = 1'b0;
+    logic       osc_raw = 1'b0;
+    logic \[5:0\] code;
+    logic       done;
+    logic       fail;
+    logic       cmp_en;
+    wire        osc = osc_raw & cmp_en;
+    int         sample = 0;
+
+    neeso_cal dut (.clk(clk), .en(en), .rdy(rdy), .osc(osc), .code(code),
+                   .done(done), .fail(fail), .cmp_en(cmp_en));
+
+    initial begin
+        #[expr {$clock_delay * 1e9}];
+        forever begin clk = 1'b1; #[expr {$clock_period * 0.5e9}]; clk = 1'b0; #[expr {$clock_period * 0.5e9}]; end
+    end
+    initial begin #[expr {$rdy_rise * 1e9}]; rdy = 1'b1; end
+    initial begin #[expr {$en_rise * 1e9}]; en = 1'b1; end
+    initial begin
+        #[expr {$osc_delay * 1e9}];
+        forever begin osc_raw = 1'b1; #[expr {$osc_period * 0.5e9}]; osc_raw = 1'b0; #[expr {$osc_period * 0.5e9}]; end
+    end
+
+    initial forever begin
+        \$display(\"sample %0d %b %b %b %b [join [lrepeat [llength $flops] %b] {}]\", sample, done, fail, code,
+            cmp_en[join [lmap flop $flops {format ", dut.%s.Q" [verilog_name $flop]}] {}]);
+        if (done === 1'b1 || sample == $search_limit) \$finish;
+        sample++;
+        #[expr {$clock_period * 1e9}];
+    end
+endmodule"
+close $handle
+
+set models [file join $work cell_models.v]
+cell_models $verilog $models
+set image [file join $work gate_level.vvp]
+if {[catch {exec iverilog -g2012 -o $image -s neeso_cal_supply_tb $bench $verilog $models 2>@1} message]} {
+    die "gate-level compile failed: $message"
+}
+if {[catch {exec vvp -n $image} gate_log]} {
+    die "gate-level run failed: $gate_log"
+}
+set handle [open [file join $work gate_level.log] w]
+puts $handle $gate_log
+close $handle
+
+# state by sample: done, fail, code, cmp_en and the flip-flops in order
+set states [dict create]
+foreach line [split $gate_log \n] {
+    if {[regexp {^sample (\d+) (\S+) (\S+) (\S+) (\S+) (\S+)$} $line -> sample done fail code cmp_en bits]} {
+        dict set states $sample [list $done $fail $code $cmp_en $bits]
+    }
+}
+set done_sample ""
+dict for {sample state} $states {
+    if {[lindex $state 0] eq "1"} { set done_sample $sample; break }
+}
+if {$done_sample eq ""} { die "the gate-level search reached no DONE in $search_limit cycles" }
+lassign [dict get $states $done_sample] - fail code_bits
+if {$fail ne "0" || ![regexp {^[01]{6}$} $code_bits] || [scan $code_bits %b] != $expected_code} {
+    die "the gate-level search ended with FAIL $fail and code $code_bits, not $expected_code"
+}
+
+# The start sample is even, so OSC starts low as at time zero.
+set start_sample [expr {($done_sample - $lead_cycles - 1) & ~1}]
+if {$start_sample < 2 || ![dict exists $states $start_sample]} {
+    die "no sample $lead_cycles cycles before DONE"
+}
+set start_bits [lindex [dict get $states $start_sample] 4]
+if {![regexp "^\[01\]{[llength $flops]}\$" $start_bits]} {
+    die "the gate-level state at sample $start_sample is not known: $start_bits"
+}
+puts [format "logic_gate_level_done_us = %.2f" \
+    [expr {($clock_delay + ($done_sample - 1) * $clock_period) * 1e6}]]
+
+# ----------------------------------------------------------------------------
+# Schedule of the transistor run
+# ----------------------------------------------------------------------------
+
+# Times count from the start sample. DONE is expected at rising edge
+# done_edge. The gate is closed from the edge after it, so the edges are
+# 2 ns from there on; with 2 ns edges on the open gate, the kit's PSP model
+# returns NaN at a clock edge every few tens of cycles and the run stops
+# with a too small time step.
+set done_edge     [expr {$done_sample - 1 - $start_sample}]
+set done_expected [expr {$clock_delay + $done_edge * $clock_period}]
+set clocked_from  [expr {($done_edge + 3) * $clock_period}]
+set clocked_to    [expr {$clocked_from + $clocked_cycles * $clock_period}]
+set clock_stop    [expr {$clocked_to + $clock_period}]
+set leakage_from  [expr {$clock_stop + 1e-6}]
+set leakage_to    [expr {$leakage_from + $leakage_time}]
+set enable_fall   [expr {$leakage_to + 200e-9}]
+set clock_restart [expr {$leakage_to + 2 * $clock_period}]
+set disabled_from [expr {$leakage_to + 4 * $clock_period}]
+set disabled_to   [expr {$disabled_from + $disabled_cycles * $clock_period}]
+set stop          [expr {$disabled_to + 100e-9}]
+
 set clock_points [list "+ 0 0"]
-for {set pulse 0} {$pulse < $clock_pulses} {incr pulse} {
+for {set pulse 0} {$clock_delay + $pulse * $clock_period < $stop} {incr pulse} {
     set rise [expr {$clock_delay + $pulse * $clock_period}]
-    set edge [expr {$rise > $fast_from && $rise < $slow_from ? $fast_edge : $slow_edge}]
+    if {$rise > $clock_stop && $rise < $clock_restart} continue
+    set edge [expr {$pulse <= $done_edge ? $fast_edge : $slow_edge}]
     set fall [expr {$rise + $clock_period / 2}]
     lappend clock_points [format "+ %.9e 0 %.9e {vdd} %.9e {vdd} %.9e 0" \
         $rise [expr {$rise + $edge}] $fall [expr {$fall + $edge}]]
+}
+
+# Each flip-flop's slave latch (net5 = Q, net2 = not Q) takes the gate-level
+# state. CLK is low at the start, so the master latches follow their inputs.
+set initial_conditions {}
+foreach flop $flops bit [split $start_bits {}] {
+    set instance xlogic.x[string map {[ _ ] "" . _ $ _} [string trimleft $flop \\]]
+    lappend initial_conditions [format ".ic v(%s.net5)=%s v(%s.net2)=%s" \
+        $instance [expr {$bit ? "{vdd}" : 0}] $instance [expr {$bit ? 0 : "{vdd}"}]]
 }
 
 # ----------------------------------------------------------------------------
@@ -100,11 +227,14 @@ close $handle
 
 set deck [file join $work logic_supply.sp]
 set handle [open $deck w]
-puts $handle "* synthesised calibration logic, supply current disabled and after DONE
+puts $handle "* synthesised calibration logic, supply current after DONE and disabled
 .include $header
 .include $cells
 .include $netlist
 
+* The project's rshunt of 1e12 ohm added 2.7 nA to every window at tt, 1.2 pA
+* at each node held at VDD. The logic has no floating node, so the shunt is
+* made negligible here.
 .option $options
 
 * supplies: the logic alone on vdd_logic, bench gates on vdd_bench
@@ -119,19 +249,16 @@ bcharge 0 charge i = time > 0 ? -i(vdd_logic) : 0
 ccharge charge 0 $charge_cap
 rcharge charge 0 1e15
 
-* The clock has 200 ps edges while the gate is open in the search and 2 ns
-* edges while it is closed. With 2 ns edges on the clock gate while it is
-* open, the kit's PSP model returns NaN at a clock edge every few tens of
-* cycles and the run stops with a too small time step.
+* clock: 200 ps edges while the gate is open, 2 ns edges once it is closed
 vclk clk_source 0 pwl(
 [join $clock_points \n]
 + )
 rclk clk_source clk 1k
 
-* EN and RDY low for the disabled window, then release the reset
-ven  en_source  0 pwl(0 0 $en_rise 0 [expr {$en_rise + 2e-9}] {vdd})
+* EN and RDY high from the start sample, low for the disabled window
+ven  en_source  0 pwl(0 {vdd} $enable_fall {vdd} [expr {$enable_fall + 2e-9}] 0)
 ren  en_source  en 1k
-vrdy rdy_source 0 pwl(0 0 $rdy_rise 0 [expr {$rdy_rise + 2e-9}] {vdd})
+vrdy rdy_source 0 pwl(0 {vdd} $enable_fall {vdd} [expr {$enable_fall + 2e-9}] 0)
 rrdy rdy_source rdy 1k
 
 * comparator stand-in, low while CMP_EN is low
@@ -151,21 +278,13 @@ ccode5 code5 0 5f
 cdone  done  0 5f
 cfail  fail  0 5f
 
+* gate-level state at [format %.1f [expr {$start_sample * $clock_period * 1e6}]] us of the search
+[join $initial_conditions \n]
+
 .control
 save i(vdd_logic) v(charge) v(done) v(fail) v(cmp_en) v(xlogic.gclk)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 tran 10n $stop 0 100n
-meas tran gclk_disabled_max max v(xlogic.gclk) from=$disabled_from to=$disabled_to
-meas tran gclk_clocked_max max v(xlogic.gclk) from=$clocked_from to=$clocked_to
-meas tran done_disabled find v(done) at=$disabled_to
-meas tran fail_disabled find v(fail) at=$disabled_to
-meas tran cmp_en_disabled find v(cmp_en) at=$disabled_to
-meas tran code0_disabled find v(code0) at=$disabled_to
-meas tran code1_disabled find v(code1) at=$disabled_to
-meas tran code2_disabled find v(code2) at=$disabled_to
-meas tran code3_disabled find v(code3) at=$disabled_to
-meas tran code4_disabled find v(code4) at=$disabled_to
-meas tran code5_disabled find v(code5) at=$disabled_to
 meas tran t_done when v(done)=$threshold rise=1
 meas tran done_clocked find v(done) at=$clocked_from
 meas tran done_end find v(done) at=$leakage_to
@@ -176,12 +295,23 @@ meas tran code2_end find v(code2) at=$leakage_to
 meas tran code3_end find v(code3) at=$leakage_to
 meas tran code4_end find v(code4) at=$leakage_to
 meas tran code5_end find v(code5) at=$leakage_to
-meas tran charge_disabled_from find v(charge) at=$disabled_from
-meas tran charge_disabled_to find v(charge) at=$disabled_to
+meas tran gclk_clocked_max max v(xlogic.gclk) from=$clocked_from to=$clocked_to
+meas tran gclk_disabled_max max v(xlogic.gclk) from=$disabled_from to=$disabled_to
+meas tran done_disabled find v(done) at=$disabled_to
+meas tran fail_disabled find v(fail) at=$disabled_to
+meas tran cmp_en_disabled find v(cmp_en) at=$disabled_to
+meas tran code0_disabled find v(code0) at=$disabled_to
+meas tran code1_disabled find v(code1) at=$disabled_to
+meas tran code2_disabled find v(code2) at=$disabled_to
+meas tran code3_disabled find v(code3) at=$disabled_to
+meas tran code4_disabled find v(code4) at=$disabled_to
+meas tran code5_disabled find v(code5) at=$disabled_to
 meas tran charge_clocked_from find v(charge) at=$clocked_from
 meas tran charge_clocked_to find v(charge) at=$clocked_to
 meas tran charge_leakage_from find v(charge) at=$leakage_from
 meas tran charge_leakage_to find v(charge) at=$leakage_to
+meas tran charge_disabled_from find v(charge) at=$disabled_from
+meas tran charge_disabled_to find v(charge) at=$disabled_to
 meas tran i_leakage_avg avg i(vdd_logic) from=$leakage_from to=$leakage_to
 rusage everything
 .endc
@@ -219,10 +349,6 @@ proc measure {name} {
     return $value
 }
 
-# ----------------------------------------------------------------------------
-# State reached
-# ----------------------------------------------------------------------------
-
 proc code_at {suffix} {
     global threshold
     set code 0
@@ -232,15 +358,11 @@ proc code_at {suffix} {
     return $code
 }
 
-# disabled: held in reset with the gated clock still
-set disabled_held [expr {[measure done_disabled] < $threshold && [measure fail_disabled] < $threshold
-                         && [measure cmp_en_disabled] < $threshold && [code_at disabled] == $reset_code}]
-puts "logic_disabled_held = $disabled_held"
-puts [format "logic_gclk_disabled_max_v = %.3f" [measure gclk_disabled_max]]
-if {!$disabled_held} { die "the logic is not held in reset with EN and RDY low" }
-if {[measure gclk_disabled_max] > $threshold} { die "the gated clock runs with EN and RDY low" }
+# ----------------------------------------------------------------------------
+# State reached
+# ----------------------------------------------------------------------------
 
-# after DONE: the search ended and the gated clock is still
+# after DONE: the search ended as at gate level and the gated clock is still
 set t_done [measure t_done]
 set done [expr {[measure done_clocked] > $threshold && [measure done_end] > $threshold}]
 set fail [expr {[measure fail_end] > $threshold}]
@@ -249,27 +371,38 @@ set code [code_at end]
 puts "logic_done = $done"
 puts "logic_fail = $fail"
 puts "logic_code = $code"
-puts [format "logic_done_us = %.2f" [expr {$t_done * 1e6}]]
+puts [format "logic_done_us = %.2f" [expr {($start_sample * $clock_period + $t_done) * 1e6}]]
 puts [format "logic_gclk_clocked_max_v = %.3f" [measure gclk_clocked_max]]
 
 if {!$done} { die "DONE is not high through the current windows" }
-if {$t_done > $done_by} {
-    die [format "DONE rose at %.2f us, after %.2f us" [expr {$t_done * 1e6}] [expr {$done_by * 1e6}]]
+if {abs($t_done - $done_expected) > 50e-9} {
+    die [format "DONE rose at %.3f us of the transistor run, not at %.3f us as at gate level" \
+        [expr {$t_done * 1e6}] [expr {$done_expected * 1e6}]]
 }
 if {$fail} { die "FAIL is set, so the search did not run to its end" }
 if {$code != $expected_code} { die "the search ended on code $code, not $expected_code" }
 if {[measure gclk_clocked_max] > $threshold} { die "the gated clock runs after DONE" }
 
+# disabled: held in reset with the gated clock still
+set disabled_held [expr {[measure done_disabled] < $threshold && [measure fail_disabled] < $threshold
+                         && [measure cmp_en_disabled] < $threshold && [code_at disabled] == $reset_code}]
+puts "logic_disabled_held = $disabled_held"
+puts [format "logic_gclk_disabled_max_v = %.3f" [measure gclk_disabled_max]]
+if {!$disabled_held} { die "the logic is not held in reset with EN and RDY low" }
+if {[measure gclk_disabled_max] > $threshold} { die "the gated clock runs with EN and RDY low" }
+
 # ----------------------------------------------------------------------------
 # Currents
 # ----------------------------------------------------------------------------
 
-set disabled [expr {$charge_cap * ([measure charge_disabled_to] - [measure charge_disabled_from])
-                    / ($disabled_to - $disabled_from)}]
-set clocked [expr {$charge_cap * ([measure charge_clocked_to] - [measure charge_clocked_from])
-                   / ($clocked_to - $clocked_from)}]
-set leakage [expr {$charge_cap * ([measure charge_leakage_to] - [measure charge_leakage_from])
-                   / ($leakage_to - $leakage_from)}]
+proc window_current {name from to} {
+    global charge_cap
+    return [expr {$charge_cap * ([measure charge_${name}_to] - [measure charge_${name}_from]) / ($to - $from)}]
+}
+
+set clocked  [window_current clocked $clocked_from $clocked_to]
+set leakage  [window_current leakage $leakage_from $leakage_to]
+set disabled [window_current disabled $disabled_from $disabled_to]
 
 # the leakage current is steady, so its plain average checks the integrator
 set leakage_average [expr {-[measure i_leakage_avg]}]
@@ -278,7 +411,7 @@ if {abs($leakage - $leakage_average) > 0.02 * abs($leakage_average) + 0.1e-9} {
         [expr {$leakage * 1e9}] [expr {$leakage_average * 1e9}]]
 }
 
-puts [format "logic_disabled_na = %.2f" [expr {$disabled * 1e9}]]
 puts [format "logic_clocked_na = %.2f" [expr {$clocked * 1e9}]]
 puts [format "logic_leakage_na = %.2f" [expr {$leakage * 1e9}]]
+puts [format "logic_disabled_na = %.2f" [expr {$disabled * 1e9}]]
 puts [format "logic_run_s = %.0f" $seconds]

@@ -11,7 +11,7 @@ set raw  [bench_raw growth.raw]
 set time [vector $raw time]
 set out  [vector $raw v(out)]
 set ready [vector $raw v(brdy)]
-set core [vector $raw i(@n.xdut.xv1.xm5.nsg13_lv_nmos\[ids\])]
+set core [lmap value [vector $raw i(@n.xdut.xbias.xmo1.nsg13_lv_pmos\[ids\])] {expr {abs($value)}}]
 set step 20e-6
 
 # The operating point must hold the bias on and BRDY high, or the run shows

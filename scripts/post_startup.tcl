@@ -15,7 +15,7 @@ set enable  [vector $raw v(en)]
 set compare [vector $raw v(cmp_out)]
 set common  [vector $raw v(xdut.vcm)]
 set quiet   [vector $raw v(xdut.ref)]
-set core    [vector $raw i(@n.xdut.xv1.xm5.nsg13_lv_nmos\[ids\])]
+set core    [lmap value [vector $raw i(@n.xdut.xbias.xmo1.nsg13_lv_pmos\[ids\])] {expr {abs($value)}}]
 set tEnd    [lindex $time end]
 
 # enable edge
