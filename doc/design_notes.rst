@@ -322,7 +322,75 @@ linear range is wider still. Less degeneration (0.1 Mohm) or a shorter R1
 moved the whole range without narrowing it. The cells now have the IBX
 mirror stacked as two 0.5u/10u devices a side (gain 1.09 and 1.10 at the two
 extremes), X pairs of 2u/5u in weak inversion, and a stacked input-stage load
-that cuts the Z conductance by a fifth. The model bench then gives 83 to 153
-mV (ratio 1.85) at every corner and code, centred on 112 mV. C2 fell to 5.96
-pF to centre the tuning range: f(63) is 55.4 kHz at ss_cold and f(0) 44.9
-kHz at ff_hot.
+that cuts the Z conductance by a fifth. The model bench then gave 83 to 153
+mV (ratio 1.85) at every corner and code on the schematic.
+
+The 20 tt samples still spread from 93.6 to 143.6 mV about 110.8 mV, and the
+amplitude followed the constant-gm current sample by sample (18.4 to 24.5
+nA). The bias core's NMOS mirror (1u/8u) set that spread, because its
+mismatch moves I0 through the ln K term. A 4u/8u mirror halved the spread
+but raised I0 at ff_hot by 16 percent (42.5 against 36.7 nA in a DC run of
+the bias block), and the ff_hot amplitude with it to 187 mV. The mirror is
+now 2u/8u under an 8u/2u self-cascode, with every sink that copies gate_n
+scaled to match, which raises I0 at ff_hot by 3 percent only.
+
+With the drawn VDTA and capacitors the model bench gives 90.9 mV (ss_cold,
+code 63) to 163.3 mV (ff_hot, code 0), and 20 tt samples of the startup bench
+spread from 102.2 to 138.4 mV about 116.5 mV (-12 to +19 percent). Applied
+at the extremes that spread gives 80 and 194 mV. The drawn VDTA lowered the
+frequency by about 3 percent, so C2 fell to 5.5 pF to centre the tuning
+range: f(63) is 55.2 kHz at ss_cold and f(0) 44.7 kHz at ff_hot (extracted).
+
+4.6 Transients stopped at the EN edge and after a restart
+---------------------------------------------------------
+
+*Failed.* With the drawn VDTA the startup and restart decks stopped with
+"Timestep too small" at ss_cold (node en, 10.12 us, 0.12 us after the EN
+edge) and the restart deck at ff_hot (node iref, 725 us, after the second
+enable), although the step was already limited to 20 ns (design note 3.1).
+
+*Cause.* The same as in design note 3.1. A Newton solve fails at one step
+while the start-up injection and the boost switch, and the OSDI models retry
+from the failed iterate. Which run fails moves with small changes (1 Tohm or
+100 Gohm of rshunt, 1 kohm or 10 kohm of EN source resistance), so no
+circuit node was at fault.
+
+*Fix.* trtol=1 in the configurations' options, seven times stricter step
+control than ngspice's default of 7, which is a tighter tolerance and not a
+looser one. itl4=100, abstol, vntol, maxord=2 and KLU each failed at the
+same point. With trtol=1 all four failing decks and the tt decks finish;
+the tt startup deck took 196 s against 171 s.
+
+4.7 Drawn VDTA
+--------------
+
+*Failed.* The first extracted VDTA gave 210 mV at ff_hot (oscillation bench
+of the vdta configuration).
+
+*Cause.* The dummies beside the matched devices had their sources and drains
+on the signal nets (d1, d10, d21, pb), so each of those nets carried the
+diffusion of its dummies as well. The wiring on the X-load diode nodes (d10
+and d21, 32 and 26 fF) added the rest. Removing those two capacitors from a
+copy of the ff_hot deck took 4.7 mV off.
+
+*Fix.* Every dummy is its own island tied to VDD or VSS, and the load stacks
+were flipped and their links moved, which brings d10 and d21 to about 18 fF.
+The extracted cell then gives 152.1 mV at ff_hot, 4.5 mV above the schematic,
+and lowers the frequency by about 3 percent at every corner.
+
+4.8 Layout scripts
+------------------
+
+*Failed.* Magic exited with status 0 after an uncaught Tcl error in a batch
+layout script, and Magic's generator clamps a cap_cmim to 30 um a side, which
+would have drawn C2 smaller than its schematic.
+
+*Fix.* The layout build catches every error and exits 1. The capacitor cells
+are built without the generator's size check, and the script checks the
+kit's MIM.g bound (75 um a side) itself.
+
+*Note.* While the rule check (scripts/rules.tcl) was compared with the kit's
+KLayout deck on random Metal1 shapes, the kit's deck passed two wide lines
+0.19 um apart over a 1.75 um run, which M1.e forbids. The project's rule
+check counts such pairs. The find is listed in signoff/pending, because the
+kit's deck is not the project's to change.

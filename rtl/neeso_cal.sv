@@ -48,8 +48,9 @@ module neeso_cal (
     logic       released;
 
     // always_comb runs once at time zero after the flip-flops have started,
-    // so a reset held low from power-up reaches them as an edge. With the
-    // gate closed in reset there is no clock edge to clear them instead.
+    // so a reset held low from power-up reaches them as an edge in
+    // simulation. A continuous assignment settles before they start, and
+    // with the gate closed in reset no clock edge clears them either.
     always_comb reset_n = en & rdy;
 
     assign released  = release_sync[1];

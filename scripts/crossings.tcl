@@ -130,7 +130,7 @@ proc scratch_configuration {source crossings benches decks} {
 # measures that a block deck turns into its figures.
 proc run_figures {folder} {
     set figures [dict create]
-    foreach log [lsort [glob -nocomplain -types f -directory $folder spec/*/*/run.log spec/*/*/post.log]] {
+    foreach log [lsort [glob -nocomplain -types f -directory $folder spec/*/*/run.log spec/*/*/post.log spec/*/*/command.log]] {
         foreach line [split [read_text $log] \n] {
             if {[regexp {^\s*(\w+)\s*=\s*(\S+)} $line -> name value]
                     && [string is double -strict $value]
@@ -225,7 +225,7 @@ proc rst_table {header rows} {
     }
     set rule [join [lmap width $widths {string repeat = $width}] "  "]
     set lines [list $rule]
-    lappend lines [join [lmap cell $header width $widths {format %-*s $width $cell}] "  "]
+    lappend lines [string trimright [join [lmap cell $header width $widths {format %-*s $width $cell}] "  "]]
     lappend lines $rule
     foreach row $rows {
         lappend lines [string trimright [join [lmap cell $row width $widths {format %-*s $width $cell}] "  "]]
@@ -363,7 +363,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         lassign $bench bench_name - - words
         incr section
         append rst "\n[heading "3.$section $bench_name" -]"
-        append rst "\nThe following table gives the figures that the $bench_name bench prints ($words).\n\n"
+        append rst "\nThe following table gives the figures that the $bench_name bench prints\n($words).\n\n"
         set names {}
         foreach crossing $crossings {
             foreach name [dict keys $figures([lindex $crossing 0]/$bench_name)] {

@@ -50,26 +50,26 @@ set threshold [expr {$vdd / 2.0}]
 # and DONE rises after 58 OSC periods, about 60 us after EN. CLK rises at
 # clock_delay + k * clock_period. The state is sampled at k * clock_period,
 # 100 ns before a rising edge, where no node moves.
-set clock_period  500e-9
-set clock_delay   100e-9
-set rdy_rise      300e-9
-set en_rise       600e-9
-set osc_period    1e-6
-set osc_delay     350e-9
-set expected_code 0
-set reset_code    32
-set search_limit  400
+set clock_period    500e-9
+set clock_delay     100e-9
+set rdy_rise        300e-9
+set en_rise         600e-9
+set osc_period      1e-6
+set osc_delay       350e-9
+set expected_code   0
+set reset_code      32
+set search_limit    400
 
-# Cycles of the search run on transistors before DONE, and the windows
+# transistor cycles before DONE, and the windows
 set lead_cycles     4
 set clocked_cycles  8
 set leakage_time    10e-6
 set disabled_cycles 8
 
-set charge_cap    1e-9
-set options       "method=gear reltol=1e-4 klu rshunt=1e18"
-set slow_edge     2e-9
-set fast_edge     200e-12
+set charge_cap      1e-9
+set options         "method=gear reltol=1e-4 klu rshunt=1e18"
+set slow_edge       2e-9
+set fast_edge       200e-12
 
 # ----------------------------------------------------------------------------
 # Search on the gate-level netlist

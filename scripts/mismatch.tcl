@@ -100,7 +100,7 @@ proc rst_table {header rows} {
     }
     set rule [join [lmap width $widths {string repeat = $width}] "  "]
     set lines [list $rule]
-    lappend lines [join [lmap cell $header width $widths {format %-*s $width $cell}] "  "]
+    lappend lines [string trimright [join [lmap cell $header width $widths {format %-*s $width $cell}] "  "]]
     lappend lines $rule
     foreach row $rows {
         lappend lines [string trimright [join [lmap cell $row width $widths {format %-*s $width $cell}] "  "]]
