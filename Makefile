@@ -60,11 +60,12 @@ test: logic layout
 	$(TCLSH) scripts/logic_tests.tcl build/logic
 	$(TCLSH) scripts/rules.tcl $(LAYOUT_GDS)
 
-# Every configuration runs side by side. The whole circuit gets six of the 8
-# cores, because its whole-circuit decks set the wall time, and each block
-# configuration gets one.
+# Every configuration runs side by side. The whole circuit runs eight jobs,
+# because its whole-circuit decks set the wall time, and each block
+# configuration runs one; the machine is oversubscribed only until the block
+# configurations end.
 SIGNOFF_JOBS       ?= 1
-SIGNOFF_JOBS_neeso ?= 6
+SIGNOFF_JOBS_neeso ?= 8
 SIGNOFF_LOGS       := build/signoff_logs
 signoff_name        = $(basename $(notdir $(1)))
 signoff_jobs        = $(or $(SIGNOFF_JOBS_$(call signoff_name,$(1))),$(SIGNOFF_JOBS))

@@ -16,8 +16,11 @@ Vdd   VDD    0 {vdd}
 Ven   en_in  0 PWL(0 0 10u 0 10.002u {vdd})
 Ren   en_in  EN 1k
 
-* 2 MHz reference clock with 2 ns edges
-Vclk  clk_in 0 PULSE(0 {vdd} 1u 2n 2n 248n 500n)
+* 2 MHz reference clock from 1 us. The logic's input bridge squares it at
+* VDD/2, so its shape does not reach the logic. A sine sets no breakpoints,
+* where the corners of a pulse cut the time step four times a period and
+* doubled the run time (design note 4.9).
+Vclk  clk_in 0 SIN({vdd/2} {vdd/2} 2Meg 1u 0 -90)
 Rclk  clk_in CLK 1k
 
 * reference current, 50 nA with 100 Mohm source resistance
@@ -31,7 +34,19 @@ CL    OUT 0 2p
 .control
 save time v(OUT) v(EN) v(DONE) v(FAIL) v(CODE0) v(CODE1) v(CODE2) v(CODE3)
 + v(CODE4) v(CODE5) v(xtop.BRDY) v(xtop.CMP_EN) v(xtop.CMP_OUT)
+* The run pauses when DONE rises and ends 500 us later, which holds the post's
+* window of 100 us and 17 cycles at 49 kHz (447 us). A run whose DONE does
+* not rise goes on to 2.5 ms. DONE cannot rise within 200 us of the start,
+* so an unknown logic level there does not end the run.
+stop when time > 200u when v(DONE) > 0.5
 tran 0.1u 2.5m 0 20n
+let t_pause = time[length(time) - 1]
+if t_pause < 2m
+  delete all
+  let t_end = t_pause + 500u
+  stop when time > $&t_end
+  resume
+end
 write calibration.raw
 .endc
 .end

@@ -281,10 +281,12 @@ alone with 10 Gohm resistors on its internal nodes found no single floating
 node: any one of several leakage-defined nodes (the boost follower drain,
 the VCM sink's middle node) made it converge, and some pairs did not.
 
-*Fix.* The whole-circuit configuration sets ``rshunt=1e12``, 1 Tohm from every
+*Fix.* The whole-circuit configuration sets ``rshunt``, a resistor from every
 node to ground, which stands for junction leakage that the models give as
-almost zero at 0 C. It adds 1 pA at 1 V against the smallest bias current of
-4 nA. The EN-low deck then converges directly at ss_cold.
+almost zero at 0 C. 1 Tohm made the EN-low deck converge directly at ss_cold
+on the schematic, but not at tt with the drawn VDTA; 100 Gohm
+(``rshunt=1e11``) converges at all three corners with it. That adds 10 pA at
+1 V against the smallest bias current of 4 nA (0.25 percent).
 
 4.4 Growth bench could not settle its operating point
 -----------------------------------------------------
@@ -394,3 +396,43 @@ KLayout deck on random Metal1 shapes, the kit's deck passed two wide lines
 0.19 um apart over a 1.75 um run, which M1.e forbids. The project's rule
 check counts such pairs. The find is listed in signoff/pending, because the
 kit's deck is not the project's to change.
+
+4.9 Whole-circuit runs too slow for CI
+--------------------------------------
+
+*Failed.* With the drawn VDTA and trtol=1 the calibration bench took 24.5
+min at tt (``signoff sim``, seven other runs on the machine), and CI runs it,
+its supply-ramp variant and the supply bench's own calibration seven times in
+all. The whole CI would not fit in 30 minutes on 8 cores.
+
+*Cause.* A 0.4 ms copy of the tt deck, run with ngspice's ``rusage``, took
+57,900 accepted time points, one every 6.9 ns on average, although the step
+was capped at 20 ns. The clock source's pulse sets a breakpoint at each of its
+four corners, and after every breakpoint ngspice cuts the step to a tenth of
+the distance to the next one (0.2 ns beside a 2 ns edge) and grows it again.
+A cap of 50 or 100 ns removed only a fifth of the points (45,300 and 44,000),
+so the clock and not the cap set the step.
+
+*Fix.* The clock source is a 2 MHz sine about VDD/2, which sets no
+breakpoints. The logic sees the clock only through its input bridge at VDD/2,
+so its shape does not reach the logic, but an edge now lands on the first
+time point after the crossing, up to one 20 ns step late, where the pulse's
+edges fell on breakpoints. That moves a count of 160 clocks by at most one,
+the counting quantum that the search already allows for. The same 0.4 ms
+copy then took 24,100 points (113 s against 215 s), and the whole tt
+calibration 10.2 min. It ended at code 20 and 50.22 kHz against code 19 and
+49.78 kHz with the pulse, the two codes on either side of 50 kHz that the
+seventh count chooses between.
+
+The calibration and power_up decks also pause when DONE rises and end 500
+us later, as the supply bench's calibration deck already did, which holds the
+post's window of 100 us and 17 cycles at 49 kHz. The ss_cold calibration then
+took 6.0 min and gave the same figures as with the pulse clock and the full
+2.5 ms (code, 49.81 kHz, 1.263 ms, 92.5 mV, 2.21 percent THD).
+
+*Tried and not kept.* With trtol=1 the startup deck's step cap was raised
+from 20 ns to 100 ns (20 tt mismatch samples, ``signoff sim`` with
+``--samples 20``). Each run took about 100 s against 150 s, and the nominal
+run gave the same figures (81.4 us, 116.5 mV), but samples 6 and 8 stopped
+with "Timestep too small" (nodes en and iref), as in design note 3.1. The cap
+stays at 20 ns.
