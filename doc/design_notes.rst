@@ -428,7 +428,7 @@ The calibration and power_up decks also pause when DONE rises and end 500
 us later, as the supply bench's calibration deck already did, which holds the
 post's window of 100 us and 17 cycles at 49 kHz. The ss_cold calibration then
 took 6.0 min and gave the same figures as with the pulse clock and the full
-2.5 ms (code, 49.81 kHz, 1.263 ms, 92.5 mV, 2.21 percent THD).
+2.5 ms (code 41, 49.81 kHz, 1.263 ms, 92.5 mV, 2.21 percent THD).
 
 *Tried and not kept.* With trtol=1 the startup deck's step cap was raised
 from 20 ns to 100 ns (20 tt mismatch samples, ``signoff sim`` with
