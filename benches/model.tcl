@@ -8,6 +8,7 @@ package require Tcl 8.6
 set ::neeso_model_here [file dirname [file normalize [info script]]]
 source [file join $::neeso_model_here .. scripts measure.tcl]
 source [file join $::neeso_model_here .. scripts core_deck.tcl]
+source [file join $::neeso_model_here .. scripts jobs.tcl]
 
 namespace eval ::neeso::model {
     namespace import ::neeso::measure::*
@@ -28,34 +29,6 @@ namespace eval ::neeso::model {
 # Bits of a DAC code, CODE0 first.
 proc ::neeso::model::code_bits {code} {
     return [::neeso::core::code_bits $code]
-}
-
-# Least-squares line through (x, y). Returns a dict slope, intercept.
-proc ::neeso::model::line_fit {xs ys} {
-    set count [llength $xs]
-    if {$count != [llength $ys]} {
-        error "line fit needs as many y values as x values ($count x, [llength $ys] y)"
-    }
-    if {$count < 2} {
-        error "line fit needs at least two points"
-    }
-    set meanX 0.0
-    set meanY 0.0
-    foreach x $xs y $ys {
-        set meanX [expr {$meanX + double($x) / $count}]
-        set meanY [expr {$meanY + double($y) / $count}]
-    }
-    set sxx 0.0
-    set sxy 0.0
-    foreach x $xs y $ys {
-        set sxx [expr {$sxx + ($x - $meanX) ** 2}]
-        set sxy [expr {$sxy + ($x - $meanX) * ($y - $meanY)}]
-    }
-    if {$sxx == 0} {
-        error "line fit needs at least two distinct x values"
-    }
-    set slope [expr {$sxy / $sxx}]
-    return [dict create slope $slope intercept [expr {$meanY - $slope * $meanX}]]
 }
 
 # Largest distance of y from the line, with the x where it lies.
@@ -154,63 +127,15 @@ proc ::neeso::model::log_errors {text} {
 }
 
 # Runs decks (file names in the current folder) with at most parallel
-# simulators at once. Returns a dict deck -> {status seconds}, where status
-# is ok or the reason the run failed.
+# simulators at once, each with the log of the deck's name. ngspice writes its
+# notes to stderr, which shares the log, so its stdout is line-buffered to keep
+# them from landing inside a sweep line. Returns a dict deck -> {status
+# seconds}, where status is ok or the reason the run failed.
 proc ::neeso::model::run_decks {decks} {
     variable parallel
-    variable finished {}
-    set queue $decks
-    set started 0
-    set results {}
-    while {[llength $queue] > 0 || $started > [llength $finished]} {
-        while {[llength $queue] > 0 && $started - [llength $finished] < $parallel} {
-            set queue [lassign $queue deck]
-            if {[catch {Launch $deck} message]} {
-                lappend finished [list $deck "cannot start: $message" 0.0]
-            }
-            incr started
-        }
-        if {$started > [llength $finished]} {
-            vwait ::neeso::model::finished
-        }
-    }
-    foreach entry $finished {
-        lassign $entry deck status seconds
-        dict set results $deck [list $status $seconds]
-    }
-    return $results
-}
-
-# ngspice writes its notes to stderr, which shares the log. A line-buffered
-# stdout keeps them from landing inside a sweep line.
-proc ::neeso::model::Launch {deck} {
     variable simulator
-    set log [open [file rootname $deck].log w]
-    set channel [open |[list {*}$simulator $deck 2>@1] r]
-    fconfigure $channel -blocking 0
-    fileevent $channel readable \
-        [list ::neeso::model::Collect $channel $log $deck [clock milliseconds]]
-}
-
-proc ::neeso::model::Collect {channel log deck started} {
-    variable finished
-    puts -nonewline $log [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set status ok
-    if {[catch {close $channel} message options]} {
-        set code [dict get $options -errorcode]
-        switch -- [lindex $code 0] {
-            CHILDSTATUS { set status "exit code [lindex $code 2]" }
-            CHILDKILLED { set status "killed by [lindex $code 2]" }
-            default     { set status "failed: $message" }
-        }
-    }
-    close $log
-    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    lappend finished [list $deck $status $seconds]
+    set jobs [lmap deck $decks {list $deck [list {*}$simulator $deck] [file rootname $deck].log}]
+    return [::neeso::jobs::run $jobs $parallel]
 }
 
 proc ::neeso::model::read_text {path} {
@@ -256,10 +181,8 @@ proc ::neeso::model::parse_sweep {text} {
 # Settled oscillation over the last whole cycles of a run. Returns a dict
 # freq, amplitude, v2_amplitude, level, tail, drift_pct, start, stop.
 proc ::neeso::model::settled {times out v2 tail cycles least} {
-    set end [lindex $times end]
-    set rough [frequency $times $out [expr {$end - 400e-6}] 4]
-    set period [expr {1.0 / [dict get $rough freq]}]
-    set result [frequency $times $out [expr {$end - ($cycles + 1.5) * $period}] $cycles]
+    set result [last_cycles $times $out [lindex $times end] $cycles 400e-6]
+    set period [expr {1.0 / [dict get $result freq]}]
     set start [dict get $result start]
     set stop [dict get $result stop]
     set level [dict get $result level]

@@ -6,6 +6,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts core_deck.tcl]
+source [file join $root scripts jobs.tcl]
 namespace import ::neeso::measure::*
 
 # code 63 draws the most DAC current, so it bounds every part
@@ -32,8 +33,7 @@ set disabled_from 100e-6
 # idd (positive when drawn from the supply), freq, amplitude, start, stop,
 # and drift, the relative change between the window's two halves.
 proc settled_supply {times out idd stop cycles} {
-    set period [expr {1.0 / [dict get [frequency $times $out [expr {$stop - 150e-6}] 4] freq]}]
-    set settled [frequency $times $out [expr {$stop - ($cycles + 1.5) * $period}] $cycles]
+    set settled [last_cycles $times $out $stop $cycles]
     set from [dict get $settled start]
     set to   [dict get $settled stop]
     set middle [expr {($from + $to) / 2.0}]
@@ -130,48 +130,7 @@ proc read_figures {text} {
 # and errors going to log. Returns a dict name -> {status seconds}, where
 # status is ok or the reason the job failed.
 proc run_jobs {jobs} {
-    set ::supply_jobs_done {}
-    foreach job $jobs {
-        lassign $job name command log
-        set output [open $log w]
-        if {[catch {open |[list {*}$command 2>@1] r} channel]} {
-            close $output
-            lappend ::supply_jobs_done [list $name "cannot start: $channel" 0.0]
-            continue
-        }
-        fconfigure $channel -blocking 0
-        fileevent $channel readable \
-            [list collect_job $channel $output $name [clock milliseconds]]
-    }
-    while {[llength $::supply_jobs_done] < [llength $jobs]} {
-        vwait ::supply_jobs_done
-    }
-    set results [dict create]
-    foreach entry $::supply_jobs_done {
-        lassign $entry name status seconds
-        dict set results $name [list $status $seconds]
-    }
-    return $results
-}
-
-proc collect_job {channel output name started} {
-    puts -nonewline $output [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set status ok
-    if {[catch {close $channel} message options]} {
-        set code [dict get $options -errorcode]
-        switch -- [lindex $code 0] {
-            CHILDSTATUS { set status "exit code [lindex $code 2]" }
-            CHILDKILLED { set status "killed by [lindex $code 2]" }
-            default     { set status "failed: $message" }
-        }
-    }
-    close $output
-    lappend ::supply_jobs_done \
-        [list $name $status [expr {([clock milliseconds] - $started) / 1000.0}]]
+    return [::neeso::jobs::run $jobs]
 }
 
 # Lines of an ngspice log that void its results.

@@ -8,7 +8,7 @@ package provide neeso::measure 1.0
 namespace eval ::neeso::measure {
     namespace export read_raw vector crossings frequency amplitude thd \
         harmonics event_time worst level_at window start_time bench_raw bench_vdd \
-        growth_rate
+        growth_rate line_fit last_cycles
 }
 
 # ----------------------------------------------------------------------------
@@ -404,18 +404,43 @@ proc ::neeso::measure::growth_rate {times values level from low high} {
     if {$count < 4} {
         error "$count half cycles peak between $low and $high after $from, 4 needed"
     }
-    set meanT 0.0
-    set meanP 0.0
-    foreach t $peakTimes p $peaks {
-        set meanT [expr {$meanT + $t / $count}]
-        set meanP [expr {$meanP + $p / $count}]
-    }
-    set stt 0.0
-    set stp 0.0
-    foreach t $peakTimes p $peaks {
-        set stt [expr {$stt + ($t - $meanT) ** 2}]
-        set stp [expr {$stp + ($t - $meanT) * ($p - $meanP)}]
-    }
-    return [dict create rate [expr {$stp / $stt}] peaks $count \
+    return [dict create rate [dict get [line_fit $peakTimes $peaks] slope] peaks $count \
         first [lindex $peakTimes 0] last [lindex $peakTimes end]]
+}
+
+# The last whole cycles before stop, as frequency gives them: the period is
+# first taken over 4 cycles from lookback before stop, then cycles whole
+# cycles are measured from (cycles + 1.5) periods before stop.
+proc ::neeso::measure::last_cycles {times values stop cycles {lookback 150e-6}} {
+    set coarse [frequency $times $values [expr {$stop - $lookback}] 4]
+    set period [expr {1.0 / [dict get $coarse freq]}]
+    return [frequency $times $values [expr {$stop - ($cycles + 1.5) * $period}] $cycles]
+}
+
+# Least-squares line through (x, y). Returns a dict slope, intercept.
+proc ::neeso::measure::line_fit {xs ys} {
+    set count [llength $xs]
+    if {$count != [llength $ys]} {
+        error "line fit needs as many y values as x values ($count x, [llength $ys] y)"
+    }
+    if {$count < 2} {
+        error "line fit needs at least two points"
+    }
+    set meanX 0.0
+    set meanY 0.0
+    foreach x $xs y $ys {
+        set meanX [expr {$meanX + double($x) / $count}]
+        set meanY [expr {$meanY + double($y) / $count}]
+    }
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $meanX) ** 2}]
+        set sxy [expr {$sxy + ($x - $meanX) * ($y - $meanY)}]
+    }
+    if {$sxx == 0} {
+        error "line fit needs at least two distinct x values"
+    }
+    set slope [expr {$sxy / $sxx}]
+    return [dict create slope $slope intercept [expr {$meanY - $slope * $meanX}]]
 }

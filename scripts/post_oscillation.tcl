@@ -34,9 +34,7 @@ if {$residual < 0.010} {
 }
 
 # last 16 whole cycles
-set coarse  [frequency $time $out [expr {$tEnd - 150e-6}] 4]
-set period  [expr {1.0 / [dict get $coarse freq]}]
-set settled [frequency $time $out [expr {$tEnd - ($cycles + 1.5) * $period}] $cycles]
+set settled [last_cycles $time $out $tEnd $cycles]
 set start   [dict get $settled start]
 set finish  [dict get $settled stop]
 set level   [dict get $settled level]

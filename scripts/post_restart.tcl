@@ -23,8 +23,7 @@ set tSecond [event_time $time $enable $half rise $tLow]
 # settled oscillation before the pulse and at the end
 set cycles 16
 set before [frequency $time $out [expr {$tLow - 400e-6}] $cycles]
-set period [expr {1.0 / [dict get [frequency $time $out [expr {$tEnd - 150e-6}] 4] freq]}]
-set after  [frequency $time $out [expr {$tEnd - ($cycles + 1.5) * $period}] $cycles]
+set after  [last_cycles $time $out $tEnd $cycles]
 if {[dict get $before stop] > $tLow} {
     error "fewer than $cycles settled cycles before the enable pulse"
 }

@@ -41,8 +41,7 @@ if {$residual < 0.060} {
 }
 
 # settled oscillation, the last 16 cycles
-set period [expr {1.0 / [dict get [frequency $time $out [expr {$tEnd - 150e-6}] 4] freq]}]
-set settled [frequency $time $out [expr {$tEnd - ($cycles + 1.5) * $period}] $cycles]
+set settled [last_cycles $time $out $tEnd $cycles]
 set start [dict get $settled start]
 set stop  [dict get $settled stop]
 set level [dict get $settled level]
@@ -89,20 +88,7 @@ foreach t $cycleStarts a $cycleAmplitudes {
     }
 }
 if {[llength $logs] >= 2} {
-    set n [llength $logs]
-    set meanT 0.0
-    set meanL 0.0
-    foreach t $peakTimes l $logs {
-        set meanT [expr {$meanT + $t / $n}]
-        set meanL [expr {$meanL + $l / $n}]
-    }
-    set sxy 0.0
-    set sxx 0.0
-    foreach t $peakTimes l $logs {
-        set sxy [expr {$sxy + ($t - $meanT) * ($l - $meanL)}]
-        set sxx [expr {$sxx + ($t - $meanT) ** 2}]
-    }
-    set growth [format %.3f [expr {$sxy / $sxx / 1e3}]]
+    set growth [format %.3f [expr {[dict get [line_fit $peakTimes $logs] slope] / 1e3}]]
 } else {
     set growth [format "not measured, the first cycle after enable had %.1f mV" \
         [expr {[lindex $cycleAmplitudes 0] * 1e3}]]

@@ -298,4 +298,17 @@ test growth-6 {a band with low above high fails} -body {
     growth_rate {0 1} {0 1} 0 0 1e-2 1e-3
 } -returnCodes error -match glob -result {growth band*}
 
+test last-cycles-1 {the last whole cycles of a sine before stop} -body {
+    lassign [synthetic 50e3 0.1 {} 200 50] times values
+    set result [last_cycles $times $values 1e-3 16]
+    list [near [dict get $result freq] 50e3 5] \
+        [expr {[dict get $result stop] <= 1e-3 && [dict get $result start] >= 1e-3 - 17.5 / 50e3}]
+} -result {1 1}
+
+test last-cycles-2 {a stop before the end leaves the later cycles out} -body {
+    lassign [synthetic 50e3 0.1 {} 200 50] times values
+    set result [last_cycles $times $values 0.6e-3 8]
+    expr {[dict get $result stop] <= 0.6e-3}
+} -result 1
+
 cleanupTests
