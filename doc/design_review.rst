@@ -113,14 +113,14 @@ signoff/pending.
      - Stacked IBX mirror, X pairs in weak inversion, stacked input-stage
        load, larger bias-core mirror (design note 4.5).
      - ``make mismatch``: the startup bench with 20 seeds at ss_cold and
-       ff_hot, codes 0 and 63, results in doc/mismatch.rst; rows
-       amplitude and start_mismatch.
+       ff_hot, codes 0 and 63, with the drawn cells extracted, results in
+       doc/mismatch.rst; rows amplitude and start_mismatch.
    * - DR-12
      - Mismatch transients at ff_hot stopped with "Timestep too small".
      - serious
-     - See design note 4.6.
-     - The ff_hot runs of ``make mismatch`` (doc/mismatch.rst lists every
-       run that stopped).
+     - trtol=1 in every configuration (design note 4.6).
+     - The ss_cold and ff_hot runs of ``make mismatch`` (doc/mismatch.rst
+       lists every run that stopped); the restart bench at ff_hot.
    * - DR-13
      - Start-up was shown only from the large enable transient.
      - serious
@@ -139,7 +139,10 @@ signoff/pending.
      - VCM doubles the process skew at sf and fs.
      - margin
      - The crossings include sf and fs.
-     - ``make crossings``, results in doc/crossings.rst.
+     - ``make crossings``, results in doc/crossings.rst: each block's
+       shortest bench at six crossings, and the tuning range at codes 0
+       and 63 with the drawn cells extracted and its room for the mismatch
+       spread.
    * - DR-16
      - V2 and VDTA2's tail floated while EN was low.
      - minor

@@ -126,6 +126,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     # cases: the nominal run is sample 0
     set rows {}
+    set freq_rows {}
     set misses {}
     set stopped {}
     foreach corner $corners {
@@ -138,6 +139,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             set starts {}
             set nominal_amplitude -
             set nominal_start -
+            set nominal_freq {}
+            set freqs {}
             foreach key $keys {
                 set sample [lindex $key 2]
                 set run [dict get $runs $key]
@@ -165,9 +168,15 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 if {$sample == 0} {
                     set nominal_amplitude [format %.1f $amplitude]
                     set nominal_start [format %.1f $start]
+                    if {[dict exists $figures freq_khz]} {
+                        set nominal_freq [dict get $figures freq_khz]
+                    }
                 } else {
                     lappend amplitudes $amplitude
                     lappend starts $start
+                    if {[dict exists $figures freq_khz]} {
+                        lappend freqs [dict get $figures freq_khz]
+                    }
                 }
             }
             set row [list $corner $code [llength $amplitudes] $nominal_amplitude]
@@ -177,6 +186,13 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             }
             set amplitude [statistics $amplitudes]
             set start [statistics $starts]
+            if {$nominal_freq ne "" && [llength $freqs] >= 2} {
+                set freq [statistics $freqs]
+                set sigma_pct [expr {100.0 * [dict get $freq sigma] / [dict get $freq mean]}]
+                lappend freq_rows [list $corner $code [llength $freqs] [format %.3f $nominal_freq] \
+                    [format %.3f [dict get $freq mean]] [format %.2f $sigma_pct] \
+                    [format %.2f [expr {3 * $sigma_pct}]]]
+            }
             lappend rows [concat $row [list \
                 [format %.1f [dict get $amplitude min]] [format %.1f [dict get $amplitude max]] \
                 [format %.1f [dict get $amplitude mean]] [format %.1f [dict get $amplitude sigma]] \
@@ -202,6 +218,14 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     append rst "60 mV of the nominal run and of the samples that finished (Samples).\n\n"
     append rst [rst_table {Corner Code Samples "Nominal (mV)" "Min (mV)" "Max (mV)" "Mean (mV)" \
         "Sigma (mV)" "Nominal t_start (us)" "Mean t_start (us)" "Max t_start (us)"} $rows]\n\n
+
+    if {[llength $freq_rows] > 0} {
+        append rst "The following table gives the frequency of the same runs over their last 16\n"
+        append rst "cycles and its spread, as a percentage of the mean.\n\n"
+        append rst [rst_table {Corner Code Samples "Nominal (kHz)" "Mean (kHz)" "Sigma (%)" "3 sigma (%)"} $freq_rows]\n\n
+    } else {
+        append rst "The runs printed no frequency (freq_khz), so no frequency spread is given.\n\n"
+    }
 
     append rst [heading "2. Misses" =]
     if {[llength $misses] == 0} {

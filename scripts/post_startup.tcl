@@ -102,7 +102,7 @@ puts [format "t_start_us = %.2f" [expr {($tStart - $tEnable) * 1e6}]]
 puts [format "t_bias_us = %.2f" [expr {($tBias - $tEnable) * 1e6}]]
 puts [format "amp_mv = %.2f" [expr {$amplitude * 1e3}]]
 puts "startup growth rate, 1/ms: $growth"
-puts [format "startup frequency, kHz: %.3f" [expr {$cycles / ($stop - $start) / 1e3}]]
+puts [format "freq_khz = %.3f" [expr {$cycles / ($stop - $start) / 1e3}]]
 puts [format "startup VCM ripple at the oscillation, mV: %.3f (%.1f %% of V1)" \
     [expr {$vcmRipple * 1e3}] [expr {100 * $vcmRipple / $amplitude}]]
 puts [format "startup REF ripple at the oscillation, mV: %.4f (%.2f %% of V1)" \

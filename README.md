@@ -11,8 +11,9 @@ the logic raises DONE and stops its own clock. The specification asks for
 50 kHz ±2 % at every corner after calibration, on 1.5 uA.
 
 The circuit is hand-written SPICE on the kit's sg13_lv devices, one block a
-file in `cells/`. Every figure below comes from the schematic. No block is
-drawn yet.
+file in `cells/`. The VDTA, C1 and C2 are drawn by Magic Tcl scripts in
+`layout/`, and every whole-circuit bench simulates their extracted netlists;
+the DAC, bias, kick and comparator are simulated from their schematics.
 
 ## 1. Block diagram
 
@@ -38,81 +39,74 @@ drawn yet.
 
 | Block | File | Function |
 |---|---|---|
-| vdta (two) | cells/vdta.spice | PMOS input pair to Z, two degenerated X pairs to X+ and X- |
-| dac | cells/dac.spice | base of 24 units plus binary bits of 3.85 nA units, clamped while EN is low |
+| vdta (two) | cells/vdta.spice, layout/vdta.tcl | PMOS input pair fed at its common source (TAIL), two degenerated weak-inversion X pairs to X+ and X-; VDTA2's TAIL is tied to VDD |
+| dac | cells/dac.spice | PMOS units of 7.7 nA sourcing gm1's tail: a base of 24 units plus binary bits, cut off while EN is low |
 | bias | cells/bias.spice | IREF diode, rhigh constant-gm core, VCM at 0.4 V, quiet REF, boost, BRDY |
-| kick | cells/kick.spice | 70 fF charged while BRDY is low and dumped on V1 when it rises |
+| kick | cells/kick.spice | 70 fF charged while BRDY is low and dumped on V1 when it rises; holds V2 at REF while BRDY is low |
 | comparator | cells/comparator.spice | V1 against REF, ±9 mV hysteresis, low while disabled |
-| cap_c1, cap_c2 | cells/cap_c*.spice | cap_cmim 0.5 pF and 7.8 pF |
-| core, top | top/*.spice | R1 (rhigh, 1.46 Mohm), wire-load estimates, logic co-simulation |
-| logic | rtl/neeso_cal.sv | reset, synchroniser, search, watchdog, clock gate (sg13g2_lgcp_1) |
+| cap_c1, cap_c2 | cells/cap_c*.spice, layout/cap_c*.tcl | cap_cmim 0.5 pF and 5.5 pF |
+| core, top | top/*.spice | R1 (rhigh, 1.52 Mohm), wire-load estimates between blocks, logic co-simulation |
+| logic | rtl/neeso_cal.sv | reset, synchroniser, search, watchdog, clock gate (sg13g2_lgcp_1) closed while EN or BRDY is low and after DONE |
 
 ## 2. Results
 
-All figures below are from the schematic with the wire-load estimates of
-`top/neeso_core.spice`, simulated on the decks in `benches/` by `signoff run
-signoff/neeso.toml` (the CI run) and, bench by bench, by `signoff sim`, which
-gave the same values. The corners are tt (1.2 V,
-27 C), ss_cold (ss, wcs passives, 1.08 V, 0 C) and ff_hot (ff, bcs passives,
-1.32 V, 70 C).
+@RESULTS@
 
-The calibration bench runs the whole circuit from enable through the search
-to the stopped clock, with the logic co-simulated in Icarus. Its figures are
-taken over 16 settled cycles that start 100 us after DONE.
+## 3. Layout
 
-| Figure | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Calibrated frequency (kHz) | 49 to 51 | 49.98 | 49.86 | 49.77 | calibration |
-| Final code | | 23 | 44 | 7 | calibration |
-| Enable to DONE (ms) | 2 max | 1.207 | 1.277 | 1.094 | calibration |
-| Amplitude at V1 (mV peak) | 60 to 200 | 122.6 | 80.9 | 170.8 | calibration |
-| THD (%) | 5 max, stretch 2 | 1.88 | 1.07 | 2.76 | calibration |
-| Enable to 60 mV at code 32 (us) | 500 max | 38.1 | 116.1 | 22.3 | startup |
-| Enable to constant-gm current (us) | 100 max | 2.2 | 3.5 | 1.6 | startup |
-| Restart after a 20 us EN pulse (us) | 500 max, own row | 13.2 | 95.1 | 12.2 | restart |
-| Frequency after a supply ramp under EN high (kHz) | 49 to 51, own row | 49.98 | 49.86 | 49.77 | power_up |
-| Supply current after DONE (uA) | 1.5 max, stretch 0.8 | 0.961 | | | supply |
+Each drawn cell is a short Magic Tcl script in `layout/` that places the
+kit's generated devices and wires them; `make layout` writes the GDS into
+`build/layout/` (never committed). The input pair and both X pairs are
+common-centroid with dummies, the mirrors and split tails are interdigitated,
+and the two degeneration resistors are matched. Each cell has zero errors in
+the kit's KLayout deck and an LVS match in `signoff run` on its configuration
+(`signoff/vdta.toml`, `cap_c1.toml`, `cap_c2.toml`). `scripts/rules.tcl`
+measures the kit's latch-up tie distance (LU.b) and wide-line spacing rules
+(M1.e to M5.f, TM2.bR) on the drawn cells in `make test`.
 
-In 20 fixed-seed mismatch samples at tt (startup bench, code 32) every
-oscillator started, with amplitudes from 84.1 to 156.4 mV. The R1 fault
-planted by `tests/faults/r1_sheet_resistance.patch` stops start-up at every
-corner, and signoff's faults check catches it.
+| Cell | Size (um) | Area (um²) | Instances |
+|---|---|---|---|
+| vdta | 132.06 × 36.70 | 4847 | 2 |
+| cap_c1 | 23.40 × 19.40 | 454 | 1 |
+| cap_c2 | 65.70 × 61.70 | 4054 | 1 |
 
-![V1 and the DAC code against time during calibration at tt](doc/calibration_tt.png)
+The sizes are the cells' bounding boxes in the GDS that `make layout` wrote.
 
-The supply figure adds the core's VDD current after DONE (code 23, comparator
-off) to the current of the synthesised logic on the kit's transistor cells,
-driven to DONE and measured with CLK running. The logic run uses 200 ps clock
-edges until two cycles before its measuring window, because the kit's PSP
-model stops that run at 2 ns edges (design notes 3.3).
+![VDTA layout](doc/vdta.png)
 
-The plot is written by `scripts/plot_calibration.tcl` from the tt run of the
-calibration bench (`make demo`). The code starts at 32, visits 16, 24, 20,
-22, 23 and 22 in the six steps and the seventh count, and stays at 23 after
-DONE, when the comparator is disabled and the logic's clock is stopped.
+![C1 layout](doc/cap_c1.png) ![C2 layout](doc/cap_c2.png)
 
-Rows that are not met, and parts of the specification that are not built yet
-(the drawn VDTA and capacitors, the real-number model, the trim, model, logic
-and flow benches and three of the four planted faults), are listed with their
-reasons in `signoff/pending`.
+The PNGs are written by `layout/gds_image.tcl` from the built GDS.
 
-## 3. Set-up and use
+## 4. Set-up and use
 
 The project needs `signoff`, the sign-off command that judges every figure
 against the locked specification limits. Only a run whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is listed in
 `signoff/pending`. It also needs ngspice 45 with OSDI, Icarus Verilog 13 with
-libvvp, Yosys with read_slang, tclsh 8.6, ImageMagick for the plot and the
-IHP SG13G2 kit under `PDK_ROOT`.
+libvvp, Yosys with read_slang, Magic, KLayout, tclsh 8.6, ImageMagick for the
+plot and the IHP SG13G2 kit under `PDK_ROOT`.
 
 The whole-circuit transient at tt, from enable through the search to the
-stopped clock, with its figures and a plot of V1 and the code:
+stopped clock, with its figures and a plot of V1 and the code (@DEMO@ on
+8 cores):
 
     make demo
 
-The tests (the Tcl measurement tests, the Icarus logic tests, then
-`signoff run` on each configuration in `signoff/`):
+The tests (the layout, the Tcl measurement and rule tests, the Icarus logic
+tests, the rule check of the drawn cells, then `signoff run` on each
+configuration in `signoff/` side by side; @CI@ on 8 cores):
 
     make ci
 
 `.ci/run` installs what CI needs and calls `make ci`.
+
+Runs outside CI, each writing a committed table in `doc/`: `make crossings`
+(each block's shortest bench at six crossings of process, supply, temperature
+and passives, doc/crossings.rst) and `make mismatch` (the startup bench with
+20 mismatch samples at ss_cold and ff_hot, codes 0 and 63,
+doc/mismatch.rst).
+
+The design notes (doc/design_notes.rst) keep each design failure with its
+cause and fix, and doc/design_review.rst lists the findings of the NEESO
+design review with the test or run that covers each.
