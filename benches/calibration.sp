@@ -13,8 +13,7 @@ NEESO calibration from enable to a calibrated sine
 
 * supply and enable
 Vdd   VDD    0 {vdd}
-Ven   en_in  0 PWL(0 0 10u 0 10.002u {vdd})
-Ren   en_in  EN 1k
+Ven   EN     0 PWL(0 0 10u 0 10.002u {vdd})
 
 * 2 MHz reference clock from 1 us. The logic's input bridge squares it at
 * VDD/2, so its shape does not reach the logic. A sine sets no breakpoints,

@@ -17,8 +17,7 @@ NEESO loop growth from the quiescent point
 * operating point takes them as run out. Neither node is in the loop.
 .ic v(xdut.xbias.timer1)={vdd} v(xdut.xbias.timer2)={vdd}
 Vdd    VDD     0      {vdd}
-Ven    en_in   0      {vdd}
-Ren    en_in   EN     1k
+Ven    EN      0      {vdd}
 
 * reference current, 50 nA with 100 Mohm source resistance
 Iref   0       IREF   50n

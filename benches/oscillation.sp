@@ -16,8 +16,7 @@ NEESO settled oscillation at code 32
 
 * supply and enable
 Vdd    VDD     0      {vdd}
-Ven    en_in   0      PWL(0 0 10u 0 10.002u {vdd})
-Ren    en_in   EN     1k
+Ven    EN      0      PWL(0 0 10u 0 10.002u {vdd})
 
 * reference current, 50 nA with 100 Mohm source resistance
 Iref   0       IREF   50n

@@ -11,9 +11,9 @@ NEESO calibration after a supply ramp under EN high
 .model neeso_cal_cosim d_cosim simulation="ivlng" delay=250p
 + sim_args=["$ROOT/build/logic/neeso_cal.vvp"]
 
-* supply ramp, EN high from the start
+* supply ramp, EN high from the start and ramping with VDD
 Vdd   VDD    0 PWL(0 0 10u {vdd})
-Ren   VDD    EN 1k
+Ven   EN     0 PWL(0 0 10u {vdd})
 
 * 2 MHz reference clock from 1 us. The logic's input bridge squares it at
 * VDD/2, so its shape does not reach the logic. A sine sets no breakpoints,

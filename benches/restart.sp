@@ -7,8 +7,7 @@ NEESO restart after a short enable pulse
 
 * supply and enable
 Vdd   VDD   0 {vdd}
-Ven   en_in 0 PWL(0 0 10u 0 10.002u {vdd} 600u {vdd} 600.002u 0 620u 0 620.002u {vdd})
-Ren   en_in EN 1k
+Ven   EN    0 PWL(0 0 10u 0 10.002u {vdd} 600u {vdd} 600.002u 0 620u 0 620.002u {vdd})
 
 * reference current, 50 nA with 100 Mohm source resistance
 Iref  0 IREF 50n

@@ -151,7 +151,7 @@ proc log_errors {text} {
 # The core deck with EN held low from the start.
 proc disabled_deck {header netlist core code stop raw saves} {
     set text [::neeso::core::deck $header $netlist $core $code $stop 100e-9 $raw $saves]
-    set count [regsub -line {^(Ven\s+en_in\s+0\s+)PWL\(.*\)$} $text {\10} text]
+    set count [regsub -line {^(Ven\s+EN\s+0\s+)PWL\(.*\)$} $text {\10} text]
     if {$count != 1} {
         error "the core deck has no single EN source to hold low"
     }

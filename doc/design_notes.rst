@@ -436,3 +436,27 @@ from 20 ns to 100 ns (20 tt mismatch samples, ``signoff sim`` with
 run gave the same figures (81.4 us, 116.5 mV), but samples 6 and 8 stopped
 with "Timestep too small" (nodes en and iref), as in design note 3.1. The cap
 stays at 20 ns.
+
+4.10 Mismatch transients still stopped at ff_hot
+------------------------------------------------
+
+*Failed.* With trtol=1, ``make mismatch`` on the extracted core finished
+every ss_cold run, but 4 of the 40 ff_hot samples stopped with "Timestep too
+small" and "trouble with node en" (code 0 sample 18 at 35 us, code 63
+samples 2, 7 and 9 at 389 to 609 us), each in a settled oscillation a few
+microseconds before a comparator decision.
+
+*Cause.* EN was driven through 1 kohm, so it was a solved node whose only
+other loads are gate capacitances. Near a comparator edge the gate charge
+that the OSDI models return for the devices on EN did not settle between
+Newton iterations, and ngspice cut the step to nothing. The two failing
+samples rerun from their own decks (``ngspice -b`` on copies of the signoff
+run folders) stopped at the same times; with EN driven straight by its
+source both ran to the end, and so did both with 1 pF added from EN to
+ground, or with the step capped at 10 ns.
+
+*Fix.* Every bench drives EN straight from its source, as a logic output of
+much lower impedance than the bias inverters' inputs would. The 1 pF
+capacitor would have added area for the simulator's sake, and a 10 ns cap
+would have doubled every run. The supply-ramp bench drives EN with the
+supply's own ramp.

@@ -38,8 +38,7 @@ proc ::neeso::core::deck {header netlist top code stop step raw saves} {
 
 * supply and enable
 Vdd    VDD     0      {vdd}
-Ven    en_in   0      PWL(0 0 10u 0 10.002u {vdd})
-Ren    en_in   EN     1k
+Ven    EN      0      PWL(0 0 10u 0 10.002u {vdd})
 
 * reference current, 50 nA with 100 Mohm source resistance
 Iref   0       IREF   50n

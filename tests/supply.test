@@ -199,7 +199,7 @@ test log-2 {a clean log has no errors} -body {
 
 test deck-1 {the disabled deck holds EN low from the start} -body {
     set text [disabled_deck /h.spi /n.spice /core.spice 32 200e-6 d.raw {time i(Vdd)}]
-    list [regexp -line {^Ven\s+en_in\s+0\s+0$} $text] [string match *PWL(0*10u* $text] \
+    list [regexp -line {^Ven\s+EN\s+0\s+0$} $text] [string match *PWL(0*10u* $text] \
         [regexp -line {^Rc5\s+CODE5\s+hi} $text]
 } -result {1 0 1}
 
