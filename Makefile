@@ -112,7 +112,7 @@ crossings:
 	$(TCLSH) scripts/crossings.tcl build/crossings doc/crossings.rst
 
 # the startup bench with 20 mismatch samples at ss_cold and ff_hot, codes 0
-# and 63, with the drawn cells extracted, on three cores
+# and 63, with the drawn cells extracted, on six cores
 mismatch: layout
 	$(TCLSH) scripts/mismatch.tcl build/mismatch doc/mismatch.rst
 

@@ -16,7 +16,7 @@ set bench         startup
 set corners       {ss_cold ff_hot}
 set codes         {0 63}
 set samples       20
-set cores         3
+set cores         6
 
 # limits of the rows that the startup bench feeds
 set amp_min       60.0
