@@ -118,7 +118,8 @@ signoff/pending.
    * - DR-12
      - Mismatch transients at ff_hot stopped with "Timestep too small".
      - serious
-     - trtol=1 in every configuration (design note 4.6).
+     - trtol=1 in every configuration (design note 4.6), and EN driven
+       straight from its source in every bench (design note 4.10).
      - The ss_cold and ff_hot runs of ``make mismatch`` (doc/mismatch.rst
        lists every run that stopped); the restart bench at ff_hot.
    * - DR-13
