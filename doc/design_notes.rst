@@ -460,3 +460,23 @@ much lower impedance than the bias inverters' inputs would. The 1 pF
 capacitor would have added area for the simulator's sake, and a 10 ns cap
 would have doubled every run. The supply-ramp bench drives EN with the
 supply's own ramp.
+
+4.11 Disabled current of 81 nA
+------------------------------
+
+*Failed.* With the clock gate closed while EN is low (DR-10), the supply
+bench at tt prints idd_disabled_na = 81.0 with CLK running, against the few
+nA that the analog core alone draws (analog_disabled_na = 3.5). The figure
+has no limit in the specification; DR-10 asked for a few nA.
+
+*Cause.* The supply bench's transistor-level run of the synthesised logic
+gives 43.7 nA of leakage with CLK stopped (logic_leakage_na) and 77.5 nA with
+EN low and CLK running (logic_disabled_na). So about 34 nA is the 2 MHz clock
+switching the clock gate's own input stage and latch, which runs whatever its
+enable, and 44 nA is the leakage of the lv standard cells at 27 C.
+
+*Not fixed yet.* An AND of CLK and EN ahead of the clock gate would keep the
+gate's input still while EN is low and remove most of the 34 nA; the leakage
+needs a supply switch for the logic or higher-threshold cells. Either changes
+the logic and its flow, which come with the next part of the work. The row
+stands in signoff/pending as disabled_current.
