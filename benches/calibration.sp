@@ -22,9 +22,11 @@ Ven   EN     0 PWL(0 0 10u 0 10.002u {vdd})
 Vclk  clk_in 0 SIN({vdd/2} {vdd/2} 2Meg 1u 0 -90)
 Rclk  clk_in CLK 1k
 
-* reference current, 50 nA with 100 Mohm source resistance
+* reference current, 50 nA from a source of 100 Mohm and 1 pF, its output
+* and the wiring to the pin (design note 4.10)
 Iref  0 IREF 50n
 Rref  IREF 0 100Meg
+Cref  IREF 0 1p
 
 XTOP  VDD 0 EN CLK IREF OUT DONE FAIL CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
 + neeso_top

@@ -19,9 +19,11 @@ NEESO loop growth from the quiescent point
 Vdd    VDD     0      {vdd}
 Ven    EN      0      {vdd}
 
-* reference current, 50 nA with 100 Mohm source resistance
+* reference current, 50 nA from a source of 100 Mohm and 1 pF, its output
+* and the wiring to the pin (design note 4.10)
 Iref   0       IREF   50n
 Rref   IREF    0      100Meg
+Cref   IREF    0      1p
 
 * code from sources, comparator off
 Vc0    c0      0      {b0*vdd}

@@ -9,9 +9,11 @@ NEESO restart after a short enable pulse
 Vdd   VDD   0 {vdd}
 Ven   EN    0 PWL(0 0 10u 0 10.002u {vdd} 600u {vdd} 600.002u 0 620u 0 620.002u {vdd})
 
-* reference current, 50 nA with 100 Mohm source resistance
+* reference current, 50 nA from a source of 100 Mohm and 1 pF, its output
+* and the wiring to the pin (design note 4.10)
 Iref  0 IREF 50n
 Rref  IREF 0 100Meg
+Cref  IREF 0 1p
 
 * code 32, the logic's reset code, from stiff sources
 Vhi   hi 0 {vdd}

@@ -455,11 +455,24 @@ run folders) stopped at the same times; with EN driven straight by its
 source both ran to the end, and so did both with 1 pF added from EN to
 ground, or with the step capped at 10 ns.
 
-*Fix.* Every bench drives EN straight from its source, as a logic output of
-much lower impedance than the bias inverters' inputs would. The 1 pF
-capacitor would have added area for the simulator's sake, and a 10 ns cap
-would have doubled every run. The supply-ramp bench drives EN with the
-supply's own ramp.
+*Fix, first part.* Every bench drives EN straight from its source, as a
+logic output of much lower impedance than the bias inverters' inputs would.
+A 10 ns cap would have doubled every run. The supply-ramp bench drives EN
+with the supply's own ramp.
+
+*Failed again.* The next ``make mismatch`` run, with EN driven straight,
+stopped in 3 ff_hot samples (code 0, samples 7, 8 and 9, at 63 to 815 us)
+and 1 ss_cold sample (code 63, sample 20, at 94 us, just before BRDY), each
+with "trouble with node iref". IREF was the other solved node fed from an
+ideal source with no capacitance of its own: 50 nA from 100 Mohm.
+
+*Fix, second part.* The reference current's source has 1 pF, its output
+capacitance and the wiring to the pin, which a current brought in from
+another block has in any case. The ss_cold sample and the three ff_hot
+samples rerun from their own decks with that capacitor all ran to the end,
+where without it each stopped at the same time as before. The capacitor
+slows the IREF node at enable, so the enable-to-bias time of the startup
+bench grows by the time 50 nA takes to charge it.
 
 4.11 Disabled current of 81 nA
 ------------------------------

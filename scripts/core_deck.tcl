@@ -40,9 +40,11 @@ proc ::neeso::core::deck {header netlist top code stop step raw saves} {
 Vdd    VDD     0      {vdd}
 Ven    EN      0      PWL(0 0 10u 0 10.002u {vdd})
 
-* reference current, 50 nA with 100 Mohm source resistance
+* reference current, 50 nA from a source of 100 Mohm and 1 pF, its output
+* and the wiring to the pin (design note 4.10)
 Iref   0       IREF   50n
 Rref   IREF    0      100Meg
+Cref   IREF    0      1p
 
 * code @CODE@, comparator off
 Vhi    hi      0      {vdd}

@@ -13,9 +13,11 @@ Vdd   VDD   0 PWL(0 {supply_start*vdd} 10u {vdd})
 Ven   en_in 0 PWL(0 0 {en_mid_time} {en_mid*vdd} {en_high_time} {vdd})
 Ren   en_in EN 1k
 
-* reference current, 50 nA with 100 Mohm source resistance
+* reference current, 50 nA from a source of 100 Mohm and 1 pF, its output
+* and the wiring to the pin (design note 4.10)
 Iref  0 IREF 50n
 Rref  IREF 0 100Meg
+Cref  IREF 0 1p
 
 XDUT  IREF EN NBIAS IBX1 IBX2 ICMP VCM REF BRDY VDD 0 bias
 
