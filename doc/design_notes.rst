@@ -493,3 +493,20 @@ gate's input still while EN is low and remove most of the 34 nA; the leakage
 needs a supply switch for the logic or higher-threshold cells. Either changes
 the logic and its flow, which come with the next part of the work. The row
 stands in signoff/pending as disabled_current.
+
+4.12 One mismatch sample fell back to a transient operating point
+-----------------------------------------------------------------
+
+*Failed.* In the CI run of commit c7fedf8 the startup bench's tt sample 13
+reached its EN-low operating point only through ngspice's transient fallback,
+after dynamic gmin, true gmin and source stepping each failed.
+
+*Cause.* Newton's 100 iterations (itl1) ran out inside the gmin steps: with
+EN low most nodes of the core are held only by leakage and rshunt, and the
+steps converge slowly. The operating point alone of that sample's deck,
+rerun with ``op``, failed the same way.
+
+*Fix.* itl1=500 in every configuration's options. The same deck then
+converged in dynamic gmin stepping. 50 Gohm of rshunt also converged, but it
+would have doubled the leakage that rshunt stands for; the iteration limit
+changes no tolerance.
