@@ -510,3 +510,38 @@ rerun with ``op``, failed the same way.
 converged in dynamic gmin stepping. 50 Gohm of rshunt also converged, but it
 would have doubled the leakage that rshunt stands for; the iteration limit
 changes no tolerance.
+
+4.13 Mismatch runs still stop at IREF
+-------------------------------------
+
+*Failed.* In the ``make mismatch`` run of commit 6082282 (EN driven straight,
+1 pF on the reference source, itl1=500), ss_cold code 63 samples 11 and 14
+stopped at 95.2 and 95.9 us, and ff_hot code 63 samples 5 and 17 at 510 and
+565 us, each with "Timestep too small" and "trouble with node iref": 4 of
+the 80 samples. The two ss_cold times lie just before BRDY, where the ready
+timer trips; the ff_hot times lie in the settled oscillation (sample 5: 6 us
+after a comparator edge), long after the timer has been parked.
+doc/mismatch.rst lists every run that stopped. Every sample that finished
+met the amplitude window and the start-up limit.
+
+*Cause, as far as it is known, of the two ss_cold stops.* When timer2 trips, XMTNB (gate timer2_b)
+cuts the timer current in the middle of its stack, between the three long
+NBIAS devices and the EN switch XMTNE. The nodes on either side of it
+(timer_n1, timer_n2) carry almost no capacitance, so they move within
+nanoseconds and couple through the gate-drain capacitance of XMTN3 into
+NBIAS, which XRLINK ties to IREF, and through XMTNE into EN: the two nodes
+that the stopped runs named. The two samples rerun from their own decks
+with 20 fF added on timer_n1 and timer_n2 both ran to the end; without it
+both stopped at the same times as before.
+
+The ff_hot stops are not explained by the timer. They share the node with the
+others, which points at the NBIAS and IREF net, with its long mirror gates,
+and at a fast edge that couples into it; which edge that is in the ff_hot
+samples has not been found.
+
+*Not fixed yet.* The next changes are in the bias cell: move the timer's
+cut-off switch to the top of its stack, or give the two nodes a defined slow
+edge, and find which edge reaches NBIAS and IREF in the ff_hot samples; then
+rerun ``make mismatch`` and CI. This was found too late in this piece of
+work to be verified over all corners and samples, so the circuit is
+unchanged and the item stands in signoff/pending as mismatch_stops.

@@ -118,10 +118,14 @@ signoff/pending.
    * - DR-12
      - Mismatch transients at ff_hot stopped with "Timestep too small".
      - serious
-     - trtol=1 in every configuration (design note 4.6), and EN driven
-       straight from its source in every bench (design note 4.10).
+     - trtol=1 in every configuration (design note 4.6), EN driven
+       straight from its source and 1 pF on the reference source in every
+       bench (design note 4.10). Not closed: 4 of the 80 runs of
+       ``make mismatch`` still stop at IREF (design note 4.13, pending row
+       mismatch_stops).
      - The ss_cold and ff_hot runs of ``make mismatch`` (doc/mismatch.rst
-       lists every run that stopped); the restart bench at ff_hot.
+       lists every run that stopped); the restart bench at ff_hot; the 20
+       tt samples of the CI run, which all finish.
    * - DR-13
      - Start-up was shown only from the large enable transient.
      - serious

@@ -95,7 +95,12 @@ and 44.7 to 77.5 kHz at ff_hot, so the band 49 to 51 kHz has at least 8.3 %
 room at the three corners; at six crossings of process, supply, temperature
 and passives (`make crossings`, doc/crossings.rst, extracted core) the room is
 at least 5.4 %, above the 3 sigma spread. The 20-sample runs at ss_cold and
-ff_hot, codes 0 and 63, are in doc/mismatch.rst (`make mismatch`).
+ff_hot, codes 0 and 63 (`make mismatch`, doc/mismatch.rst, extracted core),
+kept every finished sample inside 60 to 200 mV (75.2 to 187.2 mV) and within
+124 us of enable, with a frequency sigma of at most 1.59 % (3 sigma 4.76 %,
+ff_hot at code 0, where the room is 8.7 %). 4 of the 80 samples stopped with
+"Timestep too small" at node IREF before printing their figures; that is
+open (design note 4.13, `signoff/pending`).
 
 The R1 fault planted by `tests/faults/r1_sheet_resistance.patch` stops
 start-up, and the VDTA layout fault of `tests/faults/vdta_crossed_drains.patch`
