@@ -545,3 +545,20 @@ edge, and find which edge reaches NBIAS and IREF in the ff_hot samples; then
 rerun ``make mismatch`` and CI. This was found too late in this piece of
 work to be verified over all corners and samples, so the circuit is
 unchanged and the item stands in signoff/pending as mismatch_stops.
+
+4.14 VDTA block bench printed nothing
+-------------------------------------
+
+*Failed.* The first ``make crossings`` run with the PMOS DAC printed no
+figure of the vdta_gm bench at any crossing ("vector gm1_us is not
+available").
+
+*Cause.* The bench still sank its 191 nA tail current out of the TAIL pin, as
+for the former NMOS tail, so the pair's common source had no current to
+carry and the DC sweep did not converge. Its measures were also named in uS
+while they held siemens, and their signs took currents into the VDTA.
+
+*Fix.* The bench sources the tail current into TAIL, as the DAC does, and
+prints gm1, gx+ and gx- in uS as currents out of the VDTA, so gx- is
+negative: 2.32, 0.40 and -0.40 uS at tt (a run of the deck by hand), 2.05
+to 2.48 uS for gm1 over the crossings (doc/crossings.rst).
