@@ -233,8 +233,12 @@ The CI run then caught the fault at all three corners.
 
 The entries below belong to the review of the first whole circuit (NEESO
 design review, findings DR-10 to DR-17). Figures come from ``signoff sim``
-runs of the named bench at the named corner (schematic), with scratch copies
-of the cells where an entry says so.
+runs of the named bench at the named corner, with scratch copies of the cells
+where an entry says so. Entries 4.1 to 4.6 ran on the schematic unless they
+say that the drawn cells were extracted; from 4.7 on, every whole-circuit
+figure is with the VDTA, C1 and C2 drawn and extracted, as the layout key of
+signoff/neeso.toml sets, and the block-bench figures of 4.14 are from the
+schematic.
 
 4.1 Gm1 tail drew the DAC current three times
 ---------------------------------------------
