@@ -98,13 +98,17 @@ XCREF VSS REF VSS VSS sg13_lv_pmos w=10u  l=10u   m=22  ; 7.5 pF, depletion: 2.7
 * REF by tens of mV through XRREF.
 
 * timer current from NBIAS, off after BRDY
-XMTD  timer_gate timer_gate VDD      VDD sg13_lv_pmos w=1u    l=8u     ; diode for the timer sources
-XMTN  timer_gate NBIAS      timer_a  VSS sg13_lv_nmos w=0.3u  l=10u    ; one DAC unit, 3.85 nA
-XMTN2 timer_a    NBIAS      timer_b  VSS sg13_lv_nmos w=0.3u  l=10u
-XMTN3 timer_b    NBIAS      timer_n1 VSS sg13_lv_nmos w=0.3u  l=10u
-XMTNB timer_n1   timer2_b   timer_n2 VSS sg13_lv_nmos w=0.3u  l=0.13u  ; minimum switch, off after BRDY
-XMTNE timer_n2   EN         VSS      VSS sg13_lv_nmos w=0.3u  l=0.13u  ; minimum switch, off while EN is low
-XMTPU timer_gate timer2_b   VDD      VDD sg13_lv_pmos w=0.15u l=0.13u  ; parks the timer sources after BRDY
+XMTD  timer_gate timer_gate VDD       VDD sg13_lv_pmos w=1u    l=8u     ; diode for the timer sources
+XMTN  timer_top  NBIAS      timer_a   VSS sg13_lv_nmos w=0.3u  l=10u    ; one DAC unit, 3.85 nA
+XMTN2 timer_a    NBIAS      timer_b   VSS sg13_lv_nmos w=0.3u  l=10u
+XMTN3 timer_b    NBIAS      timer_en  VSS sg13_lv_nmos w=0.3u  l=10u
+XMTNB timer_gate timer2_b   timer_top VSS sg13_lv_nmos w=0.3u  l=0.13u  ; minimum switch, off after BRDY
+XMTNE timer_en   EN         VSS       VSS sg13_lv_nmos w=0.3u  l=0.13u  ; minimum switch, off while EN is low
+XMTPU timer_gate timer2_b   VDD       VDD sg13_lv_pmos w=0.15u l=0.13u  ; parks the timer sources after BRDY
+
+* The cut-off switch sits above the NBIAS devices, so that after BRDY they
+* pull every node below it to VSS. Between them and the EN switch it left two
+* nodes held by leakage alone, and mismatch transients stopped on them.
 
 * boost timer
 XMT1  timer1      timer_gate VDD         VDD sg13_lv_pmos w=1u    l=8u     ; 4 nA
