@@ -2,13 +2,12 @@
 * bias.spice    constant-gm bias, VCM and REF
 * ----------------------------------------------------------------------------
 
-.subckt bias IREF EN NBIAS IBX1 IBX2 ICMP VCM REF BRDY VDD VSS
+.subckt bias IREF EN IBX1 IBX2 ICMP VCM REF BRDY VDD VSS
 
-* IREF diode for the DAC
+* IREF diode, which is also the DAC's NBIAS line
 XMREF1 iref1 IREF  VSS   VSS sg13_lv_nmos w=0.3u l=10u m=13  ; 13 DAC units, 3.85 nA each
 XMREF2 iref2 IREF  iref1 VSS sg13_lv_nmos w=0.3u l=10u m=13  ; three in series as in the DAC
 XMREF3 IREF  IREF  iref2 VSS sg13_lv_nmos w=0.3u l=10u m=13
-XRLINK IREF NBIAS VSS     rhigh        w=0.5u l=1u       ; joins the two pins, gate current only
 
 * enable
 XMENP en_b EN VDD VDD sg13_lv_pmos w=0.3u  l=0.13u  ; minimum inverter
@@ -33,9 +32,9 @@ XMOFFN gate_n en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; short channel, low lea
 * start-up
 XMDET  sense   gate_p VDD     VDD sg13_lv_pmos w=4u    l=8u     ; I0 copy, lifts sense once the core runs
 XMSRST sense   en_b   VSS     VSS sg13_lv_nmos w=0.3u  l=0.13u  ; clears sense while EN is low
-XMSPD  sense   NBIAS  spd1    VSS sg13_lv_nmos w=0.3u  l=10u    ; one DAC unit, 3.85 nA, holds sense low
-XMSPD2 spd1    NBIAS  spd2    VSS sg13_lv_nmos w=0.3u  l=10u    ; while the core is off
-XMSPD3 spd2    NBIAS  VSS     VSS sg13_lv_nmos w=0.3u  l=10u
+XMSPD  sense   IREF   spd1    VSS sg13_lv_nmos w=0.3u  l=10u    ; one DAC unit, 3.85 nA, holds sense low
+XMSPD2 spd1    IREF   spd2    VSS sg13_lv_nmos w=0.3u  l=10u    ; while the core is off
+XMSPD3 spd2    IREF   VSS     VSS sg13_lv_nmos w=0.3u  l=10u
 XMINJE inject1 en_b   VDD     VDD sg13_lv_pmos w=0.3u  l=0.13u  ; minimum switch
 XMINJA inject2 VSS    inject1 VDD sg13_lv_pmos w=0.15u l=10u    ; six in series limit the kick to 100 nA
 XMINJB inject3 VSS    inject2 VDD sg13_lv_pmos w=0.15u l=10u    ; limiter
@@ -97,18 +96,17 @@ XCREF VSS REF VSS VSS sg13_lv_pmos w=10u  l=10u   m=22  ; 7.5 pF, depletion: 2.7
 * inversion leaks about 35 times more per picofarad, which would offset
 * REF by tens of mV through XRREF.
 
-* timer current from NBIAS, off after BRDY
+* timer current from IREF, off after BRDY
 XMTD  timer_gate timer_gate VDD       VDD sg13_lv_pmos w=1u    l=8u     ; diode for the timer sources
-XMTN  timer_top  NBIAS      timer_a   VSS sg13_lv_nmos w=0.3u  l=10u    ; one DAC unit, 3.85 nA
-XMTN2 timer_a    NBIAS      timer_b   VSS sg13_lv_nmos w=0.3u  l=10u
-XMTN3 timer_b    NBIAS      timer_en  VSS sg13_lv_nmos w=0.3u  l=10u
+XMTN  timer_top  IREF       timer_a   VSS sg13_lv_nmos w=0.3u  l=10u    ; one DAC unit, 3.85 nA
+XMTN2 timer_a    IREF       timer_b   VSS sg13_lv_nmos w=0.3u  l=10u
+XMTN3 timer_b    IREF       timer_en  VSS sg13_lv_nmos w=0.3u  l=10u
 XMTNB timer_gate timer2_b   timer_top VSS sg13_lv_nmos w=0.3u  l=0.13u  ; minimum switch, off after BRDY
 XMTNE timer_en   EN         VSS       VSS sg13_lv_nmos w=0.3u  l=0.13u  ; minimum switch, off while EN is low
 XMTPU timer_gate timer2_b   VDD       VDD sg13_lv_pmos w=0.15u l=0.13u  ; parks the timer sources after BRDY
 
-* The cut-off switch sits above the NBIAS devices, so that after BRDY they
-* pull every node below it to VSS. Between them and the EN switch it left two
-* nodes held by leakage alone, and mismatch transients stopped on them.
+* The cut-off switch sits above the three long devices, so that after BRDY
+* they pull every node below it to VSS and none is held by leakage alone.
 
 * boost timer
 XMT1  timer1      timer_gate VDD         VDD sg13_lv_pmos w=1u    l=8u     ; 4 nA
@@ -134,7 +132,7 @@ XMR1N timer2_b    timer2     VSS VSS sg13_lv_nmos w=0.15u l=0.5u   ; slow input,
 XMR2P timer2_done timer2_b   VDD VDD sg13_lv_pmos w=0.3u  l=0.13u  ; minimum inverter
 XMR2N timer2_done timer2_b   VSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; minimum inverter
 
-* The timers run on NBIAS rather than on I0, whose spread over the corners
+* The timers run on IREF rather than on I0, whose spread over the corners
 * is 2.7 to 1. BRDY therefore needs the IREF current.
 
 * BRDY once the timer is done and the core runs

@@ -6,8 +6,8 @@
 + CMP_EN CMP_OUT BRDY
 
 * bias and tuning
-XBIAS IREF EN NBIAS IBX1 IBX2 ICMP VCM REF BRDY VDD VSS bias
-XDAC  NBIAS CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 EN TAIL VDD VSS dac
+XBIAS IREF EN IBX1 IBX2 ICMP VCM REF BRDY VDD VSS bias
+XDAC  IREF  CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 EN TAIL VDD VSS dac
 
 * gm-C loop, V1 = OUT
 XV1   V2  REF OUT OUT V2 REF TAIL IBX1 VDD VSS vdta
@@ -26,7 +26,7 @@ CW_V2   V2    VSS 60f    ; V2 to C2 and both X- outputs
 CW_REF  REF   VSS 40f
 CW_VCM  VCM   VSS 20f
 CW_TAIL TAIL  VSS 20f
-CW_NB   NBIAS VSS 30f    ; NBIAS across the DAC array
+CW_IREF IREF  VSS 30f    ; IREF across the DAC array
 CW_IBX1 IBX1  VSS 10f
 CW_IBX2 IBX2  VSS 10f
 CW_ICMP ICMP  VSS 10f

@@ -19,7 +19,7 @@ Iref  0 IREF 50n
 Rref  IREF 0 100Meg
 Cref  IREF 0 1p
 
-XDUT  IREF EN NBIAS IBX1 IBX2 ICMP VCM REF BRDY VDD 0 bias
+XDUT  IREF EN IBX1 IBX2 ICMP VCM REF BRDY VDD 0 bias
 
 * output loads: receiving diodes behind ammeters
 Vam1  IBX1 load1 0

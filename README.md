@@ -20,7 +20,7 @@ the DAC, bias, kick and comparator are simulated from their schematics.
 ```
               IREF 50 nA
                   |
-          +-------+--------+     NBIAS    +---------+  TAIL
+          +-------+--------+     IREF     +---------+  TAIL
    EN --->|      bias      |------------->|   dac   |------+
           | constant-gm,   |  IBX1, IBX2  +---------+      |
           | VCM, REF, BRDY |---------+        ^ CODE[5:0]  |
