@@ -9,11 +9,12 @@ source [file join $root scripts core_deck.tcl]
 source [file join $root scripts jobs.tcl]
 namespace import ::neeso::measure::*
 
-# code 63 draws the most DAC current, so it bounds every part
-set bound_code  63
-set reset_code  32
-set bound_stop  600e-6
-set cycles      16
+# Code 63 draws the most DAC current, so it bounds every part. While EN is
+# low the logic's outputs are isolated low, so the DAC sees code 0.
+set bound_code    63
+set disabled_code 0
+set bound_stop    600e-6
+set cycles        16
 
 # calibration run: settling after DONE before the window, and its length
 set settle      100e-6
@@ -238,7 +239,7 @@ proc write_text {path text} {
 }
 
 proc main {} {
-    global env root bound_code reset_code bound_stop cycles settle after_done cal_stop
+    global env root bound_code disabled_code bound_stop cycles settle after_done cal_stop
     global disabled_stop disabled_from
 
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
@@ -264,7 +265,7 @@ proc main {} {
     # The core's blocks must come from the bench's own netlist, so that a
     # drawn block is simulated as extracted.
     set netlist_text [read_text $netlist]
-    foreach cell {vdta dac bias kick comparator cap_c1 cap_c2} {
+    foreach cell {vdta dac bias kick comparator cap_c1 cap_c2 logic_power} {
         if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s" $netlist_text]} {
             die "cell $cell is not in $netlist, so the bench's cell list lacks it"
         }
@@ -298,7 +299,7 @@ proc main {} {
     if {[catch {
         write_text supply_bound.sp [::neeso::core::deck $header $netlist $core $bound_code \
             $bound_stop 100e-9 supply_bound.raw {time v(OUT) i(Vdd)}]
-        write_text supply_disabled.sp [disabled_deck $header $netlist $core $reset_code \
+        write_text supply_disabled.sp [disabled_deck $header $netlist $core $disabled_code \
             $disabled_stop supply_disabled.raw {time v(EN) i(Vdd)}]
         # The calibration bench's own circuit with the logic co-simulated, at
         # this bench's corner, measured after DONE.
@@ -315,7 +316,7 @@ proc main {} {
     set jobs [list \
         [list calibrated [list ngspice -b supply_calibrated.sp] supply_calibrated.log] \
         [list logic [list $tclsh [file join $root scripts logic_supply.tcl] \
-            $header [file join $work logic_supply] $logic] logic_supply.out] \
+            $header $netlist [file join $work logic_supply] $logic] logic_supply.out] \
         [list bound [list ngspice -b supply_bound.sp] supply_bound.log] \
         [list disabled [list ngspice -b supply_disabled.sp] supply_disabled.log]]
     set results [run_jobs $jobs]
@@ -392,7 +393,7 @@ proc main {} {
     }
 
     # ------------------------------------------------------------------------
-    # Disabled: EN low, code 32 as the logic holds it in reset
+    # Disabled: EN low, code 0 from the isolated logic outputs
     # ------------------------------------------------------------------------
 
     if {[catch {

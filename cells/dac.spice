@@ -25,8 +25,9 @@ XI5P  on5_b CODE5 VDD VDD sg13_lv_pmos w=0.3u  l=0.13u
 XI5N  on5_b CODE5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * power-down clamps
-* The logic holds code 32 while EN is low, so the units are cut at their
-* gates. The NBIAS clamp also takes the external 50 nA off the IREF diode.
+* The logic's outputs are held low while EN is low, but the units are cut at
+* their gates all the same. The NBIAS clamp also takes the external 50 nA off
+* the IREF diode.
 XMCL  NBIAS en_b  VSS VSS sg13_lv_nmos w=0.3u  l=0.13u    ; short channel, pA when off
 XPCL  pbias EN    VDD VDD sg13_lv_pmos w=0.3u  l=0.13u    ; parks the PMOS gates at VDD
 

@@ -492,11 +492,7 @@ EN low and CLK running (logic_disabled_na). So about 34 nA is the 2 MHz clock
 switching the clock gate's own input stage and latch, which runs whatever its
 enable, and 44 nA is the leakage of the lv standard cells at 27 C.
 
-*Not fixed yet.* An AND of CLK and EN ahead of the clock gate would keep the
-gate's input still while EN is low and remove most of the 34 nA; the leakage
-needs a supply switch for the logic or higher-threshold cells. Either changes
-the logic and its flow, which come with the next part of the work. The row
-stands in signoff/pending as disabled_current.
+*Fix.* Design note 4.15.
 
 4.12 One mismatch sample fell back to a transient operating point
 -----------------------------------------------------------------
@@ -515,40 +511,62 @@ converged in dynamic gmin stepping. 50 Gohm of rshunt also converged, but it
 would have doubled the leakage that rshunt stands for; the iteration limit
 changes no tolerance.
 
-4.13 Mismatch runs still stop at IREF
--------------------------------------
+4.13 Mismatch runs stopped at IREF
+----------------------------------
 
 *Failed.* In the ``make mismatch`` run of commit 6082282 (EN driven straight,
 1 pF on the reference source, itl1=500), ss_cold code 63 samples 11 and 14
 stopped at 95.2 and 95.9 us, and ff_hot code 63 samples 5 and 17 at 510 and
 565 us, each with "Timestep too small" and "trouble with node iref": 4 of
-the 80 samples. The two ss_cold times lie just before BRDY, where the ready
-timer trips; the ff_hot times lie in the settled oscillation (sample 5: 6 us
-after a comparator edge), long after the timer has been parked.
-doc/mismatch.rst lists every run that stopped. Every sample that finished
-met the amplitude window and the start-up limit.
+the 80 samples. The ss_cold times lie just before BRDY, where the ready
+timer trips. The ff_hot times lie in the settled oscillation, and sample 5,
+rerun from its own deck with every node saved, stopped while the comparator
+switched.
 
-*Cause, as far as it is known, of the two ss_cold stops.* When timer2 trips, XMTNB (gate timer2_b)
-cuts the timer current in the middle of its stack, between the three long
-NBIAS devices and the EN switch XMTNE. The nodes on either side of it
-(timer_n1, timer_n2) carry almost no capacitance, so they move within
-nanoseconds and couple through the gate-drain capacitance of XMTN3 into
-NBIAS, which XRLINK ties to IREF, and through XMTNE into EN: the two nodes
-that the stopped runs named. The two samples rerun from their own decks
-with 20 fF added on timer_n1 and timer_n2 both ran to the end; without it
-both stopped at the same times as before.
+*First attempt.* When timer2 trips, XMTNB cut the timer current in the
+middle of its stack, between the three long devices on IREF and the EN
+switch, and left the two nodes beside it held by leakage alone. With 20 fF
+on those nodes the two ss_cold samples ran to the end. The switch was moved
+to the top of the stack (commit 5a64a92), so that the long devices pull
+every node below it to VSS, and the four stopped decks then ran to 900 us.
+In the next ``make mismatch`` run, of commit 5a64a92, ff_hot code 0 samples 5
+and 10 stopped in the same way at 766 and 625 us, in the settled
+oscillation.
 
-The ff_hot stops are not explained by the timer. They share the node with the
-others, which points at the NBIAS and IREF net, with its long mirror gates,
-and at a fast edge that couples into it; which edge that is in the ff_hot
-samples has not been found.
+*Cause.* XRLINK, a 0.5u/1u rhigh, joined the bias cell's IREF and NBIAS
+pins, which are one node. It carried only the leakage of the gates and
+junctions on NBIAS (81 pA at ff_hot in sample 5), so it sat with almost no
+voltage across it. Sample 5 of the second run, rerun with every node saved from 755 us,
+stopped at the same time, with IREF, NBIAS and the resistor's internal nodes
+steady to six digits. The same deck ran to the end with XRLINK replaced by a
+1 kohm ideal resistor or by a 0 V source, and so did the four decks of the
+first run with their timer unchanged (in each rerun the rhigh stayed in the
+netlist with both ends on IREF, so that every other device drew the same
+mismatch values). The IREF stops of design notes 4.6 (restart at ff_hot)
+and 4.10 (second part) named the same node.
 
-*Not fixed yet.* The next changes are in the bias cell: move the timer's
-cut-off switch to the top of its stack, or give the two nodes a defined slow
-edge, and find which edge reaches NBIAS and IREF in the ff_hot samples; then
-rerun ``make mismatch`` and CI. This was found too late in this piece of
-work to be verified over all corners and samples, so the circuit is
-unchanged and the item stands in signoff/pending as mismatch_stops.
+*Fix, first part.* The bias cell has no NBIAS pin. The DAC's NBIAS pin is
+wired to IREF in the core, and XRLINK is gone. The timer's cut-off switch
+stays at the top of its stack.
+
+*Failed again.* In the ``make mismatch`` run of commit 9df0d6d, ff_hot code
+63 samples 1, 4 and 5 stopped at 588, 269 and 756 us, at IREF or at the
+bottom node of the IREF diode stack (xbias.iref1). Sample 4, rerun with
+every node saved from 262 us, stopped while the comparator switched, with
+the IREF nodes steady to seven digits and the time step at 11 to 15 ns.
+These are the comparator-edge stops of design note 3.1: one Newton solve
+fails, and the OSDI models retry from the failed iterate, so no smaller
+step recovers. The named node is only where the last iterate was furthest
+off.
+
+*Fix, second part.* reltol = 5e-5 in every configuration, half the former
+tolerance, so the step before each comparator decision is shorter and its
+first solve converges. The three decks ran to the end with it. Each also
+ran to the end with reltol = 1e-5, with trapezoidal integration, with a
+15 ns step limit or with 10 pF on the reference source, each alone; 5e-5
+costs least among the tighter settings, about 5 percent more time steps
+(54,860 against 52,302 for sample 4 with 10 pF on the reference). The
+``make mismatch`` run of commit COMMIT finished MISMATCH_FIGURES
 
 4.14 VDTA block bench printed nothing
 -------------------------------------
@@ -566,3 +584,28 @@ while they held siemens, and their signs took currents into the VDTA.
 prints gm1, gx+ and gx- in uS as currents out of the VDTA, so gx- is
 negative: 2.32, 0.40 and -0.40 uS at tt (a run of the deck by hand), 2.05
 to 2.48 uS for gm1 over the crossings (doc/crossings.rst).
+
+4.15 Logic current while disabled and after DONE
+------------------------------------------------
+
+*Failed.* The logic drew 77.5 nA of the 81.0 nA with EN low and CLK running
+(design note 4.11), and 79.8 nA after DONE at tt.
+
+*Cause.* 43.7 nA was the leakage of the lv standard cells. About 34 nA more
+was the 2 MHz clock switching the input stage and latch of the closed
+sg13g2_lgcp_1, which toggle whatever its enable, in both states.
+
+*Fix.* The clock gate is a hand-placed sg13g2_or2_1 (gclk = CLK or not
+gate_open), which rests high when closed and switches no node with CLK.
+Every flip-flop takes the rising edge and the enable falls only as DONE
+rises just after a CLK rise, while CLK holds gclk high, so the gate cannot
+glitch. The logic runs on its own rail VDDL behind a 6u/0.2u lv PMOS header
+that an always-on inverter opens from EN, and a minimum NMOS empties the
+rail while EN is low (cells/logic_power.spice). ANDs with EN on VDD hold
+every output low while EN is low, so the DAC sees code 0 rather than 32.
+The supply bench at tt (a run outside CI of the working tree on commit
+9df0d6d) printed 0.93 nA for the logic and idd_disabled_na = 4.40 with EN
+low, and 45.2 nA for the logic after DONE. A clock edge during the search
+pulls VDDL down to 0.92 V for about 1 ns at tt and to 0.87 V at ss_cold
+(transistor-level runs of scripts/logic_supply.tcl), and the search ends as
+at gate level, so no decoupling capacitor is placed.

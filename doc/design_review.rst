@@ -86,7 +86,9 @@ signoff/pending.
      - The stopped logic draws more than 50 nA, because the closed clock
        gate still toggles its latch.
      - margin
-     - Budget of 70 nA; the ungated CLK reaches only the clock gate.
+     - Budget of 70 nA; the ungated CLK reaches only the clock gate,
+       which is an OR gate that switches no node while closed (design note
+       4.15).
      - Supply bench at tt: *plain print* of the logic's leakage and clocked
        current apart, and row supply on their sum with the analog current.
    * - DR-9
@@ -101,7 +103,8 @@ signoff/pending.
        running every flip-flop took the clock (about 3 uA).
      - serious
      - The gate's enable is the released reset and not DONE, so it is
-       closed while EN or BRDY is low.
+       closed while EN or BRDY is low. While EN is low the logic's rail is
+       switched off and its outputs are held low (design note 4.15).
      - Icarus reset test (scripts/logic_tests.tcl), which counts gated clock
        edges while EN or BRDY is low as failures; supply bench at tt,
        *plain print* of the disabled current with CLK running
@@ -118,14 +121,15 @@ signoff/pending.
    * - DR-12
      - Mismatch transients at ff_hot stopped with "Timestep too small".
      - serious
-     - trtol=1 in every configuration (design note 4.6), EN driven
-       straight from its source and 1 pF on the reference source in every
-       bench (design note 4.10). Not closed: 4 of the 80 runs of
-       ``make mismatch`` still stop at IREF (design note 4.13, pending row
-       mismatch_stops).
-     - The ss_cold and ff_hot runs of ``make mismatch`` (doc/mismatch.rst
-       lists every run that stopped); the restart bench at ff_hot; the 20
-       tt samples of the CI run, which all finish.
+     - The rhigh that joined the bias cell's IREF and NBIAS pins, with
+       almost no voltage across it, stopped the runs. The two pins are one
+       net now and the rhigh is gone (design note 4.13). The earlier
+       measures stay: trtol=1 (design note 4.6), EN driven straight and
+       1 pF on the reference source (design note 4.10), and the timer's
+       cut-off switch at the top of its stack.
+     - The ss_cold and ff_hot runs of ``make mismatch``, all 80 of which
+       finish (doc/mismatch.rst); the restart bench at ff_hot; the 20 tt
+       samples of the CI run.
    * - DR-13
      - Start-up was shown only from the large enable transient.
      - serious

@@ -61,12 +61,17 @@ module neeso_cal (
     // synchroniser itself needs the gated clock.
     assign gate_open = reset_n & ~done;
 
-    // The kit's integrated clock gate is instantiated by hand because its
-    // Liberty marks it dont_use. CLK must reach no other pin.
-    sg13g2_lgcp_1 clock_gate (
-        .GCLK (gclk),
-        .CLK  (clk),
-        .GATE (gate_open)
+    // An OR gate rests high when closed, and none of its nodes switch with
+    // CLK. The enable falls only as DONE rises just after a CLK rise, while
+    // CLK holds gclk high, so gclk cannot glitch. EN or RDY falling while CLK
+    // is low raises gclk together with the asynchronous reset, which
+    // dominates, and the release only lowers it, so the first edge is the next
+    // CLK rise, as with the latch gate. The cell is placed by hand so that
+    // CLK reaches no other pin.
+    sg13g2_or2_1 clock_gate (
+        .X (gclk),
+        .A (~gate_open),
+        .B (clk)
     );
 
     always_ff @(posedge gclk or negedge reset_n)

@@ -21,8 +21,8 @@ if {[auto_execok iverilog] eq ""} { die "iverilog not found" }
 # Clock gate model
 # ----------------------------------------------------------------------------
 
-# Icarus rejects the kit's whole cell file, so the clock gate and its latch
-# primitive are cut out of it into a scratch file that is removed after use.
+# Icarus rejects the kit's whole cell file, so the clock gate is cut out of it
+# into a scratch file that is removed after use.
 proc extract {path first last} {
     if {[catch {open $path} handle]} { die "cannot read $path" }
     set text [read $handle]
@@ -37,10 +37,8 @@ proc gate_model {path} {
     global cell_verilog
     set handle [open $path w]
     puts $handle "`timescale 1ns / 10ps"
-    puts $handle [extract [file join $cell_verilog sg13g2_udp.v] \
-                      "\nprimitive ihp_latch " "\nendprimitive"]
     puts $handle [extract [file join $cell_verilog sg13g2_stdcell.v] \
-                      "\nmodule sg13g2_lgcp_1 " "\nendmodule"]
+                      "\nmodule sg13g2_or2_1 " "\nendmodule"]
     close $handle
 }
 
@@ -80,7 +78,7 @@ proc cell_models {netlist path} {
 proc compile {name top sources} {
     global out
     set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
-                     "neeso_lgcp_[pid]_$name.v"]
+                     "neeso_gate_[pid]_$name.v"]
     gate_model $scratch
     set image [file join $out $name.vvp]
     set status [catch {exec iverilog -g2012 -o $image -s $top {*}$sources $scratch 2>@1} message]

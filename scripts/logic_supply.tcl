@@ -3,8 +3,9 @@
 # logic_supply.tcl    supply current of the synthesised logic on kit cells
 # ----------------------------------------------------------------------------
 #
-# Usage: tclsh scripts/logic_supply.tcl corner_header work_folder ?logic_folder?
-#        (logic_folder holds neeso_cal_syn.v and .spice, default build/logic)
+# Usage: tclsh scripts/logic_supply.tcl corner_header cell_netlist work_folder ?logic_folder?
+#        (cell_netlist holds logic_power, logic_folder holds neeso_cal_syn.v
+#        and .spice, default build/logic)
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts logic_build.tcl]
@@ -14,18 +15,19 @@ proc die {message} {
     exit 1
 }
 
-if {[llength $argv] < 2} { die "usage: logic_supply.tcl corner_header work_folder ?logic_folder?" }
+if {[llength $argv] < 3} { die "usage: logic_supply.tcl corner_header cell_netlist work_folder ?logic_folder?" }
 
 set header  [file normalize [lindex $argv 0]]
-set work    [file normalize [lindex $argv 1]]
-set logic   [expr {[llength $argv] > 2 ? [file normalize [lindex $argv 2]] : [file join $root build logic]}]
+set power   [file normalize [lindex $argv 1]]
+set work    [file normalize [lindex $argv 2]]
+set logic   [expr {[llength $argv] > 3 ? [file normalize [lindex $argv 3]] : [file join $root build logic]}]
 set kit     [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set cells   [file join $kit ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 set osdi    [file join $kit ihp-sg13g2 libs.tech ngspice osdi]
 set verilog [file join $logic neeso_cal_syn.v]
 set netlist [file join $logic neeso_cal_syn.spice]
 
-foreach path [list $header $cells $verilog $netlist] {
+foreach path [list $header $power $cells $verilog $netlist] {
     if {![file readable $path]} { die "cannot read $path" }
 }
 foreach tool {ngspice iverilog vvp} {
@@ -40,6 +42,13 @@ if {![regexp -line {^\.param\s+vdd\s*=\s*([0-9.eE+-]+)} $header_text -> vdd]} {
     die "no .param vdd in $header"
 }
 set threshold [expr {$vdd / 2.0}]
+
+set handle [open $power]
+set power_text [read $handle]
+close $handle
+if {![regexp -line -nocase {^\.subckt\s+logic_power\s} $power_text]} {
+    die "no logic_power in $power"
+}
 
 # ----------------------------------------------------------------------------
 # Stimulus
@@ -60,11 +69,19 @@ set expected_code   0
 set reset_code      32
 set search_limit    400
 
-# transistor cycles before DONE, and the windows
+# transistor cycles before DONE, the windows, and the restart
 set lead_cycles     4
 set clocked_cycles  8
 set leakage_time    10e-6
+set decay_time      2e-6
 set disabled_cycles 8
+set ready_delay     2e-6
+set restart_cycles  6
+
+# largest gated clock swing that counts as still, and largest move of VDDL
+# over the disabled window
+set still_swing     [expr {0.1 * $vdd}]
+set rail_settled    5e-3
 
 set charge_cap      1e-9
 set options         "method=gear reltol=1e-4 klu rshunt=1e18"
@@ -177,28 +194,39 @@ puts [format "logic_gate_level_done_us = %.2f" \
 # ----------------------------------------------------------------------------
 
 # Times count from the start sample. DONE is expected at rising edge
-# done_edge. The gate is closed from the edge after it, so the edges are
-# 2 ns from there on; with 2 ns edges on the open gate, the kit's PSP model
-# returns NaN at a clock edge every few tens of cycles and the run stops
-# with a too small time step.
-set done_edge     [expr {$done_sample - 1 - $start_sample}]
-set done_expected [expr {$clock_delay + $done_edge * $clock_period}]
-set clocked_from  [expr {($done_edge + 3) * $clock_period}]
-set clocked_to    [expr {$clocked_from + $clocked_cycles * $clock_period}]
-set clock_stop    [expr {$clocked_to + $clock_period}]
-set leakage_from  [expr {$clock_stop + 1e-6}]
-set leakage_to    [expr {$leakage_from + $leakage_time}]
-set enable_fall   [expr {$leakage_to + 200e-9}]
-set clock_restart [expr {$leakage_to + 2 * $clock_period}]
-set disabled_from [expr {$leakage_to + 4 * $clock_period}]
-set disabled_to   [expr {$disabled_from + $disabled_cycles * $clock_period}]
-set stop          [expr {$disabled_to + 100e-9}]
+# done_edge. The gate is closed from the edge after it until the restart, so
+# the edges are 2 ns in between; with 2 ns edges on the open gate, the kit's
+# PSP model returns NaN at a clock edge every few tens of cycles and the run
+# stops with a too small time step.
+#
+# The disabled window must start after VDDL has decayed, because until then
+# the header sees less than VDD across it and leaks less. The power cell
+# empties the rail within 50 ns, and the window waits decay_time with CLK
+# stopped. The run fails if VDDL still moves in the window. EN then rises with
+# RDY low, as BRDY stays low for about 16 us, so the rail comes up in reset,
+# and the release is checked.
+set done_edge      [expr {$done_sample - 1 - $start_sample}]
+set done_expected  [expr {$clock_delay + $done_edge * $clock_period}]
+set clocked_from   [expr {($done_edge + 3) * $clock_period}]
+set clocked_to     [expr {$clocked_from + $clocked_cycles * $clock_period}]
+set clock_stop     [expr {$clocked_to + $clock_period}]
+set leakage_from   [expr {$clock_stop + 1e-6}]
+set leakage_to     [expr {$leakage_from + $leakage_time}]
+set enable_fall    [expr {$leakage_to + 200e-9}]
+set clock_restart  [expr {$leakage_to + $decay_time}]
+set disabled_from  [expr {$clock_restart + 2 * $clock_period}]
+set disabled_to    [expr {$disabled_from + $disabled_cycles * $clock_period}]
+set enable_rise    [expr {$disabled_to + 200e-9}]
+set ready_rise     [expr {$enable_rise + $ready_delay}]
+set held_at        [expr {$ready_rise - 100e-9}]
+set released_at    [expr {$ready_rise + $restart_cycles * $clock_period}]
+set stop           [expr {$released_at + 100e-9}]
 
 set clock_points [list "+ 0 0"]
 for {set pulse 0} {$clock_delay + $pulse * $clock_period < $stop} {incr pulse} {
     set rise [expr {$clock_delay + $pulse * $clock_period}]
     if {$rise > $clock_stop && $rise < $clock_restart} continue
-    set edge [expr {$pulse <= $done_edge ? $fast_edge : $slow_edge}]
+    set edge [expr {$pulse <= $done_edge || $rise > $enable_rise ? $fast_edge : $slow_edge}]
     set fall [expr {$rise + $clock_period / 2}]
     lappend clock_points [format "+ %.9e 0 %.9e {vdd} %.9e {vdd} %.9e 0" \
         $rise [expr {$rise + $edge}] $fall [expr {$fall + $edge}]]
@@ -230,6 +258,7 @@ set handle [open $deck w]
 puts $handle "* synthesised calibration logic, supply current after DONE and disabled
 .include $header
 .include $cells
+.include $power
 .include $netlist
 
 * The project's rshunt of 1e12 ohm added 2.7 nA to every window at tt, 1.2 pA
@@ -237,7 +266,8 @@ puts $handle "* synthesised calibration logic, supply current after DONE and dis
 * made negligible here.
 .option $options
 
-* supplies: the logic alone on vdd_logic, bench gates on vdd_bench
+* supplies: the logic through its power cell on vdd_logic, bench gates on
+* vdd_bench
 vdd_logic vdd    0 {vdd}
 vdd_bench vbench 0 {vdd}
 
@@ -255,10 +285,14 @@ vclk clk_source 0 pwl(
 + )
 rclk clk_source clk 1k
 
-* EN and RDY high from the start sample, low for the disabled window
-ven  en_source  0 pwl(0 {vdd} $enable_fall {vdd} [expr {$enable_fall + 2e-9}] 0)
+* EN and RDY high from the start sample, low for the disabled window, then
+* EN ahead of RDY. Their edges are fast too, because a 2 ns fall of EN stopped
+* the run as the clock edges did.
+ven  en_source  0 pwl(0 {vdd} $enable_fall {vdd} [expr {$enable_fall + $fast_edge}] 0
++ $enable_rise 0 [expr {$enable_rise + $fast_edge}] {vdd})
 ren  en_source  en 1k
-vrdy rdy_source 0 pwl(0 {vdd} $enable_fall {vdd} [expr {$enable_fall + 2e-9}] 0)
+vrdy rdy_source 0 pwl(0 {vdd} $enable_fall {vdd} [expr {$enable_fall + $fast_edge}] 0
++ $ready_rise 0 [expr {$ready_rise + $fast_edge}] {vdd})
 rrdy rdy_source rdy 1k
 
 * comparator stand-in, low while CMP_EN is low
@@ -266,7 +300,10 @@ vosc osc_source 0 pulse(0 {vdd} $osc_delay 2n 2n [expr {$osc_period / 2 - 2e-9}]
 rosc osc_source osc_raw 1k
 xosc osc osc_raw cmp_en vbench 0 sg13g2_and2_1
 
-xlogic clk en rdy osc code0 code1 code2 code3 code4 code5 done fail cmp_en vdd 0 neeso_cal_syn
+xlogic clk en rdy osc code0_l code1_l code2_l code3_l code4_l code5_l done_l fail_l cmp_en_l
++ vddl 0 neeso_cal_syn
+xpower en vddl code0_l code1_l code2_l code3_l code4_l code5_l done_l fail_l cmp_en_l
++ code0 code1 code2 code3 code4 code5 done fail cmp_en vdd 0 logic_power
 
 * pin loads
 ccode0 code0 0 5f
@@ -281,8 +318,12 @@ cfail  fail  0 5f
 * gate-level state at [format %.1f [expr {$start_sample * $clock_period * 1e6}]] us of the search
 [join $initial_conditions \n]
 
+* The header is on at the start. Without this the operating point of a 4 um
+* header failed gmin stepping.
+.ic v(vddl)={vdd}
+
 .control
-save i(vdd_logic) v(charge) v(done) v(fail) v(cmp_en) v(xlogic.gclk)
+save i(vdd_logic) v(charge) v(done) v(fail) v(cmp_en) v(xlogic.gclk) v(vddl)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 tran 10n $stop 0 100n
 meas tran t_done when v(done)=$threshold rise=1
@@ -295,8 +336,12 @@ meas tran code2_end find v(code2) at=$leakage_to
 meas tran code3_end find v(code3) at=$leakage_to
 meas tran code4_end find v(code4) at=$leakage_to
 meas tran code5_end find v(code5) at=$leakage_to
-meas tran gclk_clocked_max max v(xlogic.gclk) from=$clocked_from to=$clocked_to
-meas tran gclk_disabled_max max v(xlogic.gclk) from=$disabled_from to=$disabled_to
+meas tran gclk_clocked_min min v(xlogic.gclk) from=$clocked_from to=$clocked_to
+meas tran gclk_clocked_pp pp v(xlogic.gclk) from=$clocked_from to=$clocked_to
+meas tran gclk_disabled_pp pp v(xlogic.gclk) from=$disabled_from to=$disabled_to
+meas tran vddl_open_min min v(vddl) from=$clock_delay to=$clocked_from
+meas tran vddl_disabled_from find v(vddl) at=$disabled_from
+meas tran vddl_disabled_to find v(vddl) at=$disabled_to
 meas tran done_disabled find v(done) at=$disabled_to
 meas tran fail_disabled find v(fail) at=$disabled_to
 meas tran cmp_en_disabled find v(cmp_en) at=$disabled_to
@@ -306,6 +351,11 @@ meas tran code2_disabled find v(code2) at=$disabled_to
 meas tran code3_disabled find v(code3) at=$disabled_to
 meas tran code4_disabled find v(code4) at=$disabled_to
 meas tran code5_disabled find v(code5) at=$disabled_to
+[join [lmap {name time} [list held $held_at released $released_at] {
+    join [lmap signal {done fail cmp_en code0 code1 code2 code3 code4 code5} {
+        format "meas tran %s_%s find v(%s) at=%s" $signal $name $signal $time
+    }] \n
+}] \n]
 meas tran charge_clocked_from find v(charge) at=$clocked_from
 meas tran charge_clocked_to find v(charge) at=$clocked_to
 meas tran charge_leakage_from find v(charge) at=$leakage_from
@@ -362,7 +412,7 @@ proc code_at {suffix} {
 # State reached
 # ----------------------------------------------------------------------------
 
-# after DONE: the search ended as at gate level and the gated clock is still
+# after DONE: the search ended as at gate level and the gated clock rests high
 set t_done [measure t_done]
 set done [expr {[measure done_clocked] > $threshold && [measure done_end] > $threshold}]
 set fail [expr {[measure fail_end] > $threshold}]
@@ -372,7 +422,9 @@ puts "logic_done = $done"
 puts "logic_fail = $fail"
 puts "logic_code = $code"
 puts [format "logic_done_us = %.2f" [expr {($start_sample * $clock_period + $t_done) * 1e6}]]
-puts [format "logic_gclk_clocked_max_v = %.3f" [measure gclk_clocked_max]]
+puts [format "logic_gclk_clocked_min_v = %.3f" [measure gclk_clocked_min]]
+puts [format "logic_gclk_clocked_pp_v = %.4f" [measure gclk_clocked_pp]]
+puts [format "logic_rail_open_min_v = %.3f" [measure vddl_open_min]]
 
 if {!$done} { die "DONE is not high through the current windows" }
 if {abs($t_done - $done_expected) > 50e-9} {
@@ -381,15 +433,33 @@ if {abs($t_done - $done_expected) > 50e-9} {
 }
 if {$fail} { die "FAIL is set, so the search did not run to its end" }
 if {$code != $expected_code} { die "the search ended on code $code, not $expected_code" }
-if {[measure gclk_clocked_max] > $threshold} { die "the gated clock runs after DONE" }
+if {[measure gclk_clocked_min] < $threshold || [measure gclk_clocked_pp] > $still_swing} {
+    die "the gated clock moves after DONE"
+}
 
-# disabled: held in reset with the gated clock still
-set disabled_held [expr {[measure done_disabled] < $threshold && [measure fail_disabled] < $threshold
-                         && [measure cmp_en_disabled] < $threshold && [code_at disabled] == $reset_code}]
-puts "logic_disabled_held = $disabled_held"
-puts [format "logic_gclk_disabled_max_v = %.3f" [measure gclk_disabled_max]]
-if {!$disabled_held} { die "the logic is not held in reset with EN and RDY low" }
-if {[measure gclk_disabled_max] > $threshold} { die "the gated clock runs with EN and RDY low" }
+# disabled: rail decayed, outputs isolated low and the gated clock still
+set rail_from [measure vddl_disabled_from]
+set rail_to   [measure vddl_disabled_to]
+set disabled_isolated [expr {[measure done_disabled] < $threshold && [measure fail_disabled] < $threshold
+                             && [measure cmp_en_disabled] < $threshold && [code_at disabled] == 0}]
+puts "logic_disabled_isolated = $disabled_isolated"
+puts [format "logic_rail_disabled_mv = %.2f" [expr {$rail_to * 1e3}]]
+puts [format "logic_gclk_disabled_pp_v = %.4f" [measure gclk_disabled_pp]]
+if {!$disabled_isolated} { die "the outputs are not all low with EN and RDY low" }
+if {abs($rail_to - $rail_from) > $rail_settled} {
+    die [format "VDDL still moves by %.1f mV over the disabled window" [expr {($rail_to - $rail_from) * 1e3}]]
+}
+if {[measure gclk_disabled_pp] > $still_swing} { die "the gated clock moves with EN and RDY low" }
+
+# restart: the rail comes up in reset under RDY low, then the reset is released
+set restart_held [expr {[measure done_held] < $threshold && [measure fail_held] < $threshold
+                        && [measure cmp_en_held] < $threshold && [code_at held] == $reset_code}]
+set restart_released [expr {[measure done_released] < $threshold && [measure fail_released] < $threshold
+                            && [measure cmp_en_released] > $threshold && [code_at released] == $reset_code}]
+puts "logic_restart_held = $restart_held"
+puts "logic_restart_released = $restart_released"
+if {!$restart_held} { die "the logic is not in reset after its rail came up with RDY low" }
+if {!$restart_released} { die "the logic did not start the search after RDY rose" }
 
 # ----------------------------------------------------------------------------
 # Currents

@@ -16,8 +16,8 @@ file mkdir $out
 # Read
 # ----------------------------------------------------------------------------
 
-# Cells come in as black boxes, so the hand-placed clock gate survives although
-# its Liberty marks it dont_use.
+# Cells come in as black boxes, so the hand-placed clock gate stays one cell
+# that abc cannot merge into the logic around it.
 read_liberty -lib $lib
 read_slang [file join $root rtl neeso_cal.sv] --top neeso_cal
 hierarchy -check -top neeso_cal

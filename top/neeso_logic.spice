@@ -7,6 +7,9 @@
 *   .model neeso_cal_cosim d_cosim simulation="ivlng" delay=250p
 *   + sim_args=["$ROOT/build/logic/neeso_cal.vvp"]
 * The delay of 250 ps stands for the clock gate and the flip-flop clock-to-Q.
+* The logic itself runs in Icarus, so its rail VDDL carries only the header
+* and a wire-load estimate. While EN is low the power cell holds every output
+* low.
 
 .subckt neeso_logic CLK EN RDY OSC CMP_EN DONE FAIL CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
 + VDD VSS
@@ -19,7 +22,7 @@
 * A transistor buffer here tripled the run time, because its fast internal
 * edges at 4 MHz set the time step. The slow inputs keep real inverters,
 * which restore their polarity in the bridges.
-cin_clk  CLK      VSS  4.9f                    ; sg13g2_lgcp_1 CLK pin, typical Liberty
+cin_clk  CLK      VSS  2.3f                    ; sg13g2_or2_1 B pin, typical Liberty
 xin_en   en_bar   EN   VDD VSS sg13g2_inv_1    ; real gate load on EN
 xin_rdy  rdy_bar  RDY  VDD VSS sg13g2_inv_1    ; real gate load on BRDY
 xin_osc  osc_bar  OSC  VDD VSS sg13g2_inv_1    ; real gate load on the comparator output
@@ -40,23 +43,19 @@ acal [clk_d en_d rdy_d osc_d]
 
 * The 150 ps edges are those of a flip-flop output at a light load. X drives
 * mid-supply, so an unknown output shows up on the analog side.
-aout [~code0_d ~code1_d ~code2_d ~code3_d ~code4_d ~code5_d ~done_d ~fail_d ~cmp_en_d]
-+ [code0_n code1_n code2_n code3_n code4_n code5_n done_n fail_n cmp_en_n] neeso_logic_out
+aout [code0_d code1_d code2_d code3_d code4_d code5_d done_d fail_d cmp_en_d]
++ [code0_l code1_l code2_l code3_l code4_l code5_l done_l fail_l cmp_en_l] neeso_logic_out
 .model neeso_logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + t_rise=150p t_fall=150p
 
 * ----------------------------------------------------------------------------
-* Output drivers
+* Power switch and output isolation
 * ----------------------------------------------------------------------------
 
-xout_code0  CODE0   code0_n   VDD VSS sg13g2_inv_1    ; CMOS edges into the DAC switch gates
-xout_code1  CODE1   code1_n   VDD VSS sg13g2_inv_1    ; CMOS edges into the DAC switch gates
-xout_code2  CODE2   code2_n   VDD VSS sg13g2_inv_1    ; CMOS edges into the DAC switch gates
-xout_code3  CODE3   code3_n   VDD VSS sg13g2_inv_1    ; CMOS edges into the DAC switch gates
-xout_code4  CODE4   code4_n   VDD VSS sg13g2_inv_1    ; CMOS edges into the DAC switch gates
-xout_code5  CODE5   code5_n   VDD VSS sg13g2_inv_1    ; CMOS edges into the DAC switch gates
-xout_done   DONE    done_n    VDD VSS sg13g2_inv_1    ; CMOS edge at the pin
-xout_fail   FAIL    fail_n    VDD VSS sg13g2_inv_1    ; CMOS edge at the pin
-xout_cmp_en CMP_EN  cmp_en_n  VDD VSS sg13g2_inv_1    ; drives the comparator enable
+* The isolation gates give the outputs CMOS edges on VDD.
+xpower EN vddl code0_l code1_l code2_l code3_l code4_l code5_l done_l fail_l
++ cmp_en_l CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DONE FAIL CMP_EN VDD VSS
++ logic_power
+cw_vddl vddl VSS 2p                              ; logic rail, 2.6 pC to power up at transistor level
 
 .ends neeso_logic

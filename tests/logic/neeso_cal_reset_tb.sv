@@ -31,9 +31,12 @@ module neeso_cal_reset_tb;
     int failures        = 0;
     int unknown_outputs = 0;
 
-    // clock edges seen while the reset is asserted
-    int reset_clk_edges  [UNITS];
-    int reset_gclk_edges [UNITS];
+    // clock edges seen while the reset is asserted, gated clock samples that
+    // are not high, and the time the reset was last asserted
+    int      reset_clk_edges  [UNITS];
+    int      reset_gclk_edges [UNITS];
+    int      reset_gclk_low   [UNITS];
+    realtime reset_asserted   [UNITS];
 
     always #(CLK_PERIOD_NS / 2.0) clk = ~clk;
 
@@ -55,14 +58,30 @@ module neeso_cal_reset_tb;
             .osc    (osc[unit])
         );
 
-        // Any gated clock edge while EN or RDY is low is a failure, an edge
-        // to or from X included, because posedge counts those too.
-        always @(posedge dut.gclk)
-            if (en[unit] !== 1'b1 || rdy[unit] !== 1'b1) begin
+        // The gated clock must rest high in reset. Any change of it while EN
+        // or RDY is low is a failure, to or from X included, except at the
+        // instant the reset is asserted, which the asynchronous reset
+        // overrides. Time zero counts as that instant. The check waits for
+        // the end of the time step, because a CLK edge at that instant can
+        // reach gclk before the reset does.
+        always @(negedge dut.reset_n) reset_asserted[unit] = $realtime;
+
+        always @(dut.gclk) begin
+            #0;
+            if ((en[unit] !== 1'b1 || rdy[unit] !== 1'b1) && $realtime != reset_asserted[unit]) begin
                 reset_gclk_edges[unit]++;
                 if (reset_gclk_edges[unit] == 1)
                     $display("FAIL unit %0d first gated clock edge in reset at %0t (EN %b RDY %b)",
                              unit, $time, en[unit], rdy[unit]);
+            end
+        end
+
+        always @(clk)
+            if ((en[unit] !== 1'b1 || rdy[unit] !== 1'b1) && dut.gclk !== 1'b1) begin
+                reset_gclk_low[unit]++;
+                if (reset_gclk_low[unit] == 1)
+                    $display("FAIL unit %0d gated clock %b in reset at %0t (EN %b RDY %b)",
+                             unit, dut.gclk, $time, en[unit], rdy[unit]);
             end
 
         always @(posedge clk)
@@ -199,9 +218,9 @@ module neeso_cal_reset_tb;
 
         // units 1 to 4 each spend some clock cycles in reset
         for (int unit = 1; unit < UNITS; unit++)
-            check(reset_clk_edges[unit] > 0 && reset_gclk_edges[unit] == 0,
-                  $sformatf("unit %0d gated clock still over %0d clock cycles in reset (%0d edges)",
-                            unit, reset_clk_edges[unit], reset_gclk_edges[unit]));
+            check(reset_clk_edges[unit] > 0 && reset_gclk_edges[unit] == 0 && reset_gclk_low[unit] == 0,
+                  $sformatf("unit %0d gated clock high and still over %0d clock cycles in reset (%0d edges, %0d low)",
+                            unit, reset_clk_edges[unit], reset_gclk_edges[unit], reset_gclk_low[unit]));
         sample_unknowns();
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("failures = %0d", failures);

@@ -46,7 +46,8 @@ the DAC, bias, kick and comparator are simulated from their schematics.
 | comparator | cells/comparator.spice | V1 against REF, ±9 mV hysteresis, low while disabled |
 | cap_c1, cap_c2 | cells/cap_c*.spice, layout/cap_c*.tcl | cap_cmim 0.5 pF and 5.5 pF |
 | core, top | top/*.spice | R1 (rhigh, 1.52 Mohm), wire-load estimates between blocks, logic co-simulation |
-| logic | rtl/neeso_cal.sv | reset, synchroniser, search, watchdog, clock gate (sg13g2_lgcp_1) closed while EN or BRDY is low and after DONE |
+| logic | rtl/neeso_cal.sv | reset, synchroniser, search, watchdog, clock gate (sg13g2_or2_1, resting high) closed while EN or BRDY is low and after DONE |
+| logic_power | cells/logic_power.spice | header PMOS and rail discharge for the logic's own rail VDDL, off while EN is low; outputs isolated low by ANDs with EN |
 
 ## 2. Results
 
