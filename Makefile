@@ -97,7 +97,7 @@ ci: test signoff
 # Demonstration: the calibration transient at tt and its plot
 # ----------------------------------------------------------------------------
 
-demo: logic
+demo: logic layout
 	$(SIGNOFF) sim signoff/neeso.toml calibration --corner tt
 	$(TCLSH) scripts/plot_calibration.tcl \
 	    build/signoff/neeso.sim.calibration/spec/calibration/tt/calibration.raw \
@@ -108,7 +108,7 @@ demo: logic
 # ----------------------------------------------------------------------------
 
 # each block's shortest bench at the corner crossings, two runs at a time
-crossings:
+crossings: layout
 	$(TCLSH) scripts/crossings.tcl build/crossings doc/crossings.rst
 
 # the startup bench with 20 mismatch samples at ss_cold and ff_hot, codes 0

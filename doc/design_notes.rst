@@ -561,11 +561,12 @@ off.
 
 *Fix, second part.* reltol = 5e-5 in every configuration, half the former
 tolerance, so the step before each comparator decision is shorter and its
-first solve converges. The three decks ran to the end with it. Each also
-ran to the end with reltol = 1e-5, with trapezoidal integration, with a
-15 ns step limit or with 10 pF on the reference source, each alone; 5e-5
-costs least among the tighter settings, about 5 percent more time steps
-(54,860 against 52,302 for sample 4 with 10 pF on the reference). The
+first solve converges. The three decks ran to the end with it. Samples 1
+and 4 also ran to the end with reltol = 1e-5, with trapezoidal integration
+or with a 15 ns step limit, and sample 4 with 10 pF on the reference
+source, each alone. Of the tighter settings 5e-5 costs least, about 5
+percent more time steps (54,860 against 52,302 for sample 4 with 10 pF on
+the reference). The
 ``make mismatch`` run of commit COMMIT finished MISMATCH_FIGURES
 
 4.14 VDTA block bench printed nothing

@@ -18,9 +18,9 @@ proc ::neeso::core::code_bits {code} {
     return $bits
 }
 
-# The core as it runs after DONE: EN from a source through 1k, IREF 50 nA with
-# 100 Mohm, OUT loaded by 2 pF, the code from sources through 1k and the
-# comparator off. saves lists the vectors written to raw.
+# The core as it runs after DONE: EN straight from its source, IREF 50 nA from
+# 100 Mohm and 1 pF, OUT loaded by 2 pF, the code from sources through 1k and
+# the comparator off. saves lists the vectors written to raw.
 proc ::neeso::core::deck {header netlist top code stop step raw saves} {
     set codeLines ""
     set bit 0
@@ -34,7 +34,6 @@ proc ::neeso::core::deck {header netlist top code stop step raw saves} {
 .include "@HEADER@"
 .include "@NETLIST@"
 .include "@TOP@"
-.option method=gear reltol=1e-4
 
 * supply and enable
 Vdd    VDD     0      {vdd}
