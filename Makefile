@@ -5,6 +5,8 @@
 TCLSH   ?= tclsh
 SIGNOFF ?= signoff
 MAGIC   ?= magic
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
