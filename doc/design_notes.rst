@@ -566,8 +566,15 @@ and 4 also ran to the end with reltol = 1e-5, with trapezoidal integration
 or with a 15 ns step limit, and sample 4 with 10 pF on the reference
 source, each alone. Of the tighter settings 5e-5 costs least, about 5
 percent more time steps (54,860 against 52,302 for sample 4 with 10 pF on
-the reference). The
-``make mismatch`` run of commit COMMIT finished MISMATCH_FIGURES
+the reference).
+
+The ``make crossings`` run of commit b9d080a stopped the same way in the
+fixed-code core deck at ss 0 C with bcs passives (code 0, 84 us, at IREF).
+That deck set its own reltol = 1e-4 after the configuration's options, so
+it ran at the former tolerance. It now takes the configuration's options,
+and the stopped deck ran to the end with them.
+
+The ``make mismatch`` run of commit COMMIT finished MISMATCH_FIGURES
 
 4.14 VDTA block bench printed nothing
 -------------------------------------
