@@ -15,7 +15,7 @@ namespace eval ::neeso::model {
 
     variable codes          {0 16 32 48 63}
     variable stopTime       1.2e-3
-    variable maxStep        100e-9
+    variable maxStep        50e-9
     variable cycles         16
     variable leastAmplitude 0.020
     variable parallel       2
@@ -102,7 +102,8 @@ XDAC   IREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 EN TAIL VDD 0 dac
 }
 
 # A 0.5 us step read the frequency 0.6 percent low, against 0.03 percent at
-# 100 ns (tt, code 32, compared with 20 ns).
+# 100 ns (tt, code 32, compared with 20 ns). At 100 ns the deck at ss 0 C
+# with bcs passives stopped at BRDY with a too-small time step.
 proc ::neeso::model::core_deck {header netlist top code} {
     variable stopTime
     variable maxStep

@@ -511,70 +511,62 @@ converged in dynamic gmin stepping. 50 Gohm of rshunt also converged, but it
 would have doubled the leakage that rshunt stands for; the iteration limit
 changes no tolerance.
 
-4.13 Mismatch runs stopped at IREF
-----------------------------------
+4.13 Mismatch runs stopped with a too-small time step
+-----------------------------------------------------
 
 *Failed.* In the ``make mismatch`` run of commit 6082282 (EN driven straight,
 1 pF on the reference source, itl1=500), ss_cold code 63 samples 11 and 14
 stopped at 95.2 and 95.9 us, and ff_hot code 63 samples 5 and 17 at 510 and
 565 us, each with "Timestep too small" and "trouble with node iref": 4 of
-the 80 samples. The ss_cold times lie just before BRDY, where the ready
-timer trips. The ff_hot times lie in the settled oscillation, and sample 5,
-rerun from its own deck with every node saved, stopped while the comparator
-switched.
+the 80 samples.
 
-*First attempt.* When timer2 trips, XMTNB cut the timer current in the
-middle of its stack, between the three long devices on IREF and the EN
-switch, and left the two nodes beside it held by leakage alone. With 20 fF
-on those nodes the two ss_cold samples ran to the end. The switch was moved
-to the top of the stack (commit 5a64a92), so that the long devices pull
-every node below it to VSS, and the four stopped decks then ran to 900 us.
-In the next ``make mismatch`` run, of commit 5a64a92, ff_hot code 0 samples 5
-and 10 stopped in the same way at 766 and 625 us, in the settled
-oscillation.
+*What the message says.* ngspice names the first node, in its own
+numbering, that failed the convergence test of the last Newton iteration.
+IREF is the first node of these decks that no source sets, so the message
+says only that the solve did not converge, not where it failed. The ss_cold
+stops lie just before BRDY, where the ready timer trips. Every ff_hot stop
+that was rerun with all nodes saved (three decks) came while the comparator
+switched in the settled oscillation, with IREF steady to six digits.
 
-*Cause.* XRLINK, a 0.5u/1u rhigh, joined the bias cell's IREF and NBIAS
-pins, which are one node. It carried only the leakage of the gates and
-junctions on NBIAS (81 pA at ff_hot in sample 5), so it sat with almost no
-voltage across it. Sample 5 of the second run, rerun with every node saved from 755 us,
-stopped at the same time, with IREF, NBIAS and the resistor's internal nodes
-steady to six digits. The same deck ran to the end with XRLINK replaced by a
-1 kohm ideal resistor or by a 0 V source, and so did the four decks of the
-first run with their timer unchanged (in each rerun the rhigh stayed in the
-netlist with both ends on IREF, so that every other device drew the same
-mismatch values). The IREF stops of design notes 4.6 (restart at ff_hot)
-and 4.10 (second part) named the same node.
+*Attempts.* Each was rerun on the stopped decks, then in a whole
+``make mismatch`` run.
 
-*Fix, first part.* The bias cell has no NBIAS pin. The DAC's NBIAS pin is
-wired to IREF in the core, and XRLINK is gone. The timer's cut-off switch
-stays at the top of its stack.
+1. The timer's cut-off switch moved from the middle to the top of its stack
+   (commit 5a64a92), so that no node below it is held by leakage alone. With
+   it the four stopped decks ran to the end. ``make mismatch`` of 5a64a92
+   stopped ff_hot code 0 samples 5 and 10.
+2. The rhigh XRLINK, which joined the bias cell's IREF and NBIAS pins with
+   almost no voltage across it, removed: the two pins are one net and the
+   DAC's NBIAS pin takes IREF (commit 9df0d6d). The decks of attempt 1, and
+   the four of 6082282, ran to the end. ``make mismatch`` of 9df0d6d
+   stopped ff_hot code 63 samples 1, 4 and 5.
+3. reltol = 5e-5 instead of 1e-4 (commit b9d080a). The three decks ran to the
+   end. ``make mismatch`` of b9d080a stopped ff_hot code 0 samples 15 and 20,
+   and ``make crossings`` stopped in the fixed-code core deck at ss 0 C with
+   bcs passives, which set its own reltol of 1e-4 after the configuration's
+   options. That deck now takes the configuration's options.
 
-*Failed again.* In the ``make mismatch`` run of commit 9df0d6d, ff_hot code
-63 samples 1, 4 and 5 stopped at 588, 269 and 756 us, at IREF or at the
-bottom node of the IREF diode stack (xbias.iref1). Sample 4, rerun with
-every node saved from 262 us, stopped while the comparator switched, with
-the IREF nodes steady to seven digits and the time step at 11 to 15 ns.
-These are the comparator-edge stops of design note 3.1: one Newton solve
-fails, and the OSDI models retry from the failed iterate, so no smaller
-step recovers. The named node is only where the last iterate was furthest
-off.
+Each change moved the stops to other samples, as a solve that fails by
+chance at some comparator decisions would, and none found a circuit node at
+fault. With itl4 = 50 the decks of samples 15 and 20 stopped at the same
+times, so more Newton iterations do not help either. The two circuit changes
+stay, because each removes a node that only leakage defined or a device
+that had no purpose.
 
-*Fix, second part.* reltol = 5e-5 in every configuration, half the former
-tolerance, so the step before each comparator decision is shorter and its
-first solve converges. The three decks ran to the end with it. Samples 1
-and 4 also ran to the end with reltol = 1e-5, with trapezoidal integration
-or with a 15 ns step limit, and sample 4 with 10 pF on the reference
-source, each alone. Of the tighter settings 5e-5 costs least, about 5
-percent more time steps (54,860 against 52,302 for sample 4 with 10 pF on
-the reference).
-
-The ``make crossings`` run of commit b9d080a stopped the same way in the
-fixed-code core deck at ss 0 C with bcs passives (code 0, 84 us, at IREF).
-That deck set its own reltol = 1e-4 after the configuration's options, so
-it ran at the former tolerance. It now takes the configuration's options,
-and the stopped deck ran to the end with them.
-
-The ``make mismatch`` run of commit COMMIT finished MISMATCH_FIGURES
+*Fix.* Trapezoidal integration in every configuration instead of Gear, with
+reltol kept at 5e-5 (commit b4aa9a7). Every stopped deck that was rerun with
+it ran to the end (samples 15 and 20 of attempt 3, and samples 1 and 4 of
+attempt 2 at reltol 1e-4). It takes about 10 percent fewer time steps than
+Gear at 5e-5 (48,730 and 48,753 rows for samples 15 and 20, against 54,672
+and 54,860 for samples 1 and 4 with Gear). A 15 ns step limit also ran every
+deck that it was tried on, at 25 percent more steps. The ``make mismatch``
+run of commit b4aa9a7 finished all 80 samples, with amplitudes of 66.0 to
+182.8 mV and every start within 141 us (doc/mismatch.rst), and its CI run
+finished every whole-circuit run at the three corners and the 20 tt samples.
+In ``make crossings`` of the same commit the fixed-code core deck at ss 0 C
+with bcs passives stopped at BRDY (84 us), as it had at reltol 1e-4. That
+deck limits its step to 100 ns where the whole-circuit decks use 20 ns. At
+50 ns it ran to the end, so the model bench's core decks now use 50 ns.
 
 4.14 VDTA block bench printed nothing
 -------------------------------------
@@ -611,9 +603,9 @@ glitch. The logic runs on its own rail VDDL behind a 6u/0.2u lv PMOS header
 that an always-on inverter opens from EN, and a minimum NMOS empties the
 rail while EN is low (cells/logic_power.spice). ANDs with EN on VDD hold
 every output low while EN is low, so the DAC sees code 0 rather than 32.
-The supply bench at tt (a run outside CI of the working tree on commit
-9df0d6d) printed 0.93 nA for the logic and idd_disabled_na = 4.40 with EN
-low, and 45.2 nA for the logic after DONE. A clock edge during the search
+The supply bench at tt in the CI run of commit b4aa9a7 printed 0.93 nA for
+the logic and idd_disabled_na = 4.40 with EN low, and 45.2 nA for the logic
+after DONE. A clock edge during the search
 pulls VDDL down to 0.92 V for about 1 ns at tt and to 0.87 V at ss_cold
 (transistor-level runs of scripts/logic_supply.tcl), and the search ends as
 at gate level, so no decoupling capacitor is placed.

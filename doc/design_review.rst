@@ -121,15 +121,17 @@ signoff/pending.
    * - DR-12
      - Mismatch transients at ff_hot stopped with "Timestep too small".
      - serious
-     - The rhigh that joined the bias cell's IREF and NBIAS pins, with
-       almost no voltage across it, stopped the runs. The two pins are one
-       net now and the rhigh is gone (design note 4.13). The earlier
-       measures stay: trtol=1 (design note 4.6), EN driven straight and
-       1 pF on the reference source (design note 4.10), and the timer's
-       cut-off switch at the top of its stack.
-     - The ss_cold and ff_hot runs of ``make mismatch``, all 80 of which
-       finish (doc/mismatch.rst); the restart bench at ff_hot; the 20 tt
-       samples of the CI run.
+     - A Newton solve at a comparator decision failed under Gear
+       integration in a few runs in 80, and ngspice could not recover.
+       Every configuration now uses trapezoidal integration with reltol
+       5e-5 (design note 4.13). Two circuit changes made on the way stay:
+       the ready timer's cut-off switch at the top of its stack, and one
+       net for the bias cell's IREF and NBIAS pins without the rhigh that
+       joined them. trtol=1 (design note 4.6), EN driven straight and 1 pF
+       on the reference source (design note 4.10) stay as well.
+     - The ss_cold and ff_hot runs of ``make mismatch`` (doc/mismatch.rst
+       lists every run that stopped); the restart bench at ff_hot; the 20
+       tt samples of the CI run.
    * - DR-13
      - Start-up was shown only from the large enable transient.
      - serious

@@ -7,7 +7,8 @@ tuned through gm1 by a 6-bit current DAC. After enable, a start-up kick and the
 loop's own negative conductance bring V1 to about 100 mV peak, a comparator
 squares it, and SystemVerilog logic counts a 2 MHz reference clock over four
 oscillator periods in a successive-approximation search. When the search ends
-the logic raises DONE and stops its own clock. The specification asks for
+the logic raises DONE and stops its own clock; while EN is low its supply is
+switched off. The specification asks for
 50 kHz ±2 % at every corner after calibration, on 1.5 uA.
 
 The circuit is hand-written SPICE on the kit's sg13_lv devices, one block a
@@ -55,9 +56,9 @@ All figures below come from the whole circuit with the VDTA, C1 and C2 drawn
 and extracted (the layout key of `signoff/neeso.toml`) and the DAC, bias,
 kick and comparator simulated from their schematics, with the wire-load
 estimates between blocks in `top/neeso_core.spice`. They were printed by
-`signoff run signoff/neeso.toml` in the CI run of commit 6082282 on a fresh
-clone (`.ci/run`). signoff labels its table "on the schematic" because four
-blocks are not drawn. The corners are tt (1.2 V, 27 C), ss_cold (ss, wcs
+`signoff run signoff/neeso.toml` in the CI run of commit b4aa9a7 on a fresh
+clone (`.ci/run`). signoff labels its table "on the schematic" because the
+DAC, bias, kick, comparator and the logic's power cell are not drawn. The corners are tt (1.2 V, 27 C), ss_cold (ss, wcs
 passives, 1.08 V, 0 C) and ff_hot (ff, bcs passives, 1.32 V, 70 C).
 
 The calibration bench runs the whole circuit from enable through the search
@@ -67,41 +68,39 @@ distance from the worst corner's value to the nearer limit.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Margin | Bench |
 |---|---|---|---|---|---|---|
-| Calibrated frequency (kHz) | 49 to 51 | 50.22 | 49.81 | 50.18 | 0.78 kHz (1.6 %), tt | calibration |
-| Final code | | 20 | 41 | 6 | | calibration |
-| Enable to DONE (ms) | 2 max | 1.192 | 1.268 | 1.095 | 0.73 ms, ss_cold | calibration |
+| Calibrated frequency (kHz) | 49 to 51 | 49.78 | 49.81 | 50.17 | 0.78 kHz (1.6 %), tt | calibration |
+| Final code | | 19 | 41 | 6 | | calibration |
+| Enable to DONE (ms) | 2 max | 1.193 | 1.268 | 1.094 | 0.73 ms, ss_cold | calibration |
 | Amplitude at V1 (mV peak) | 60 to 200 | 117.5 | 92.5 | 162.2 | 32.5 mV, ss_cold | calibration |
-| THD (%) | 5 max, stretch 2 | 2.99 | 2.21 | 4.37 | 0.63 points, ff_hot | calibration |
-| Enable to 60 mV at code 32 (us) | 500 max | 85.4 | 101.5 | 66.8 | 399 us, ss_cold | startup |
-| Enable to constant-gm current (us) | 100 max | 17.1 | 16.3 | 9.8 | 83 us, tt | startup |
-| Restart after a 20 us EN pulse (us) | 500 max, own row | 86.7 | 102.7 | 66.9 | 397 us, ss_cold | restart |
-| Growth rate from the quiescent point, code 0 / 63 (1/ms) | 1 min, own row | 42.0 / 44.1 | 28.2 / 28.2 | 71.0 / 76.1 | 27.2 /ms, ss_cold | growth |
-| Frequency after a supply ramp under EN high (kHz) | 49 to 51, own row | 49.77 | 49.81 | 50.18 | 0.77 kHz, tt | power_up |
-| Supply ramp to DONE under EN high (ms) | 2 max, own row | 1.182 | 1.254 | 1.087 | 0.75 ms, ss_cold | power_up |
-| Supply current at code 63 (uA) | 1.5 max, stretch 0.8 | 1.086 | | | 0.41 uA | supply |
+| THD (%) | 5 max, stretch 2 | 3.01 | 2.21 | 4.37 | 0.63 points, ff_hot | calibration |
+| Enable to 60 mV at code 32 (us) | 500 max | 85.6 | 101.8 | 66.9 | 398 us, ss_cold | startup |
+| Enable to constant-gm current (us) | 100 max | 17.1 | 16.2 | 9.8 | 83 us, tt | startup |
+| Restart after a 20 us EN pulse (us) | 500 max, own row | 86.4 | 102.6 | 66.8 | 397 us, ss_cold | restart |
+| Growth rate from the quiescent point, code 0 / 63 (1/ms) | 1 min, own row | 42.1 / 44.2 | 28.2 / 28.2 | 71.1 / 76.4 | 27.2 /ms, ss_cold | growth |
+| Frequency after a supply ramp under EN high (kHz) | 49 to 51, own row | 49.78 | 50.09 | 50.17 | 0.78 kHz, tt | power_up |
+| Supply ramp to DONE under EN high (ms) | 2 max, own row | 1.184 | 1.253 | 1.087 | 0.75 ms, ss_cold | power_up |
+| Supply current at code 63 (uA) | 1.5 max, stretch 0.8 | 1.052 | | | 0.45 uA | supply |
 
 The supply row is judged at code 63, which draws the most DAC current and so
 bounds every part. The same bench calibrates its own run at tt and prints, as
-plain figures, 0.749 uA after DONE at the code it found (20: core 0.669 uA,
-logic 0.080 uA with CLK running), which meets the 0.8 uA stretch at that
-code, and 81.0 nA with EN low and CLK running (analog 3.5 nA, logic 77.5 nA:
-leakage of the lv cells and the clock gate's input, design note 4.11).
+plain figures, 0.707 uA after DONE at the code it found (19: core 0.662 uA,
+logic 0.045 uA with CLK running), which meets the 0.8 uA stretch at that
+code, and 4.40 nA with EN low and CLK running (analog 3.47 nA, logic 0.93 nA
+with its supply switched off, design note 4.15).
 
 In the 20 fixed-seed mismatch samples at tt (startup bench, code 32, row
-start_mismatch) every oscillator started within 91.1 us, with amplitudes
-from 102.2 to 138.4 mV (mean 119.4 mV, sigma 9.1 mV) and frequencies with a
-sigma of 0.99 % (3 sigma 2.97 %). The tuning range at codes 0 and 63 (model
+start_mismatch) every oscillator started within 92.0 us, with amplitudes
+from 93.3 to 135.2 mV (mean 113.8 mV, sigma 12.7 mV) and frequencies with a
+sigma of 0.69 % (3 sigma 2.07 %). The tuning range at codes 0 and 63 (model
 bench, fixed codes) is 39.0 to 64.3 kHz at tt, 33.7 to 55.2 kHz at ss_cold
-and 44.7 to 77.5 kHz at ff_hot, so the band 49 to 51 kHz has at least 8.3 %
+and 44.8 to 77.5 kHz at ff_hot, so the band 49 to 51 kHz has at least 8.3 %
 room at the three corners; at six crossings of process, supply, temperature
 and passives (`make crossings`, doc/crossings.rst, extracted core) the room is
-at least 5.4 %, above the 3 sigma spread. The 20-sample runs at ss_cold and
-ff_hot, codes 0 and 63 (`make mismatch`, doc/mismatch.rst, extracted core),
-kept every finished sample inside 60 to 200 mV (75.2 to 187.2 mV) and within
-124 us of enable, with a frequency sigma of at most 1.59 % (3 sigma 4.76 %,
-ff_hot at code 0, where the room is 8.7 %). 4 of the 80 samples stopped with
-"Timestep too small" at node IREF before printing their figures; that is
-open (design note 4.13, `signoff/pending`).
+at least CROSSROOM %, above the 3 sigma spread. The 20-sample runs at ss_cold
+and ff_hot, codes 0 and 63 (`make mismatch`, doc/mismatch.rst, extracted
+core), finished all 80 samples inside 60 to 200 mV (66.0 to 182.8 mV) and
+within 141 us of enable, with a frequency sigma of at most 1.64 % (3 sigma
+4.92 %, ff_hot at code 0, where the room is 8.7 %).
 
 The R1 fault planted by `tests/faults/r1_sheet_resistance.patch` stops
 start-up, and the VDTA layout fault of `tests/faults/vdta_crossed_drains.patch`
@@ -117,9 +116,11 @@ are not built yet, and the two stretch rows.
 ![V1 and the DAC code against time during calibration at tt](doc/calibration_tt.png)
 
 The plot is written by `scripts/plot_calibration.tcl` from the tt run of the
-calibration bench (`make demo`). The code starts at 32, visits 16, 24, 20,
-18 and 19 in the search, takes 20 in the seventh count and stays at 20 after
-DONE, when the comparator is disabled and the logic's clock is stopped.
+calibration bench (`make demo` on commit b4aa9a7, extracted core). The code
+reads 0 while EN is low, when the logic is switched off, and 32 once it is
+released. The search visits 16, 24, 20, 18 and 19, the seventh count
+measures 18, and the code stays at 19 after DONE, when the comparator is
+disabled and the logic's clock is stopped.
 
 ## 3. Layout
 
@@ -157,16 +158,18 @@ libvvp, Yosys with read_slang, Magic, KLayout, tclsh 8.6, ImageMagick for the
 plot and the IHP SG13G2 kit under `PDK_ROOT`.
 
 The whole-circuit transient at tt, from enable through the search to the
-stopped clock, with its figures and a plot of V1 and the code (6 min 48 s
-on 8 cores, with six other simulations running):
+stopped clock, with its figures and a plot of V1 and the code (5 min 35 s
+on a fresh clone of commit b4aa9a7 on 8 cores, while other simulations were
+running):
 
     make demo
 
 The tests (the layout, the Tcl measurement and rule tests, the Icarus logic
 tests, the rule check of the drawn cells, then `signoff run` on each
-configuration in `signoff/` side by side; 25 min 11 s on 8 cores for
-the run of commit 6082282, nearly all of it in the whole-circuit `signoff
-run`):
+configuration in `signoff/` side by side; nearly all of the time goes to
+the whole-circuit `signoff run`. The run of commit b4aa9a7 took 36 min 28 s
+on 8 cores while `make mismatch` ran on six of them, and the run of commit
+7b7f3db took 21 min 7 s on the idle machine):
 
     make ci
 
