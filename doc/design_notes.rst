@@ -566,7 +566,8 @@ finished every whole-circuit run at the three corners and the 20 tt samples.
 In ``make crossings`` of the same commit the fixed-code core deck at ss 0 C
 with bcs passives stopped at BRDY (84 us), as it had at reltol 1e-4. That
 deck limits its step to 100 ns where the whole-circuit decks use 20 ns. At
-50 ns it ran to the end, so the model bench's core decks now use 50 ns.
+50 ns it ran to the end, so the model bench's core decks now use 50 ns, and
+``make crossings`` of commit 6d3ab14 finished all 24 runs.
 
 4.14 VDTA block bench printed nothing
 -------------------------------------

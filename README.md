@@ -96,7 +96,7 @@ bench, fixed codes) is 39.0 to 64.3 kHz at tt, 33.7 to 55.2 kHz at ss_cold
 and 44.8 to 77.5 kHz at ff_hot, so the band 49 to 51 kHz has at least 8.3 %
 room at the three corners; at six crossings of process, supply, temperature
 and passives (`make crossings`, doc/crossings.rst, extracted core) the room is
-at least CROSSROOM %, above the 3 sigma spread. The 20-sample runs at ss_cold
+at least 5.4 %, above the 3 sigma spread. The 20-sample runs at ss_cold
 and ff_hot, codes 0 and 63 (`make mismatch`, doc/mismatch.rst, extracted
 core), finished all 80 samples inside 60 to 200 mV (66.0 to 182.8 mV) and
 within 141 us of enable, with a frequency sigma of at most 1.64 % (3 sigma
