@@ -537,8 +537,9 @@ switched in the settled oscillation, with IREF steady to six digits.
    stopped ff_hot code 0 samples 5 and 10.
 2. The rhigh XRLINK, which joined the bias cell's IREF and NBIAS pins with
    almost no voltage across it, removed: the two pins are one net and the
-   DAC's NBIAS pin takes IREF (commit 9df0d6d). The decks of attempt 1, and
-   the four of 6082282, ran to the end. ``make mismatch`` of 9df0d6d
+   DAC's NBIAS pin takes IREF (commit 9df0d6d). Sample 5 of attempt 1 and
+   the four decks of 6082282 ran to the end with the two pins shorted.
+   ``make mismatch`` of 9df0d6d
    stopped ff_hot code 63 samples 1, 4 and 5.
 3. reltol = 5e-5 instead of 1e-4 (commit b9d080a). The three decks ran to the
    end. ``make mismatch`` of b9d080a stopped ff_hot code 0 samples 15 and 20,
@@ -606,7 +607,8 @@ rail while EN is low (cells/logic_power.spice). ANDs with EN on VDD hold
 every output low while EN is low, so the DAC sees code 0 rather than 32.
 The supply bench at tt in the CI run of commit b4aa9a7 printed 0.93 nA for
 the logic and idd_disabled_na = 4.40 with EN low, and 45.2 nA for the logic
-after DONE. A clock edge during the search
-pulls VDDL down to 0.92 V for about 1 ns at tt and to 0.87 V at ss_cold
-(transistor-level runs of scripts/logic_supply.tcl), and the search ends as
-at gate level, so no decoupling capacitor is placed.
+after DONE. A clock edge during the search pulls VDDL down to 0.92 V for
+about 1 ns at tt (the same run) and to 0.87 V at ss_cold (a run of
+scripts/logic_supply.tcl outside CI), and the search ends as at gate level,
+so no decoupling capacitor is placed. ff_hot, where the header and the
+isolation gates leak most, has not been run.
