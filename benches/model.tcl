@@ -15,7 +15,6 @@ namespace eval ::neeso::model {
 
     variable codes          {0 16 32 48 63}
     variable stopTime       1.2e-3
-    variable maxStep        50e-9
     variable cycles         16
     variable leastAmplitude 0.020
     variable parallel       2
@@ -101,13 +100,9 @@ XDAC   IREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 EN TAIL VDD 0 dac
     return $text
 }
 
-# A 0.5 us step read the frequency 0.6 percent low, against 0.03 percent at
-# 100 ns (tt, code 32, compared with 20 ns). At 100 ns the deck at ss 0 C
-# with bcs passives stopped at BRDY with a too-small time step.
 proc ::neeso::model::core_deck {header netlist top code} {
     variable stopTime
-    variable maxStep
-    return [::neeso::core::deck $header $netlist $top $code $stopTime $maxStep \
+    return [::neeso::core::deck $header $netlist $top $code $stopTime \
         core_code$code.raw {time v(OUT) v(xdut.V2) v(xdut.TAIL)}]
 }
 

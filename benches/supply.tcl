@@ -151,7 +151,7 @@ proc log_errors {text} {
 
 # The core deck with EN held low from the start.
 proc disabled_deck {header netlist core code stop raw saves} {
-    set text [::neeso::core::deck $header $netlist $core $code $stop 100e-9 $raw $saves]
+    set text [::neeso::core::deck $header $netlist $core $code $stop $raw $saves]
     set count [regsub -line {^(Ven\s+EN\s+0\s+)PWL\(.*\)$} $text {\10} text]
     if {$count != 1} {
         error "the core deck has no single EN source to hold low"
@@ -298,7 +298,7 @@ proc main {} {
 
     if {[catch {
         write_text supply_bound.sp [::neeso::core::deck $header $netlist $core $bound_code \
-            $bound_stop 100e-9 supply_bound.raw {time v(OUT) i(Vdd)}]
+            $bound_stop supply_bound.raw {time v(OUT) i(Vdd)}]
         write_text supply_disabled.sp [disabled_deck $header $netlist $core $disabled_code \
             $disabled_stop supply_disabled.raw {time v(EN) i(Vdd)}]
         # The calibration bench's own circuit with the logic co-simulated, at

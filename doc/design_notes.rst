@@ -568,7 +568,9 @@ In ``make crossings`` of the same commit the fixed-code core deck at ss 0 C
 with bcs passives stopped at BRDY (84 us), as it had at reltol 1e-4. That
 deck limits its step to 100 ns where the whole-circuit decks use 20 ns. At
 50 ns it ran to the end, so the model bench's core decks now use 50 ns, and
-``make crossings`` of commit 6d3ab14 finished all 24 runs.
+``make crossings`` of commit 6d3ab14 finished all 24 runs. The supply
+bench's code-63 and disabled runs use the same core deck, and the step is
+now set once, in that deck, for both benches.
 
 4.14 VDTA block bench printed nothing
 -------------------------------------
@@ -612,3 +614,13 @@ about 1 ns at tt (the same run) and to 0.87 V at ss_cold (a run of
 scripts/logic_supply.tcl outside CI), and the search ends as at gate level,
 so no decoupling capacitor is placed. ff_hot, where the header and the
 isolation gates leak most, has not been run.
+
+*Failed on the way.* Three trials of the transistor-level run failed before
+this design. Left to the logic's own leakage, VDDL was still near 0.78 V
+microseconds after EN fell, which would have left the isolation inputs at
+undefined levels for hundreds of microseconds; the minimum NMOS now empties
+the rail within 50 ns, and the run fails if VDDL still moves in its disabled
+window. A 2 ns fall of EN stopped the run with a too-small time step in 3 of
+4 trials, as 2 ns clock edges had (design note 3.3), so EN and RDY switch
+with 200 ps edges in that run. With a 4 um header the operating point failed
+gmin stepping, so the run starts from VDDL at VDD.

@@ -4,7 +4,9 @@
 
 package require Tcl 8.6
 
-namespace eval ::neeso::core {}
+namespace eval ::neeso::core {
+    variable maxStep 50e-9
+}
 
 # Bits of a DAC code, CODE0 first.
 proc ::neeso::core::code_bits {code} {
@@ -21,7 +23,13 @@ proc ::neeso::core::code_bits {code} {
 # The core as it runs after DONE: EN straight from its source, IREF 50 nA from
 # 100 Mohm and 1 pF, OUT loaded by 2 pF, the code from sources through 1k and
 # the comparator off. saves lists the vectors written to raw.
-proc ::neeso::core::deck {header netlist top code stop step raw saves} {
+#
+# A 0.5 us step read the frequency 0.6 percent low, against 0.03 percent at
+# 100 ns (tt, code 32, compared with 20 ns). At 100 ns the deck at ss 0 C
+# with bcs passives stopped at BRDY with a too-small time step, so the step
+# is 50 ns.
+proc ::neeso::core::deck {header netlist top code stop raw saves} {
+    variable maxStep
     set codeLines ""
     set bit 0
     foreach level [code_bits $code] {
@@ -29,7 +37,7 @@ proc ::neeso::core::deck {header netlist top code stop step raw saves} {
         incr bit
     }
     return [string map [list @HEADER@ $header @NETLIST@ $netlist @TOP@ $top @CODE@ $code \
-        @CODE_LINES@ $codeLines @STOP@ [format %g $stop] @STEP@ [format %g $step] \
+        @CODE_LINES@ $codeLines @STOP@ [format %g $stop] @STEP@ [format %g $maxStep] \
         @RAW@ $raw @SAVES@ [join $saves]] {NEESO core at code @CODE@
 .include "@HEADER@"
 .include "@NETLIST@"

@@ -318,8 +318,8 @@ cfail  fail  0 5f
 * gate-level state at [format %.1f [expr {$start_sample * $clock_period * 1e6}]] us of the search
 [join $initial_conditions \n]
 
-* The header is on at the start. Without this the operating point of a 4 um
-* header failed gmin stepping.
+* The header is on at the start. Without this the operating point failed
+* gmin stepping in a trial with a 4 um header.
 .ic v(vddl)={vdd}
 
 .control
