@@ -7,6 +7,8 @@ SIGNOFF ?= signoff
 MAGIC   ?= magic
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -100,10 +102,8 @@ ci: test signoff
 # ----------------------------------------------------------------------------
 
 demo: logic layout
-	$(SIGNOFF) sim signoff/neeso.toml calibration --corner tt
-	$(TCLSH) scripts/plot_calibration.tcl \
-	    build/signoff/neeso.sim.calibration/spec/calibration/tt/calibration.raw \
-	    doc/calibration_tt.png
+	@echo "demo: logic and layout are built, the calibration run follows"
+	$(TCLSH) scripts/demo.tcl "$(SIGNOFF)" doc/calibration_tt.png
 
 # ----------------------------------------------------------------------------
 # Runs outside CI, with their tables committed in doc/

@@ -34,7 +34,7 @@ CL    OUT 0 2p
 
 .control
 save time v(OUT) v(EN) v(DONE) v(FAIL) v(CODE0) v(CODE1) v(CODE2) v(CODE3)
-+ v(CODE4) v(CODE5) v(xtop.BRDY) v(xtop.CMP_EN) v(xtop.CMP_OUT)
++ v(CODE4) v(CODE5) v(xtop.BRDY) v(xtop.CMP_EN) v(xtop.CMP_OUT) i(Vdd)
 * The run pauses when DONE rises and ends 500 us later, which holds the post's
 * window of 100 us and 17 cycles at 49 kHz (447 us). A run whose DONE does
 * not rise goes on to 2.5 ms. DONE cannot rise within 200 us of the start,

@@ -14,9 +14,13 @@ namespace eval ::neeso::model {
     namespace import ::neeso::measure::*
 
     variable codes          {0 16 32 48 63}
-    variable stopTime       1.2e-3
-    variable cycles         16
+    variable fitCodes       {0 63}
+    variable stopTime       0.8e-3
+    variable cycles         8
     variable leastAmplitude 0.020
+    variable gateVoltage    0.4
+    variable riseLow        0.010
+    variable riseHigh       0.060
     variable parallel       2
     variable simulator      {stdbuf -oL ngspice -b}
 }
@@ -103,7 +107,7 @@ XDAC   IREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 EN TAIL VDD 0 dac
 proc ::neeso::model::core_deck {header netlist top code} {
     variable stopTime
     return [::neeso::core::deck $header $netlist $top $code $stopTime \
-        core_code$code.raw {time v(OUT) v(xdut.V2) v(xdut.TAIL)}]
+        core_code$code.raw {time v(OUT) v(xdut.V2) v(xdut.TAIL) v(BRDY)}]
 }
 
 # ----------------------------------------------------------------------------
@@ -172,6 +176,25 @@ proc ::neeso::model::parse_sweep {text} {
         error "the sweep holds codes outside 0 to 63"
     }
     return $points
+}
+
+# Start-up from EN, as the model takes it: EN to BRDY, EN to riseHigh at V1,
+# and the envelope's rate from riseLow to riseHigh. Returns a dict bias_s,
+# start_s and rise_per_s.
+proc ::neeso::model::startup {times out brdy level vdd} {
+    variable riseLow
+    variable riseHigh
+    set enabled $::neeso::core::enableTime
+    set ready [event_time $times $brdy [expr {$vdd / 2.0}] rise $enabled]
+    set low [start_time $times $out $level $riseLow $enabled]
+    set high [start_time $times $out $level $riseHigh $enabled]
+    if {$high <= $low} {
+        error "V1 reaches [expr {$riseHigh * 1e3}] mV no later than [expr {$riseLow * 1e3}] mV"
+    }
+    return [dict create \
+        bias_s     [expr {$ready - $enabled}] \
+        start_s    [expr {$high - $enabled}] \
+        rise_per_s [expr {log($riseHigh / $riseLow) / ($high - $low)}]]
 }
 
 # Settled oscillation over the last whole cycles of a run. Returns a dict
@@ -259,26 +282,29 @@ proc ::neeso::model::report_sweep {log} {
     return $points
 }
 
-# Settled oscillation of one fixed-code run, as a row of fixed_codes.csv.
-proc ::neeso::model::report_code {code points} {
+# Settled oscillation and start-up of one fixed-code run.
+proc ::neeso::model::measure_code {code stop vdd} {
     variable cycles
     variable leastAmplitude
-    variable stopTime
 
     set raw [read_raw core_code$code.raw]
     set times [vector $raw time]
-    if {[lindex $times end] < 0.999 * $stopTime} {
+    if {[lindex $times end] < 0.999 * $stop} {
         error [format "the run ends at %.1f us" [expr {[lindex $times end] * 1e6}]]
     }
-    set result [settled $times [vector $raw v(out)] [vector $raw v(xdut.v2)] \
-        [vector $raw v(xdut.tail)] $cycles $leastAmplitude]
+    set out [vector $raw v(out)]
+    set result [settled $times $out [vector $raw v(xdut.v2)] [vector $raw v(xdut.tail)] \
+        $cycles $leastAmplitude]
+    return [dict merge $result \
+        [startup $times $out [vector $raw v(brdy)] [dict get $result level] $vdd]]
+}
 
+# A row of fixed_codes.csv, with the sweep's current at the code.
+proc ::neeso::model::code_row {code result points} {
     set current ""
     if {[dict exists $points $code]} {
         set current [format %.4f [expr {[lindex [dict get $points $code] 0] * 1e9}]]
     }
-    puts [format "freq_khz_code%d = %.4f" $code [expr {[dict get $result freq] / 1e3}]]
-    puts [format "amp_mv_code%d = %.3f" $code [expr {[dict get $result amplitude] * 1e3}]]
     return [list $code \
         [format %.4f [expr {[dict get $result freq] / 1e3}]] \
         [format %.3f [expr {[dict get $result amplitude] * 1e3}]] \
@@ -287,14 +313,104 @@ proc ::neeso::model::report_code {code points} {
         [format %.5f [dict get $result tail]] \
         $current \
         [format %.4f [dict get $result drift_pct]] \
+        [format %.2f [expr {[dict get $result bias_s] * 1e6}]] \
+        [format %.2f [expr {[dict get $result start_s] * 1e6}]] \
+        [format %.1f [expr {[dict get $result rise_per_s] / 1e3}]] \
         [format %.2f [expr {[dict get $result start] * 1e6}]] \
         [format %.2f [expr {[dict get $result stop] * 1e6}]]]
 }
 
+variable ::neeso::model::codeHeader {code freq_khz amp_mv v2_amp_mv out_mean_v tail_v dac_na
+    freq_drift_pct bias_us start_us rise_per_ms window_start_us window_stop_us}
+
+# ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
+
+# The model's input file: temperature, DAC points {code current}, tail points
+# {current vsg} and transistor runs, a dict code -> measure_code result.
+proc ::neeso::model::inputs_text {temperature dacPoints tailPoints runs} {
+    set text "# NEESO model inputs, written by the bench from its own transistor runs\n"
+    append text "temp_c $temperature\n"
+    foreach point $dacPoints {
+        append text [format "dac %d %.6e\n" {*}$point]
+    }
+    foreach point $tailPoints {
+        append text [format "tail %.6e %.6e\n" {*}$point]
+    }
+    foreach code [lsort -integer [dict keys $runs]] {
+        set run [dict get $runs $code]
+        append text [format "run %d %.6e %.6e %.6e %.6e %.6e %.6e\n" $code \
+            [dict get $run freq] [dict get $run amplitude] [dict get $run v2_amplitude] \
+            [dict get $run bias_s] [dict get $run start_s] [dict get $run rise_per_s]]
+    }
+    return $text
+}
+
+# Compiles the model with a testbench (and other sources) into the current
+# folder and runs it on the input file. Returns the run's printed text.
+proc ::neeso::model::run_model {root top sources inputs} {
+    set ::argv [list [pwd]]
+    uplevel #0 [list source [file join $root scripts logic_build.tcl]]
+    set image [::compile $top $top [concat [list [file join $root model neeso_osc_model.sv]] $sources]]
+    if {[catch {exec vvp -n $image +inputs=$inputs 2>@1} text]} {
+        error "the model run stopped:\n$text"
+    }
+    set channel [open $top.log w]
+    puts -nonewline $channel $text
+    close $channel
+    if {[regexp -line {^(FATAL|ERROR|.*: error).*$} $text line]} {
+        error "the model run failed: $line"
+    }
+    return $text
+}
+
+# Lines "KEY CODE VALUE..." of a model run, as a dict code -> values.
+proc ::neeso::model::model_lines {text key count} {
+    set found {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] ne $key} {
+            continue
+        }
+        if {[llength $words] != $count + 2 || ![string is integer -strict [lindex $words 1]]} {
+            error "garbled model line: $line"
+        }
+        foreach value [lrange $words 2 end] {
+            if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]} {
+                error "garbled model line: $line"
+            }
+        }
+        dict set found [lindex $words 1] [lrange $words 2 end]
+    }
+    return $found
+}
+
+# Percent error of the model against the transistors at each code, a dict.
+proc ::neeso::model::errors {modelFrequencies transistorFrequencies} {
+    set result {}
+    dict for {code frequency} $transistorFrequencies {
+        if {![dict exists $modelFrequencies $code]} {
+            error "the model gave no frequency at code $code"
+        }
+        dict set result $code \
+            [expr {100.0 * (double([dict get $modelFrequencies $code]) / $frequency - 1.0)}]
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
 proc ::neeso::model::main {} {
     variable codes
+    variable fitCodes
+    variable stopTime
+    variable gateVoltage
+    variable codeHeader
 
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP} {
         if {![info exists ::env($name)]} {
             fail "$name is not set"
         }
@@ -305,6 +421,7 @@ proc ::neeso::model::main {} {
     set netlist [file normalize $::env(SIGNOFF_NETLIST)]
     set top [file join $root top neeso_core.spice]
     set vdd $::env(SIGNOFF_VDD)
+    set temperature $::env(SIGNOFF_TEMP)
     foreach path [list $header $netlist $top] {
         if {![file readable $path]} {
             fail "cannot read $path"
@@ -313,7 +430,10 @@ proc ::neeso::model::main {} {
     if {![string is double -strict $vdd] || $vdd <= 0} {
         fail "SIGNOFF_VDD is no supply voltage: '$vdd'"
     }
-    foreach program {stdbuf ngspice} {
+    if {![string is double -strict $temperature]} {
+        fail "SIGNOFF_TEMP is no temperature: '$temperature'"
+    }
+    foreach program {stdbuf ngspice iverilog vvp} {
         if {[auto_execok $program] eq ""} {
             fail "$program is not on the PATH"
         }
@@ -354,7 +474,7 @@ proc ::neeso::model::main {} {
         }
     }
 
-    # figures
+    # transistor figures
     set points {}
     if {"dac_sweep.sp" in $passed} {
         if {[catch {report_sweep dac_sweep.log} result]} {
@@ -363,19 +483,22 @@ proc ::neeso::model::main {} {
             set points $result
         }
     }
+    set runs {}
     set rows {}
     foreach code $codes {
         if {"core_code$code.sp" ni $passed} {
             continue
         }
-        if {[catch {report_code $code $points} row]} {
-            lappend failures "core_code$code.sp: $row"
-        } else {
-            lappend rows $row
+        if {[catch {measure_code $code $stopTime $vdd} result]} {
+            lappend failures "core_code$code.sp: $result"
+            continue
         }
+        dict set runs $code $result
+        lappend rows [code_row $code $result $points]
+        puts [format "freq_khz_code%d = %.4f" $code [expr {[dict get $result freq] / 1e3}]]
+        puts [format "amp_mv_code%d = %.3f" $code [expr {[dict get $result amplitude] * 1e3}]]
     }
-    write_csv fixed_codes.csv {code freq_khz amp_mv v2_amp_mv out_mean_v tail_v
-        dac_na freq_drift_pct window_start_us window_stop_us} $rows
+    write_csv fixed_codes.csv $codeHeader $rows
 
     if {[llength $failures] > 0} {
         foreach failure $failures {
@@ -383,6 +506,57 @@ proc ::neeso::model::main {} {
         }
         exit 1
     }
+
+    # model, fitted at codes 0 and 63 only
+    set dacPoints {}
+    set tailPoints {}
+    dict for {code point} $points {
+        lassign $point current tail
+        lappend dacPoints [list $code $current]
+        lappend tailPoints [list $current [expr {$tail - $gateVoltage}]]
+    }
+    set channel [open model_inputs.txt w]
+    puts -nonewline $channel [inputs_text $temperature $dacPoints $tailPoints \
+        [dict filter $runs script {code run} {expr {$code in $fitCodes}}]]
+    close $channel
+    if {[catch {
+        set text [run_model $root neeso_model_tb [list [file join $root model neeso_model_tb.sv]] \
+            model_inputs.txt]
+        set modelPoints [model_lines $text model_point 3]
+        set curve [model_lines $text model_curve 3]
+        if {[dict size $curve] != 64} {
+            error "the model printed [dict size $curve] codes of its curve, not 64"
+        }
+        write_csv model_curve.csv {code freq_khz v1_mv v2_mv} [lmap {code values} $curve {
+            lassign $values frequency v1 v2
+            list $code [format %.4f [expr {$frequency / 1e3}]] [format %.3f [expr {$v1 * 1e3}]] \
+                [format %.3f [expr {$v2 * 1e3}]]
+        }]
+        set frequencies {}
+        dict for {code run} $runs {
+            dict set frequencies $code [dict get $run freq]
+        }
+        set modelFrequencies [dict map {code values} $modelPoints {lindex $values 0}]
+        set errors [errors $modelFrequencies $frequencies]
+    } message]} {
+        fail $message
+    }
+
+    foreach line [split $text \n] {
+        if {[string match "model_parameter *" $line]} {
+            puts "model fit: [lrange $line 1 end]"
+        }
+    }
+    set worst 0.0
+    foreach code $codes {
+        set error [dict get $errors $code]
+        set role [expr {$code in $fitCodes ? "fitted" : "predicted"}]
+        puts [format "model code %d (%s): %.3f kHz, transistors %.3f kHz, error %+.2f %%" \
+            $code $role [expr {[dict get $modelFrequencies $code] / 1e3}] \
+            [expr {[dict get $frequencies $code] / 1e3}] $error]
+        set worst [expr {max($worst, abs($error))}]
+    }
+    puts [format "freq_err_pct = %.3f" $worst]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

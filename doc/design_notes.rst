@@ -624,3 +624,72 @@ window. A 2 ns fall of EN stopped the run with a too-small time step in 3 of
 4 trials, as 2 ns clock edges had (design note 3.3), so EN and RDY switch
 with 200 ps edges in that run. With a 4 um header the operating point failed
 gmin stepping, so the run starts from VDDL at VDD.
+
+5. Model, trim and logic benches
+================================
+
+5.1 Weak-inversion law missed the model row
+-------------------------------------------
+
+*Failed.* The model of the plan, w² = gm1·DF1(V2)·N/(C_A·C_B) with
+gm1 = I/(2nUT) and N/(C_A·C_B) and 2nUT fitted at codes 0 and 63, could not
+be fitted. Between codes 0 and 63 the DAC current rises 3.64 times at tt but
+f² only 2.72 times, while V2 falls from 47 to 28 mV, so DF1 moves the wrong
+way. With 2nUT taken to its bound the worst error was 15.7 % (tt, code 63).
+These and the next figures come from a Tcl prototype of the law on the
+fixed-code results of the CI run of commit 80455ca (not kept).
+
+*Cause.* gm1's pair runs at an inversion coefficient of about 0.6 to 2.2 over
+the code range, so gm1 grows much less than its tail current.
+
+*Attempts.*
+
+1. gm1 in moderate inversion, gm1 = I/(nUT·(1 + sqrt(1 + 4·I/Is))), with
+   the loop constant and Is fitted at codes 0 and 63 and n = 1.3: worst
+   0.56 % (ff_hot, code 16), 0.78 % with n = 1.5. The fitted Is (400 to
+   530 nA) did not agree with the pair's own source voltage.
+2. Is from the DAC sweep's source voltage against current (the EKV relation
+   of a saturated device, 0.15 mV rms), the loop constant and 2nUT fitted:
+   worst 0.33 %, but with n from 0.72 to 1.14, below 1 at ss_cold.
+3. Is from the sweep, n = 1.3 fixed, the loop constant alone fitted as the
+   geometric mean of codes 0 and 63: worst 1.32 % (ss_cold, code 0).
+
+*Fix.* The model (model/neeso_osc_model.sv) takes attempt 3. Its one fitted
+constant also serves the trim bench, which has a single fixed-code run a
+sample. DF1 is the tanh pair's describing function over the pair's linear
+range I/gm1, which is 2nUT in weak inversion. The model bench at the three
+corners (``signoff sim`` of the working tree, VDTA, C1 and C2 extracted)
+printed freq_err_pct = 0.935 at tt, 1.313 at ss_cold and 0.925 at ff_hot.
+
+5.2 Trim bench swept a DAC of another draw
+------------------------------------------
+
+*Failed.* The first trim bench took the model bench's DAC sweep, whose deck
+places its own DAC next to a copy of gm1's pair.
+
+*Cause.* Mismatch is drawn device by device in netlist order, so that DAC is
+a different part from the sample's core, and its sweep says nothing of the
+sample.
+
+*Fix.* A unit deck types the sample's whole core exactly as the fixed-code
+deck does (scripts/core_deck.tcl), holds V1 and V2 at 0.4 V and reads every
+DAC switch's current at one operating point at code 63, and the base again
+at code 0. Each code's current is the sum of its units. Two decks of one
+seed gave the same DAC current at code 32 within 8 pA of 437 nA. An
+operating point at each of the 64 codes in place took about 1000 Newton
+iterations each (1.5 s), and a DC sweep of the code failed at code 43 after
+gmin stepping at every point, so the sweep by units is used.
+
+5.3 Growth from enable could not be measured as a rate
+------------------------------------------------------
+
+*Failed.* The growth measurement of the growth bench found no half cycle of
+V1 between 5 and 40 mV after EN in the fixed-code runs.
+
+*Cause.* The kick throws V1 from under 10 mV to 60 mV within about 3 us
+after BRDY, so the small-signal growth of DR-13 never shows after EN.
+
+*Fix.* The model takes EN to BRDY (77 us at tt), EN to 60 mV (90 us at code
+0) and the envelope's rate from 10 to 60 mV from each fitted run. The rate
+is the kick's, not the loop's, and only moves the model's first comparator
+edge by a few microseconds.

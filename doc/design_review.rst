@@ -42,11 +42,13 @@ signoff/pending.
      - A square-root law anchored at code 32 misses the model row by 3.9 %
        at ff_hot, code 0.
      - serious
-     - The model carries gm1's describing function and is fitted at codes
-       0 and 63 only.
-     - Model bench, row model_agreement. The transistor half (DAC sweep,
-       fixed codes 0, 16, 32, 48 and 63) runs now; the real-number model
-       and its freq_err_pct are not built yet (pending).
+     - The model carries gm1's describing function at the V2 amplitude,
+       with gm1 in moderate inversion, and is fitted at codes 0 and 63 only
+       (design note 5.1).
+     - Model bench at every corner, row model_agreement: the real-number
+       model in Icarus against the extracted core at codes 0, 16, 32, 48
+       and 63. Planted fault dac_bits_swapped (DAC bits 4 and 5 swapped in
+       the schematic), which the row catches.
    * - DR-4
      - R1's signal current rippled VCM, which was every transconductor's
        reference.
@@ -77,9 +79,10 @@ signoff/pending.
      - serious
      - Asynchronous reset while EN or BRDY is low, released through two
        flip-flops on the gated clock.
-     - Icarus reset test (scripts/logic_tests.tcl, reset bench with EN
-       high from time zero and unknown registers), run by the test
-       command; power_up bench at every corner, the calibration deck with
+     - Logic bench (row logic_bench): the power_up case, EN high from time
+       zero with every register unknown and RDY rising later, ending in a
+       correct calibration; its reset test (row logic_reset, units with EN
+       high from time zero); power_up bench at every corner, the calibration deck with
        VDD ramping from 0 V under EN high (own rows power_up_freq and
        power_up_time, with the calibration limits).
    * - DR-8
@@ -95,9 +98,9 @@ signoff/pending.
      - The seventh count at code 63 asked for code 64.
      - minor
      - The seventh count is skipped at code 63.
-     - Icarus search bench (scripts/logic_tests.tcl), cases exactly_63,
-       slow and saturating, which end at code 63 after 52 oscillator edges
-       instead of 58.
+     - Logic bench (row logic_bench): the cases that end at code 63
+       (code_63_at_*, beyond_code_63 and far_beyond_code_63) must take 52
+       oscillator edges instead of 58 and never wrap.
    * - DR-10
      - The clock gate opened whenever DONE was low, so with EN low and CLK
        running every flip-flop took the clock (about 3 uA).
@@ -105,8 +108,8 @@ signoff/pending.
      - The gate's enable is the released reset and not DONE, so it is
        closed while EN or BRDY is low. While EN is low the logic's rail is
        switched off and its outputs are held low (design note 4.15).
-     - Icarus reset test (scripts/logic_tests.tcl), which counts gated clock
-       edges while EN or BRDY is low as failures; supply bench at tt,
+     - Logic bench (row logic_bench) and its reset test, which count gated
+       clock edges after DONE and while EN or BRDY is low as failures; supply bench at tt,
        *plain print* of the disabled current with CLK running
        (idd_disabled_na) and its parts.
    * - DR-11
@@ -131,7 +134,8 @@ signoff/pending.
        on the reference source (design note 4.10) stay as well.
      - The ss_cold and ff_hot runs of ``make mismatch`` (doc/mismatch.rst
        lists every run that stopped); the restart bench at ff_hot; the 20
-       tt samples of the CI run.
+       tt samples of the startup and trim benches in the CI run, whose
+       every run must finish for rows start_mismatch and cal_mismatch.
    * - DR-13
      - Start-up was shown only from the large enable transient.
      - serious
@@ -165,3 +169,37 @@ signoff/pending.
      - minor
      - 1 um PMOS switches, 0.06 nA each (design note 4.2).
      - Model bench DAC sweep at ff_hot, *plain print* dac_inl_lsb.
+
+2. Planted faults
+=================
+
+Each fault below is a patch that signoff's faults check applies to a copy of
+the project. Its first lines say that it is a deliberate test bug, and the
+named row must fail on the copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 20 20
+
+   * - Fault
+     - Slip
+     - Patch
+     - Caught by
+   * - r1_sheet_resistance
+     - R1 sized from a sheet resistance of 3 kohm/sq, so E falls to about
+       0.5 and the oscillator cannot start.
+     - tests/faults/r1_sheet_resistance.patch
+     - spec:osc_start
+   * - vdta_crossed_drains
+     - A crossed drain pair in the VDTA's common-centroid input pair.
+     - tests/faults/vdta_crossed_drains.patch
+     - lvs (vdta configuration)
+   * - dac_bits_swapped
+     - The switches of DAC bits 4 and 5 take each other's gate, so codes
+       16 to 47 leave the DAC's straight line.
+     - tests/faults/dac_bits_swapped.patch
+     - spec:model_agreement
+   * - inverted_decision
+     - The search keeps the trial bit when the oscillator is fast.
+     - tests/faults/inverted_decision.patch
+     - spec:logic_bench

@@ -5,7 +5,8 @@
 package require Tcl 8.6
 
 namespace eval ::neeso::core {
-    variable maxStep 50e-9
+    variable maxStep    50e-9
+    variable enableTime 10e-6
 }
 
 # Bits of a DAC code, CODE0 first.
@@ -20,32 +21,20 @@ proc ::neeso::core::code_bits {code} {
     return $bits
 }
 
-# The core as it runs after DONE: EN straight from its source, IREF 50 nA from
-# 100 Mohm and 1 pF, OUT loaded by 2 pF, the code from sources through 1k and
-# the comparator off. saves lists the vectors written to raw.
-#
-# A 0.5 us step read the frequency 0.6 percent low, against 0.03 percent at
-# 100 ns (tt, code 32, compared with 20 ns). At 100 ns the deck at ss 0 C
-# with bcs passives stopped at BRDY with a too-small time step, so the step
-# is 50 ns.
-proc ::neeso::core::deck {header netlist top code stop raw saves} {
-    variable maxStep
-    set codeLines ""
-    set bit 0
-    foreach level [code_bits $code] {
-        append codeLines [format "%-7s%-8s%-7s1k\n" Rc$bit CODE$bit [expr {$level ? "hi" : "0"}]]
-        incr bit
-    }
-    return [string map [list @HEADER@ $header @NETLIST@ $netlist @TOP@ $top @CODE@ $code \
-        @CODE_LINES@ $codeLines @STOP@ [format %g $stop] @STEP@ [format %g $maxStep] \
-        @RAW@ $raw @SAVES@ [join $saves]] {NEESO core at code @CODE@
+# The core as it runs after DONE: IREF 50 nA from 100 Mohm and 1 pF, OUT
+# loaded by 2 pF, the comparator off. Every deck of one sample is typed by
+# this procedure, so the core's devices take their mismatch draws in the same
+# order and each deck sees the same part.
+proc ::neeso::core::circuit {header netlist top title enable codeLines extra} {
+    return [string map [list @HEADER@ $header @NETLIST@ $netlist @TOP@ $top @TITLE@ $title \
+        @ENABLE@ $enable @CODE_LINES@ $codeLines @EXTRA@ $extra] {@TITLE@
 .include "@HEADER@"
 .include "@NETLIST@"
 .include "@TOP@"
 
 * supply and enable
 Vdd    VDD     0      {vdd}
-Ven    EN      0      PWL(0 0 10u 0 10.002u {vdd})
+Ven    EN      0      @ENABLE@
 
 * reference current, 50 nA from a source of 100 Mohm and 1 pF, its output
 * and the wiring to the pin (design note 4.10)
@@ -53,7 +42,7 @@ Iref   0       IREF   50n
 Rref   IREF    0      100Meg
 Cref   IREF    0      1p
 
-* code @CODE@, comparator off
+* code, comparator off
 Vhi    hi      0      {vdd}
 @CODE_LINES@Rcmp   CMP_EN  0      1k
 
@@ -61,7 +50,30 @@ XDUT   VDD 0 EN IREF OUT CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CMP_EN CMP_OUT BRDY
 + neeso_core
 CL     OUT     0      2p
 CCMP   CMP_OUT 0      5f
+@EXTRA@}]
+}
 
+# Fixed-code run: EN rises at enableTime, the code comes from sources through 1k,
+# and saves lists the vectors written to raw.
+#
+# A 0.5 us step read the frequency 0.6 percent low, against 0.03 percent at
+# 100 ns (tt, code 32, compared with 20 ns). At 100 ns the deck at ss 0 C
+# with bcs passives stopped at BRDY with a too-small time step, so the step
+# is 50 ns.
+proc ::neeso::core::deck {header netlist top code stop raw saves} {
+    variable maxStep
+    variable enableTime
+    set codeLines ""
+    set bit 0
+    foreach level [code_bits $code] {
+        append codeLines [format "%-7s%-8s%-7s1k\n" Rc$bit CODE$bit [expr {$level ? "hi" : "0"}]]
+        incr bit
+    }
+    set text [circuit $header $netlist $top "NEESO core at code $code" \
+        [format "PWL(0 0 %g 0 %g {vdd})" $enableTime [expr {$enableTime + 2e-9}]] \
+        $codeLines ""]
+    append text [string map [list @STOP@ [format %g $stop] @STEP@ [format %g $maxStep] \
+        @RAW@ $raw @SAVES@ [join $saves]] {
 .control
 save @SAVES@
 tran 0.2u @STOP@ 0 @STEP@
@@ -69,4 +81,39 @@ write @RAW@
 .endc
 .end
 }]
+    return $text
+}
+
+# The DAC's units in place, for a mismatch sample: V1 and V2 are held at
+# 0.4 V, which opens the loop and sets gm1's gates where the DAC sweep sets
+# them. One operating point at code 63 gives every unit's current through its
+# switch; one at code 0 gives the base again. Each prints a line
+#   dac_units CODE BASE BIT0 ... BIT5 TAIL
+# with the currents in A and the TAIL voltage in V.
+proc ::neeso::core::unit_deck {header netlist top vdd} {
+    set codeLines ""
+    for {set bit 0} {$bit < 6} {incr bit} {
+        append codeLines [format "%-7s%-8s%-7s0\n" Vc$bit CODE$bit 0]
+    }
+    set extra "\n* loop held open at the sweep's gate voltage\n"
+    append extra "Vout   OUT     0      0.4\n"
+    append extra "Vv2    xdut.v2 0      0.4\n"
+    set text [circuit $header $netlist $top "NEESO DAC units in place" {{vdd}} $codeLines $extra]
+    append text "\n.control\n"
+    foreach code {63 0} {
+        set bit 0
+        foreach level [code_bits $code] {
+            append text "alter vc$bit dc=[expr {$level * $vdd}]\n"
+            incr bit
+        }
+        append text "op\n"
+        set words {}
+        foreach name {xsb xs0 xs1 xs2 xs3 xs4 xs5} {
+            append text "let unit_$name = @n.xdut.xdac.$name.nsg13_lv_pmos\[ids\]\n"
+            lappend words "\$&unit_$name"
+        }
+        append text "echo \"dac_units $code [join $words] \$&v(xdut.tail)\"\n"
+    }
+    append text ".endc\n.end\n"
+    return $text
 }

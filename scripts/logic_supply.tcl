@@ -207,6 +207,8 @@ puts [format "logic_gate_level_done_us = %.2f" \
 # and the release is checked.
 set done_edge      [expr {$done_sample - 1 - $start_sample}]
 set done_expected  [expr {$clock_delay + $done_edge * $clock_period}]
+set search_from    $clock_period
+set search_to      [expr {$done_edge * $clock_period}]
 set clocked_from   [expr {($done_edge + 3) * $clock_period}]
 set clocked_to     [expr {$clocked_from + $clocked_cycles * $clock_period}]
 set clock_stop     [expr {$clocked_to + $clock_period}]
@@ -356,6 +358,8 @@ meas tran code5_disabled find v(code5) at=$disabled_to
         format "meas tran %s_%s find v(%s) at=%s" $signal $name $signal $time
     }] \n
 }] \n]
+meas tran charge_search_from find v(charge) at=$search_from
+meas tran charge_search_to find v(charge) at=$search_to
 meas tran charge_clocked_from find v(charge) at=$clocked_from
 meas tran charge_clocked_to find v(charge) at=$clocked_to
 meas tran charge_leakage_from find v(charge) at=$leakage_from
@@ -470,6 +474,7 @@ proc window_current {name from to} {
     return [expr {$charge_cap * ([measure charge_${name}_to] - [measure charge_${name}_from]) / ($to - $from)}]
 }
 
+set search   [window_current search $search_from $search_to]
 set clocked  [window_current clocked $clocked_from $clocked_to]
 set leakage  [window_current leakage $leakage_from $leakage_to]
 set disabled [window_current disabled $disabled_from $disabled_to]
@@ -481,6 +486,7 @@ if {abs($leakage - $leakage_average) > 0.02 * abs($leakage_average) + 0.1e-9} {
         [expr {$leakage * 1e9}] [expr {$leakage_average * 1e9}]]
 }
 
+puts [format "logic_search_na = %.2f" [expr {$search * 1e9}]]
 puts [format "logic_clocked_na = %.2f" [expr {$clocked * 1e9}]]
 puts [format "logic_leakage_na = %.2f" [expr {$leakage * 1e9}]]
 puts [format "logic_disabled_na = %.2f" [expr {$disabled * 1e9}]]

@@ -8,6 +8,7 @@ namespace import ::neeso::measure::*
 
 set vdd [bench_vdd]
 set raw [bench_raw [expr {[llength $argv] > 0 ? [lindex $argv 0] : "calibration.raw"}]]
+set withSupply [expr {[lindex $argv 1] eq "supply"}]
 set time [vector $raw time]
 set out  [vector $raw v(out)]
 set half [expr {$vdd / 2}]
@@ -61,6 +62,23 @@ puts "calibration FAIL output at the end: $failed"
 # clock stopped: no comparator enable and no code change after DONE
 set cmpEnable [lindex [vector $raw v(xtop.cmp_en)] end]
 puts [format "calibration comparator enable at the end, V: %.3f" $cmpEnable]
+
+# analog supply during the search, from the comparator's enable to DONE; the
+# logic runs in Icarus here, so its own current is not in it
+if {$withSupply} {
+    set tSearch [event_time $time [vector $raw v(xtop.cmp_en)] $half rise $tEnable]
+    lassign [window $time [vector $raw i(vdd)] $tSearch $tDone] searchTimes searchCurrents
+    set charge 0.0
+    foreach t0 [lrange $searchTimes 0 end-1] t1 [lrange $searchTimes 1 end] \
+            i0 [lrange $searchCurrents 0 end-1] i1 [lrange $searchCurrents 1 end] {
+        set charge [expr {$charge + 0.5 * ($i0 + $i1) * ($t1 - $t0)}]
+    }
+    set span [expr {[lindex $searchTimes end] - [lindex $searchTimes 0]}]
+    if {$span <= 0} {
+        error "no time between the comparator's enable and DONE"
+    }
+    puts [format "idd_search_ua = %.4f" [expr {-$charge / $span * 1e6}]]
+}
 
 # 16 settled cycles after DONE
 set settled [frequency $time $out [expr {$tDone + $settle}] $cycles]

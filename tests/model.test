@@ -9,7 +9,8 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. benches model.tcl]
 namespace eval ::neeso::model {
     namespace export code_bits line_fit worst_deviation parse_sweep log_errors \
-        settled run_decks core_deck sweep_deck
+        settled run_decks core_deck sweep_deck startup inputs_text model_lines errors \
+        run_model
 }
 namespace import ::neeso::model::*
 
@@ -229,6 +230,116 @@ test settled-7 {a flat line fails} -body {
     lassign [stepped_sine 40e3 40e3 0 1e-3 0.0] times values
     settled $times $values [constant $times 0.4] [constant $times 0.8] 16 0.02
 } -returnCodes error -match glob -result {*rising edges*}
+
+
+# ----------------------------------------------------------------------------
+# Start-up from EN
+# ----------------------------------------------------------------------------
+
+# 40 kHz about 0.4 V whose envelope grows as 1 mV exp(rate (t - 60 us)) from
+# 60 us up to 100 mV, with BRDY rising at 30 us.
+proc growing_sine {rate} {
+    set pi [expr {acos(-1)}]
+    set times {}
+    set values {}
+    set ready {}
+    for {set k 0} {$k <= 8000} {incr k} {
+        set t [expr {$k * 50e-9}]
+        set envelope [expr {$t < 60e-6 ? 0.0 : min(0.1, 1e-3 * exp($rate * ($t - 60e-6)))}]
+        lappend times $t
+        lappend values [expr {0.4 + $envelope * sin(2 * $pi * 40e3 * $t)}]
+        lappend ready [expr {$t < 30e-6 ? 0.0 : 1.2}]
+    }
+    return [list $times $values $ready]
+}
+
+test startup-1 {BRDY, 60 mV and the rise rate from EN at 10 us} -body {
+    lassign [growing_sine 5e4] times values ready
+    set result [startup $times $values $ready 0.4 1.2]
+    # the envelope reaches 60 mV at 60 us + ln(60) / rate, seen at the next
+    # peak of V1, up to half a period later
+    set expected [expr {60e-6 + log(60.0) / 5e4 - 10e-6}]
+    list [near [dict get $result bias_s] 20e-6 0.1e-6] \
+        [near [dict get $result start_s] $expected 12.5e-6] \
+        [near [dict get $result rise_per_s] 5e4 1.5e4]
+} -result {1 1 1}
+
+test startup-2 {an oscillation that never reaches 60 mV is an error} -body {
+    lassign [growing_sine 5e4] times values ready
+    set values [lmap v $values {expr {0.4 + 0.5 * ($v - 0.4)}}]
+    startup $times $values $ready 0.4 1.2
+} -returnCodes error -match glob -result {*does not hold 0.06*}
+
+test startup-3 {BRDY that never rises is an error} -body {
+    lassign [growing_sine 5e4] times values ready
+    startup $times $values [constant $times 0.0] 0.4 1.2
+} -returnCodes error -match glob -result {no rise crossing*}
+
+# ----------------------------------------------------------------------------
+# Model inputs and output
+# ----------------------------------------------------------------------------
+
+test inputs-1 {the input file holds the temperature, every point and the runs by code} -body {
+    set runs [dict create 63 {freq 64e3 amplitude 0.116 v2_amplitude 0.028 bias_s 7.7e-5
+        start_s 8.4e-5 rise_per_s 8.8e5} 0 {freq 39e3 amplitude 0.119 v2_amplitude 0.047
+        bias_s 7.7e-5 start_s 9.0e-5 rise_per_s 6.2e5}]
+    set text [inputs_text 27 {{0 1.9e-7} {63 6.8e-7}} {{1.9e-7 0.41} {6.8e-7 0.47}} $runs]
+    set lines [lsearch -all -inline -not -glob [split [string trim $text] \n] #*]
+    list [lindex $lines 0] [llength [lsearch -all $lines dac*]] [llength [lsearch -all $lines tail*]] \
+        [lindex [lsearch -inline -all $lines run*] 0 1] [lindex [lsearch -inline -all $lines run*] 1 2]
+} -result {{temp_c 27} 2 2 0 6.400000e+04}
+
+test lines-1 {model lines read back by code} -body {
+    model_lines "model_parameter loop_gain 3e16\nmodel_point 0 3.9e4 0.119 0.047\nmodel_point 63 6.4e4 0.116 0.028\n" model_point 3
+} -result {0 {3.9e4 0.119 0.047} 63 {6.4e4 0.116 0.028}}
+
+test lines-2 {a short model line is an error} -body {
+    model_lines "model_point 16 4.8e4 0.118\n" model_point 3
+} -returnCodes error -match glob -result {garbled model line*}
+
+test lines-3 {a value that is no number is an error} -body {
+    model_lines "model_point 16 nan 0.118 0.03\n" model_point 3
+} -returnCodes error -match glob -result {garbled model line*}
+
+test errors-1 {errors in percent of the transistor frequency, with their sign} -body {
+    set result [errors {0 40400 16 47500} {0 40000 16 50000}]
+    list [near [dict get $result 0] 1.0 1e-9] [near [dict get $result 16] -5.0 1e-9]
+} -result {1 1}
+
+test errors-2 {a code the model left out is an error} -body {
+    errors {0 40400} {0 40000 16 50000}
+} -returnCodes error -match glob -result {*no frequency at code 16}
+
+# ----------------------------------------------------------------------------
+# The model itself, in Icarus
+# ----------------------------------------------------------------------------
+
+# The loop gain is the geometric mean over codes 0 and 63, so the model's
+# errors at the two fitted codes nearly cancel. They differ only through V2,
+# which the model takes from its own law and the fit from the runs.
+test model-1 {the fitted codes' errors nearly cancel, at tt} -body {
+    set root [file dirname $here]
+    set inputs [file join $root tests cases model_inputs_tt.txt]
+    set folder [makeDirectory model_icarus]
+    set was [pwd]
+    cd $folder
+    try {
+        set text [run_model $root neeso_model_tb [list [file join $root model neeso_model_tb.sv]] $inputs]
+    } finally {
+        cd $was
+    }
+    set points [model_lines $text model_point 3]
+    set runs {}
+    foreach line [split [read [set channel [open $inputs]]] \n] {
+        if {[lindex $line 0] eq "run"} {
+            dict set runs [lindex $line 1] [lindex $line 2]
+        }
+    }
+    close $channel
+    set product [expr {[lindex [dict get $points 0] 0] / [dict get $runs 0]
+        * [lindex [dict get $points 63] 0] / [dict get $runs 63]}]
+    list [dict keys $points] [near $product 1.0 1e-3]
+} -result {{0 16 32 48 63} 1}
 
 # ----------------------------------------------------------------------------
 # Runs

@@ -6,6 +6,8 @@
 
 module neeso_cal_reset_tb;
 
+    import neeso_cal_rule::*;
+
     localparam real CLK_PERIOD_NS = 500.0;
     localparam int  UNITS         = 5;
     localparam real SETTLE_NS     = 2000.0;   // outputs must be known after this
@@ -18,6 +20,10 @@ module neeso_cal_reset_tb;
     //   unit 2  EN and RDY low from time zero, rising at 10 us
     //   unit 3  as unit 0, then EN pulsed low after DONE (20 us, then 100 ns)
     //   unit 4  as unit 0, then RDY dropping for 5 us during the search
+    //
+    // RDY is driven here and not by the model's BRDY, so that unit 0 can have
+    // it high from time zero. Each model sees its EN 1 ns late, so that at
+    // time zero it reads the fitted bias time and not its default.
 
     logic             clk = 1'b0;
     logic [UNITS-1:0] en  = 5'b11011;
@@ -27,6 +33,11 @@ module neeso_cal_reset_tb;
     logic [UNITS-1:0] done;
     logic [UNITS-1:0] fail;
     logic [UNITS-1:0] cmp_en;
+    logic [UNITS-1:0] model_en;
+    logic [UNITS-1:0] brdy;
+    real              freq_hz  [UNITS];
+    real              v1_amp_v [UNITS];
+    real              v2_amp_v [UNITS];
 
     int failures        = 0;
     int unknown_outputs = 0;
@@ -52,11 +63,24 @@ module neeso_cal_reset_tb;
             .cmp_en (cmp_en[unit])
         );
 
+        assign #1 model_en[unit] = en[unit];
+
         neeso_osc_model oscillator (
-            .code   (code[unit]),
-            .cmp_en (cmp_en[unit]),
-            .osc    (osc[unit])
+            .en       (model_en[unit]),
+            .code     (code[unit]),
+            .cmp_en   (cmp_en[unit]),
+            .brdy     (brdy[unit]),
+            .cmp_out  (osc[unit]),
+            .freq_hz  (freq_hz[unit]),
+            .v1_amp_v (v1_amp_v[unit]),
+            .v2_amp_v (v2_amp_v[unit])
         );
+
+        initial begin : fit
+            string inputs;
+            if (!$value$plusargs("inputs=%s", inputs)) $fatal(1, "reset_tb: no +inputs=FILE");
+            oscillator.fit(inputs);
+        end
 
         // The gated clock must rest high in reset. Any change of it while EN
         // or RDY is low is a failure, to or from X included, except at the
@@ -138,9 +162,19 @@ module neeso_cal_reset_tb;
         while (done[unit] !== 1'b1 && $realtime < deadline) @(negedge clk);
     endtask
 
+    // Every unit's model is fitted to the same inputs, so unit 0's serves all.
+    function automatic real error_of(input int c);
+        return count_error(units[0].oscillator.frequency_table[c]);
+    endfunction
+
     function automatic bit finished_well(input int unit);
-        return done[unit] === 1'b1 && fail[unit] === 1'b0 && cmp_en[unit] === 1'b0 &&
-               code[unit] >= 6'd25 && code[unit] <= 6'd27;
+        int best;
+        if (done[unit] !== 1'b1 || fail[unit] !== 1'b0 || cmp_en[unit] !== 1'b0 || $isunknown(code[unit]))
+            return 1'b0;
+        best = 0;
+        for (int c = 1; c < 64; c++)
+            if (error_of(c) < error_of(best)) best = c;
+        return accepted(code[unit], best, error_of(code[unit]), error_of(best));
     endfunction
 
     function automatic bit held_in_reset(input int unit);

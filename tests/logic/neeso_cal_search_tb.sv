@@ -1,26 +1,51 @@
 // ----------------------------------------------------------------------------
-// neeso_cal_search_tb.sv    self-checking search testbench around the oscillator
+// neeso_cal_search_tb.sv    self-checking search testbench around the fitted model
 // ----------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
 
 module neeso_cal_search_tb;
 
-    localparam real CLK_PERIOD_NS = 500.0;
-    localparam real TARGET_COUNT  = 160.0;
+    import neeso_cal_rule::*;
 
-    logic       clk = 1'b0;
-    logic       en  = 1'b0;
-    logic       rdy = 1'b0;
+    localparam real CLK_PERIOD_NS = 500.0;
+    localparam real TARGET_HZ     = 50.0e3;
+    localparam real RAMP_NS       = 200.0e3;   // supply ramp with EN high
+    localparam real DONE_LIMIT_NS = 10.0e6;    // enable to DONE
+    localparam real STOPPED_NS    = 3.0e6;     // missing clock
+    localparam real HOLD_NS       = 100 * CLK_PERIOD_NS;
+    localparam real RUN_LIMIT_NS  = 1.0e9;
+    localparam int  WATCHDOG      = 1024;
+    localparam int  COUNT_MAX     = 511;
+    localparam int  EDGES_FULL    = 58;        // 16 settling, six steps and the seventh count
+    localparam int  EDGES_AT_TOP  = 52;        // seventh count skipped at code 63
+
+    logic       clk           = 1'b0;
+    logic       clock_running = 1'b1;
+    logic       en            = 1'b1;
+    logic       supply_ready  = 1'b0;
+    logic       model_en;
+    logic       rdy;
+    logic       brdy;
     logic       osc;
     logic [5:0] code;
     logic       done;
     logic       fail;
     logic       cmp_en;
+    real        freq_hz;
+    real        v1_amp_v;
+    real        v2_amp_v;
 
-    int failures = 0;
+    always begin
+        #(CLK_PERIOD_NS / 2.0);
+        if (clock_running) clk = ~clk;
+    end
 
-    always #(CLK_PERIOD_NS / 2.0) clk = ~clk;
+    // The model sees EN 1 ns late, so that the power-up case at time zero
+    // reads the fitted bias time and not the model's default. RDY is the
+    // model's BRDY, held low by the testbench while the supply ramps.
+    assign #1 model_en = en;
+    assign rdy = brdy & supply_ready;
 
     neeso_cal dut (
         .clk    (clk),
@@ -34,9 +59,14 @@ module neeso_cal_search_tb;
     );
 
     neeso_osc_model oscillator (
-        .code   (code),
-        .cmp_en (cmp_en),
-        .osc    (osc)
+        .en       (model_en),
+        .code     (code),
+        .cmp_en   (cmp_en),
+        .brdy     (brdy),
+        .cmp_out  (osc),
+        .freq_hz  (freq_hz),
+        .v1_amp_v (v1_amp_v),
+        .v2_amp_v (v2_amp_v)
     );
 
     // ------------------------------------------------------------------------
@@ -44,198 +74,448 @@ module neeso_cal_search_tb;
     // ------------------------------------------------------------------------
 
     int      osc_edges;
-    int      gated_edges_after_done;
+    int      osc_rises;
+    int      max_count;
     int      lowest_code;
-    realtime last_osc_edge;
+    int      seventh_code;
+    int      stray_edges;
+    int      stray_levels;
+    bit      done_seen;
+    bit      fail_seen;
+    int      die_after = -1;
+    realtime reset_asserted;
     realtime cmp_en_rise;
     realtime done_rise;
-    int      stop_after_edges = -1;
+    realtime last_osc_edge;
+
+    // Edges are counted as the logic samples them. When the comparator is
+    // enabled with the oscillator already running, its output can rise with
+    // the enable, and the synchroniser sees that runt or not.
+    always @(posedge dut.gclk)
+        if (dut.osc_rise === 1'b1 && cmp_en === 1'b1) osc_edges++;
 
     always @(posedge osc) begin
-        if (cmp_en) osc_edges++;
         last_osc_edge = $realtime;
-        if (osc_edges == stop_after_edges) oscillator.f0_hz = 0.0;
+        if (cmp_en === 1'b1) osc_rises++;
+        if (osc_rises == die_after) begin
+            die_after = -1;
+            oscillator.loop_gain = 0.0;
+            oscillator.refresh();
+        end
     end
 
     always @(posedge cmp_en) cmp_en_rise = $realtime;
-    always @(posedge done)   done_rise   = $realtime;
 
-    always @(posedge dut.gclk)
-        if (done === 1'b1) gated_edges_after_done++;
+    always @(posedge done) begin
+        done_rise = $realtime;
+        done_seen = 1'b1;
+    end
+
+    always @(posedge fail) fail_seen = 1'b1;
+
+    always @(dut.count)
+        if (!$isunknown(dut.count) && dut.count > max_count) max_count = dut.count;
 
     always @(code)
         if (!$isunknown(code) && code < lowest_code) lowest_code = code;
 
-    // ------------------------------------------------------------------------
-    // Reference figures
-    // ------------------------------------------------------------------------
+    always @(negedge clk)
+        if (dut.state === dut.SEVENTH) seventh_code = code;
 
-    function automatic real ideal_count(input real f0, input int c);
-        return 4.0 * 1.0e9 / (CLK_PERIOD_NS * oscillator.frequency(f0, c));
-    endfunction
+    // Design review DR-10: the gated clock rests high after DONE and in
+    // reset. Its rise at the instant the reset is asserted is allowed, and
+    // the check waits for the end of the time step, because a CLK edge at
+    // that instant can reach gclk before the reset does.
+    always @(negedge dut.reset_n) reset_asserted = $realtime;
 
-    function automatic real count_error(input real f0, input int c);
-        real difference;
-        difference = ideal_count(f0, c) - TARGET_COUNT;
-        return difference < 0.0 ? -difference : difference;
-    endfunction
+    always @(dut.gclk) begin
+        #0;
+        if ((done === 1'b1 || dut.reset_n !== 1'b1) && $realtime != reset_asserted)
+            stray_edges++;
+    end
 
-    function automatic real best_error(input real f0);
-        real best;
-        best = count_error(f0, 0);
-        for (int c = 1; c < 64; c++)
-            if (count_error(f0, c) < best) best = count_error(f0, c);
-        return best;
-    endfunction
+    always @(clk)
+        if ((done === 1'b1 || dut.reset_n !== 1'b1) && dut.gclk !== 1'b1)
+            stray_levels++;
 
     // ------------------------------------------------------------------------
     // Checks
     // ------------------------------------------------------------------------
 
-    string failed_checks;
+    int    failures = 0;
+    string corner;
+    string case_name;
 
     task automatic check(input bit condition, input string what);
-        if (!condition) failed_checks = {failed_checks, " ", what};
-    endtask
-
-    task automatic report(input string name, input real f0);
-        if (failed_checks == "") begin
-            $display("PASS %-14s f0 = %6.2f kHz  code = %2d  fail = %0d  edges = %0d",
-                     name, f0 / 1.0e3, code, fail, osc_edges);
-        end else begin
+        if (!condition) begin
             failures++;
-            $display("FAIL %-14s f0 = %6.2f kHz  code = %2d  fail = %0d  edges = %0d :%s",
-                     name, f0 / 1.0e3, code, fail, osc_edges, failed_checks);
+            $display("FAIL %s %s: %s", corner, case_name, what);
         end
     endtask
 
-    // ------------------------------------------------------------------------
-    // One calibration
-    // ------------------------------------------------------------------------
+    function automatic real error_of(input int c);
+        return count_error(oscillator.frequency_table[c]);
+    endfunction
 
-    // Every run must end within 1.5 counts of the best code's count error.
-    // A negative expected_code checks nothing more.
-    task automatic calibrate(input string name, input real f0, input int expected_code,
-                             input int tolerance, input bit use_rdy, input bit expect_fail);
+    function automatic int best_code();
+        int best;
+        best = 0;
+        for (int c = 1; c < 64; c++)
+            if (error_of(c) < error_of(best)) best = c;
+        return best;
+    endfunction
+
+    function automatic bit held_in_reset();
+        return code === 6'd32 && done === 1'b0 && fail === 1'b0 && cmp_en === 1'b0;
+    endfunction
+
+    function automatic int clocks_since(input realtime from);
+        return $rtoi((done_rise - from) / CLK_PERIOD_NS + 0.5);
+    endfunction
+
+    // The gated clock is watched over the whole case, EN low included, and
+    // the search from the last enable only.
+    task automatic begin_case(input string name);
+        case_name    = name;
+        stray_edges  = 0;
+        stray_levels = 0;
+        clear_monitors();
+    endtask
+
+    task automatic clear_monitors();
+        osc_edges    = 0;
+        osc_rises    = 0;
+        max_count    = 0;
+        lowest_code  = 63;
+        seventh_code = -1;
+        done_seen    = 1'b0;
+        fail_seen    = 1'b0;
+    endtask
+
+    task automatic wait_done(input real limit_ns);
         realtime deadline;
-        real     error;
+        deadline = $realtime + limit_ns;
+        while (done !== 1'b1 && $realtime < deadline) #(CLK_PERIOD_NS);
+    endtask
 
-        failed_checks = "";
+    task automatic wait_edges(input int edges, input real limit_ns);
+        realtime deadline;
+        deadline = $realtime + limit_ns;
+        while (osc_edges < edges && $realtime < deadline) #(CLK_PERIOD_NS / 4.0);
+    endtask
 
-        // reset
+    // EN low for 20 clock periods, then high
+    task automatic restart();
         @(negedge clk);
-        if (use_rdy) rdy = 1'b0; else en = 1'b0;
+        en = 1'b0;
         #1;
-        check(code === 6'd32 && done === 1'b0 && fail === 1'b0 && cmp_en === 1'b0,
-              "reset_values");
+        check(held_in_reset(), "not reset at once by EN low");
         #(20 * CLK_PERIOD_NS);
+        clear_monitors();
+        en = 1'b1;
+    endtask
 
-        oscillator.f0_hz       = f0;
-        if (f0 <= 0.0) oscillator.wave = 1'b0;
-        osc_edges              = 0;
-        gated_edges_after_done = 0;
-        lowest_code            = 63;
+    task automatic judge_calibration();
+        int  best;
+        real model_khz;
 
-        @(negedge clk);
-        en  = 1'b1;
-        rdy = 1'b1;
+        check(done === 1'b1, "no DONE");
+        if (done !== 1'b1) return;
+        check(!$isunknown({code, fail, cmp_en}), "unknown output after DONE");
+        if ($isunknown(code)) return;
 
-        deadline = $realtime + 40.0e6;
-        while (done !== 1'b1 && $realtime < deadline) @(negedge clk);
+        best      = best_code();
+        model_khz = oscillator.frequency_table[code] / 1.0e3;
+        $display("case %s %s: code %0d, best %0d, model %.3f kHz, count error %.2f, best %.2f",
+                 corner, case_name, code, best, model_khz, error_of(code), error_of(best));
 
-        check(done === 1'b1, "no_done");
-        check(!$isunknown({code, done, fail, cmp_en}), "unknown_output");
-        check(cmp_en === 1'b0, "cmp_en_high");
+        check(fail === 1'b0, "FAIL set");
+        check(cmp_en === 1'b0, "comparator enabled after DONE");
+        check(accepted(code, best, error_of(code), error_of(best)),
+              $sformatf("code %0d, best %0d, count errors %.2f and %.2f", code, best,
+                        error_of(code), error_of(best)));
 
-        if (expect_fail) begin
-            check(fail === 1'b1, "no_fail");
-            check(code === 6'd32, "fail_code");
+        if (seventh_code < 0) begin
+            check(code == 63, $sformatf("seventh count skipped at code %0d", code));
+            check(osc_edges == EDGES_AT_TOP,
+                  $sformatf("%0d oscillator edges, not %0d", osc_edges, EDGES_AT_TOP));
         end else begin
-            error = count_error(f0, code);
-            check(fail === 1'b0, "fail");
-            check(error <= best_error(f0) + 1.5, "not_nearest");
-            if (expected_code >= 0)
-                check(code >= expected_code - tolerance && code <= expected_code + tolerance,
-                      "wrong_code");
-
-            // 16 settling edges, six steps of six and the seventh count
-            if (code == 63 && ideal_count(f0, 63) > TARGET_COUNT + 1.0)
-                check(osc_edges == 52, "seventh_at_63");
-            else if (code != 63)
-                check(osc_edges == 58, "edge_total");
-            if (expected_code == 63) check(lowest_code >= 32, "code_wrapped");
+            check(seventh_code >= int'(code) - 1 && seventh_code <= int'(code) + 1,
+                  $sformatf("seventh count at code %0d for code %0d", seventh_code, code));
+            check(osc_edges == EDGES_FULL,
+                  $sformatf("%0d oscillator edges, not %0d", osc_edges, EDGES_FULL));
         end
+        if (code == 63)
+            check(lowest_code >= 32, $sformatf("code fell to %0d on the way to 63", lowest_code));
+    endtask
 
-        // the gated clock must stay still after DONE
-        #(100 * CLK_PERIOD_NS);
-        check(gated_edges_after_done == 0, "clock_not_stopped");
-        check(done === 1'b1 && cmp_en === 1'b0, "done_lost");
+    task automatic judge_failure(input realtime from, input int low, input int high);
+        int clocks;
+        check(done === 1'b1 && fail === 1'b1, $sformatf("DONE %b and FAIL %b", done, fail));
+        check(code === 6'd32 && cmp_en === 1'b0,
+              $sformatf("code %0d and comparator enable %b after FAIL", code, cmp_en));
+        if (done === 1'b1) begin
+            clocks = clocks_since(from);
+            $display("case %s %s: FAIL after %0d clocks", corner, case_name, clocks);
+            check(clocks >= low && clocks <= high,
+                  $sformatf("watchdog after %0d clocks, not %0d to %0d", clocks, low, high));
+        end
+    endtask
 
-        report(name, f0);
+    // DONE and its outputs hold with the gated clock stopped
+    task automatic judge_hold();
+        logic [8:0] outputs;
+        outputs = {code, done, fail, cmp_en};
+        #(HOLD_NS);
+        check({code, done, fail, cmp_en} === outputs, "outputs moved after DONE");
+        check(stray_edges == 0 && stray_levels == 0,
+              $sformatf("gated clock moved after DONE or in reset (%0d edges, %0d samples not high)",
+                        stray_edges, stray_levels));
+    endtask
+
+    task automatic calibrate(input string name);
+        begin_case(name);
+        restart();
+        wait_done(DONE_LIMIT_NS);
+        judge_calibration();
+        judge_hold();
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Model settings
+    // ------------------------------------------------------------------------
+
+    real fitted_loop_gain;
+    real fitted_dac_base;
+    real fitted_dac_lsb;
+
+    task automatic set_fitted();
+        oscillator.loop_gain  = fitted_loop_gain;
+        oscillator.dac_base_a = fitted_dac_base;
+        oscillator.dac_lsb_a  = fitted_dac_lsb;
+    endtask
+
+    task automatic restore();
+        set_fitted();
+        oscillator.refresh();
+    endtask
+
+    // Loop gain at which code c runs at ratio x 50 kHz. The describing
+    // function moves with the frequency, so the square law is repeated.
+    task automatic place(input int c, input real ratio);
+        set_fitted();
+        for (int step = 0; step < 4; step++)
+            oscillator.loop_gain *= (ratio * TARGET_HZ / oscillator.frequency(c)) ** 2;
+        oscillator.refresh();
+    endtask
+
+    task automatic scale_dac(input real base, input real lsb);
+        set_fitted();
+        oscillator.dac_base_a *= base;
+        oscillator.dac_lsb_a  *= lsb;
+        oscillator.refresh();
     endtask
 
     // ------------------------------------------------------------------------
     // Cases
     // ------------------------------------------------------------------------
 
-    real f0;
-    int  clocks;
+    // 50 kHz at these codes, and off them by these ratios in turn
+    int  sweep_codes  [30] = '{0, 1, 2, 3, 4, 6, 8, 10, 13, 16, 19, 22, 25, 28, 31,
+                               32, 33, 35, 38, 41, 44, 47, 50, 53, 56, 58, 60, 61, 62, 63};
+    real sweep_ratios [5]  = '{1.0, 1.003, 0.9975, 1.006, 0.995};
 
-    initial begin
-        #(10 * CLK_PERIOD_NS);
+    // DAC lines, base and LSB factors
+    real dac_bases [4] = '{0.85, 1.15, 1.0, 1.0};
+    real dac_lsbs  [4] = '{0.85, 1.15, 0.8, 1.25};
 
-        // named cases
-        // A code one step from the nearest is accepted where the count
-        // quantum (0.6%) is close to the code step. Codes 0 and 63 are exact.
-        calibrate("mid",        50.0e3,                              26, 1, 1'b0, 1'b0);
-        calibrate("near_zero",  50.0e3 / $sqrt(36.0 / 60.0),          2, 1, 1'b0, 1'b0);
-        calibrate("fast",       50.0e3 / $sqrt(34.0 / 60.0) * 1.05,   0, 0, 1'b0, 1'b0);
-        calibrate("exactly_63", 49.6e3 / $sqrt(97.0 / 60.0),         63, 0, 1'b0, 1'b0);
-        calibrate("slow",       44.0e3 / $sqrt(97.0 / 60.0),         63, 0, 1'b1, 1'b0);
-        calibrate("saturating",  3.0e3,                              63, 0, 1'b0, 1'b0);
-        calibrate("upper_half", 50.0e3 * $sqrt(60.0 / 77.0),         43, 1, 1'b1, 1'b0);
+    // Design review DR-7: EN is high from time zero with every register
+    // unknown, and RDY rises once the supply has ramped.
+    task automatic power_up();
+        begin_case("power_up");
+        #(RAMP_NS - 1.0e3);
+        check(held_in_reset(), "not held in reset while RDY is low");
+        check(stray_edges == 0 && stray_levels == 0, "gated clock moved while RDY is low");
+        #1.0e3;
+        supply_ready = 1'b1;
+        wait_done(DONE_LIMIT_NS);
+        judge_calibration();
+        judge_hold();
+    endtask
 
-        // dead oscillator: FAIL exactly 1024 clocks after the comparator is enabled
-        calibrate("dead", 0.0, -1, 0, 1'b0, 1'b1);
-        clocks = $rtoi((done_rise - cmp_en_rise) / CLK_PERIOD_NS + 0.5);
-        if (clocks != 1024) begin
-            failures++;
-            $display("FAIL %-14s watchdog after %0d clocks", "dead_timing", clocks);
-        end else
-            $display("PASS %-14s watchdog after %0d clocks", "dead_timing", clocks);
-
-        // oscillator stopping during the search
-        stop_after_edges = 30;
-        calibrate("dies", 50.0e3, -1, 0, 1'b0, 1'b1);
-        stop_after_edges = -1;
-        clocks = $rtoi((done_rise - last_osc_edge) / CLK_PERIOD_NS + 0.5);
-        if (clocks < 1024 || clocks > 1028) begin
-            failures++;
-            $display("FAIL %-14s watchdog after %0d clocks", "dies_timing", clocks);
-        end else
-            $display("PASS %-14s watchdog after %0d clocks", "dies_timing", clocks);
-
-        // EN dropped in the middle of a search, then a full run
-        failed_checks = "";
-        oscillator.f0_hz = 47.0e3;
-        @(negedge clk);
-        en = 1'b0;
-        #(20 * CLK_PERIOD_NS);
-        en = 1'b1;
-        #(600.0e3);
-        en = 1'b0;
-        #1;
-        check(code === 6'd32 && done === 1'b0 && cmp_en === 1'b0, "async_reset");
-        report("abort", 47.0e3);
-        calibrate("after_abort", 47.0e3, -1, 0, 1'b0, 1'b0);
-
-        // sweep of the centre frequency
-        for (int step = 0; step <= 36; step++) begin
-            f0 = 36.0e3 + 1.0e3 * step;
-            calibrate($sformatf("sweep_%0d", step), f0, -1, 0, step % 2, 1'b0);
+    task automatic sweep();
+        foreach (sweep_codes[i]) begin
+            place(sweep_codes[i], sweep_ratios[i % 5]);
+            calibrate($sformatf("code_%0d_at_%.4f", sweep_codes[i], sweep_ratios[i % 5]));
         end
 
+        place(0, 1.03);
+        calibrate("beyond_code_0");
+        place(0, 3.0);
+        calibrate("far_beyond_code_0");
+        place(63, 0.97);
+        calibrate("beyond_code_63");
+        place(63, 0.25);
+        calibrate("far_beyond_code_63");
+        check(max_count == COUNT_MAX, $sformatf("count reached %0d, not %0d", max_count, COUNT_MAX));
+
+        foreach (dac_bases[i]) begin
+            scale_dac(dac_bases[i], dac_lsbs[i]);
+            calibrate($sformatf("dac_%.2f_%.2f", dac_bases[i], dac_lsbs[i]));
+        end
+        restore();
+    endtask
+
+    // EN low for width_ns after the given oscillator edge, or in the seventh
+    // count, then a full calibration
+    task automatic pulse(input string name, input int edges, input real width_ns, input real phase_ns);
+        realtime deadline;
+        begin_case(name);
+        restart();
+        if (edges > 0) begin
+            wait_edges(edges, DONE_LIMIT_NS);
+            check(osc_edges >= edges, $sformatf("only %0d oscillator edges", osc_edges));
+        end else begin
+            deadline = $realtime + DONE_LIMIT_NS;
+            while (dut.state !== dut.SEVENTH && done !== 1'b1 && $realtime < deadline)
+                #(CLK_PERIOD_NS);
+            check(dut.state === dut.SEVENTH, "no seventh count");
+        end
+        @(posedge clk);
+        #(phase_ns);
+        en = 1'b0;
+        #1;
+        check(held_in_reset(), "not reset at once by the EN pulse");
+        #(width_ns - 1.0);
+        clear_monitors();
+        en = 1'b1;
+        wait_done(DONE_LIMIT_NS);
+        judge_calibration();
+        judge_hold();
+    endtask
+
+    // five 200 ns EN pulses 300 ns apart
+    task automatic burst(input string name, input int edges);
+        begin_case(name);
+        restart();
+        wait_edges(edges, DONE_LIMIT_NS);
+        for (int i = 0; i < 5; i++) begin
+            en = 1'b0;
+            #1;
+            check(held_in_reset(), $sformatf("not reset at once by pulse %0d", i + 1));
+            #199;
+            en = 1'b1;
+            #300;
+        end
+        clear_monitors();
+        wait_done(DONE_LIMIT_NS);
+        judge_calibration();
+        judge_hold();
+    endtask
+
+    // The clock is missing from the enable on, then starts.
+    task automatic clock_absent();
+        begin_case("clock_absent");
+        @(negedge clk);
+        en = 1'b0;
+        clock_running = 1'b0;
+        #(20 * CLK_PERIOD_NS);
+        clear_monitors();
+        en = 1'b1;
+        #(STOPPED_NS);
+        check(!done_seen && !fail_seen, $sformatf("DONE %b or FAIL %b rose without a clock",
+                                                  done_seen, fail_seen));
+        check(held_in_reset(), "outputs moved without a clock");
+        clock_running = 1'b1;
+        wait_done(DONE_LIMIT_NS);
+        judge_calibration();
+        judge_hold();
+    endtask
+
+    // The clock stops at the given level during the search, EN is dropped
+    // with it stopped, and a calibration follows on a running clock.
+    task automatic clock_stops(input string name, input logic level);
+        begin_case(name);
+        restart();
+        wait_edges(30, DONE_LIMIT_NS);
+        if (level) @(posedge clk); else @(negedge clk);
+        #1;
+        clock_running = 1'b0;
+        #(STOPPED_NS);
+        check(!done_seen && !fail_seen, $sformatf("DONE %b or FAIL %b rose without a clock",
+                                                  done_seen, fail_seen));
+        check(cmp_en === 1'b1, "comparator disabled without a clock");
+        en = 1'b0;
+        #1;
+        check(held_in_reset(), "not reset by EN low without a clock");
+        #(20 * CLK_PERIOD_NS);
+        clock_running = 1'b1;
+        clear_monitors();
+        en = 1'b1;
+        wait_done(DONE_LIMIT_NS);
+        judge_calibration();
+        judge_hold();
+    endtask
+
+    task automatic dead();
+        oscillator.loop_gain = 0.0;
+        oscillator.refresh();
+        begin_case("dead");
+        restart();
+        wait_done(DONE_LIMIT_NS);
+        judge_failure(cmp_en_rise, WATCHDOG, WATCHDOG + 2);
+        judge_hold();
+        restore();
+    endtask
+
+    // The oscillator stops at its 30th edge, in the third step.
+    task automatic dies();
+        begin_case("dies");
+        die_after = 30;
+        restart();
+        wait_done(DONE_LIMIT_NS);
+        die_after = -1;
+        judge_failure(last_osc_edge, WATCHDOG, WATCHDOG + 4);
+        judge_hold();
+        restore();
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Run
+    // ------------------------------------------------------------------------
+
+    string inputs;
+
+    initial begin
+        if (!$value$plusargs("inputs=%s", inputs)) $fatal(1, "search_tb: no +inputs=FILE");
+        if (!$value$plusargs("corner=%s", corner)) corner = "model";
+        oscillator.fit(inputs);
+        fitted_loop_gain = oscillator.loop_gain;
+        fitted_dac_base  = oscillator.dac_base_a;
+        fitted_dac_lsb   = oscillator.dac_lsb_a;
+
+        power_up();
+        sweep();
+
+        pulse("pulse_in_settling", 5, 100.0, 120.0);
+        pulse("pulse_in_step_3", 30, 2.0e3, 380.0);
+        pulse("pulse_in_seventh", 0, 20.0e3, 10.0);
+        burst("pulse_burst", 44);
+
+        clock_absent();
+        clock_stops("clock_stops_high", 1'b1);
+        clock_stops("clock_stops_low", 1'b0);
+
+        dead();
+        dies();
+
         $display("failures = %0d", failures);
+        $finish;
+    end
+
+    initial begin
+        #(RUN_LIMIT_NS);
+        $display("TIMEOUT search_tb: %s still running at %0t", corner, $time);
         $finish;
     end
 

@@ -1,0 +1,230 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# trim.tcl    model calibration of one mismatch sample
+# ----------------------------------------------------------------------------
+
+package require Tcl 8.6
+
+set ::neeso_trim_here [file dirname [file normalize [info script]]]
+source [file join $::neeso_trim_here model.tcl]
+
+namespace eval ::neeso::trim {
+    namespace import ::neeso::measure::*
+
+    variable probeCode  32
+    variable stopTime   0.5e-3
+    variable targetHz   50.0e3
+    variable units      {xsb xs0 xs1 xs2 xs3 xs4 xs5}
+}
+
+proc ::neeso::trim::fail {message} {
+    puts stderr "trim: $message"
+    exit 1
+}
+
+# ----------------------------------------------------------------------------
+# DAC units
+# ----------------------------------------------------------------------------
+
+# The unit deck's lines as a dict code -> {base bit0 ... bit5 tail}, codes 63
+# and 0.
+proc ::neeso::trim::parse_units {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {![string match "dac_units *" $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 10} {
+            error "garbled unit line: $line"
+        }
+        foreach value [lrange $words 1 end] {
+            if {![string is double -strict $value]} {
+                error "garbled unit line: $line"
+            }
+        }
+        set code [lindex $words 1]
+        if {$code ni {0 63} || [dict exists $found $code]} {
+            error "unexpected unit line: $line"
+        }
+        dict set found $code [lmap value [lrange $words 2 end] {expr {double($value)}}]
+    }
+    foreach code {0 63} {
+        if {![dict exists $found $code]} {
+            error "no unit line at code $code"
+        }
+    }
+    return $found
+}
+
+# Current of every code as the base at code 0 plus the bits' units at code 63,
+# as {code current} pairs.
+proc ::neeso::trim::dac_points {units} {
+    set base [lindex [dict get $units 0] 0]
+    set bits [lrange [dict get $units 63] 1 6]
+    foreach current [concat $base $bits] {
+        if {$current <= 0} {
+            error "a DAC unit gives no current ($current A)"
+        }
+    }
+    set points {}
+    for {set code 0} {$code < 64} {incr code} {
+        set current $base
+        foreach level [::neeso::core::code_bits $code] unit $bits {
+            set current [expr {$current + $level * $unit}]
+        }
+        lappend points [list $code $current]
+    }
+    return $points
+}
+
+# gm1's source voltage against its gates at codes 0 and 63.
+proc ::neeso::trim::tail_points {units gate} {
+    set points {}
+    foreach code {0 63} {
+        set values [dict get $units $code]
+        set current 0.0
+        foreach value [lrange $values 0 6] {
+            set current [expr {$current + $value}]
+        }
+        lappend points [list $current [expr {[lindex $values 7] - $gate}]]
+    }
+    return $points
+}
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+proc ::neeso::trim::write_deck {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Runs decks and fails on any error in their logs.
+proc ::neeso::trim::simulate {decks} {
+    set failures {}
+    dict for {deck run} [::neeso::model::run_decks $decks] {
+        lassign $run status seconds
+        set log [file rootname $deck].log
+        set text [expr {[file readable $log] ? [::neeso::model::read_text $log] : ""}]
+        set errors [::neeso::model::log_errors $text]
+        if {$status eq "ok" && [llength $errors] > 0} {
+            set status [lindex $errors 0]
+        }
+        puts [format "trim run %s: %s after %.1f s" $deck $status $seconds]
+        if {$status ne "ok"} {
+            lappend failures "$deck: $status, see [pwd]/$log"
+        } elseif {[string match "*Transient op finished*" $text]} {
+            puts "trim note: $deck reached its operating point only through the transient fallback"
+        }
+    }
+    if {[llength $failures] > 0} {
+        fail [join $failures \n]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+proc ::neeso::trim::main {} {
+    variable probeCode
+    variable stopTime
+    variable targetHz
+
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP} {
+        if {![info exists ::env($name)]} {
+            fail "$name is not set"
+        }
+    }
+    set root [file dirname $::neeso_trim_here]
+    set folder [file normalize $::env(SIGNOFF_DIR)]
+    set header [file normalize $::env(SIGNOFF_HEADER)]
+    set netlist [file normalize $::env(SIGNOFF_NETLIST)]
+    set top [file join $root top neeso_core.spice]
+    set vdd $::env(SIGNOFF_VDD)
+    set temperature $::env(SIGNOFF_TEMP)
+    foreach path [list $header $netlist $top] {
+        if {![file readable $path]} {
+            fail "cannot read $path"
+        }
+    }
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        fail "SIGNOFF_VDD is no supply voltage: '$vdd'"
+    }
+    if {![string is double -strict $temperature]} {
+        fail "SIGNOFF_TEMP is no temperature: '$temperature'"
+    }
+    foreach program {stdbuf ngspice iverilog vvp} {
+        if {[auto_execok $program] eq ""} {
+            fail "$program is not on the PATH"
+        }
+    }
+    cd $folder
+    set saves {time v(OUT) v(xdut.V2) v(xdut.TAIL) v(BRDY)}
+
+    # the sample's DAC in place and one fixed code
+    write_deck dac_units.sp [::neeso::core::unit_deck $header $netlist $top $vdd]
+    write_deck core_code$probeCode.sp [::neeso::core::deck $header $netlist $top $probeCode \
+        $stopTime core_code$probeCode.raw $saves]
+    simulate [list dac_units.sp core_code$probeCode.sp]
+
+    if {[catch {
+        set units [parse_units [::neeso::model::read_text dac_units.log]]
+        set probe [::neeso::model::measure_code $probeCode $stopTime $vdd]
+    } message]} {
+        fail $message
+    }
+    puts [format "trim probe code %d: %.3f kHz, V1 %.1f mV, V2 %.1f mV" $probeCode \
+        [expr {[dict get $probe freq] / 1e3}] [expr {[dict get $probe amplitude] * 1e3}] \
+        [expr {[dict get $probe v2_amplitude] * 1e3}]]
+
+    # the logic's search against the fitted model
+    if {[catch {
+        set inputs [::neeso::model::inputs_text $temperature [dac_points $units] \
+            [tail_points $units $::neeso::model::gateVoltage] [dict create $probeCode $probe]]
+        write_deck model_inputs.txt $inputs
+        set text [::neeso::model::run_model $root neeso_trim_tb \
+            [list [file join $root model neeso_trim_tb.sv] [file join $root rtl neeso_cal.sv]] \
+            model_inputs.txt]
+    } message]} {
+        fail $message
+    }
+    foreach key {trim_done trim_fail trim_code trim_model_freq_hz trim_best_code trim_best_freq_hz} {
+        if {![regexp -line "^$key (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
+            fail "the model run printed no $key"
+        }
+        set found($key) $value
+    }
+    if {!$found(trim_done) || $found(trim_fail)} {
+        fail "the search did not finish (DONE $found(trim_done), FAIL $found(trim_fail))"
+    }
+    set code $found(trim_code)
+    puts [format "trim search: code %d, model %.3f kHz; the model's nearest code %d, %.3f kHz" \
+        $code [expr {$found(trim_model_freq_hz) / 1e3}] $found(trim_best_code) \
+        [expr {$found(trim_best_freq_hz) / 1e3}]]
+
+    # the sample at the chosen code
+    if {$code == $probeCode} {
+        set chosen $probe
+    } else {
+        write_deck core_code$code.sp [::neeso::core::deck $header $netlist $top $code \
+            $stopTime core_code$code.raw $saves]
+        simulate [list core_code$code.sp]
+        if {[catch {::neeso::model::measure_code $code $stopTime $vdd} chosen]} {
+            fail $chosen
+        }
+    }
+    set frequency [dict get $chosen freq]
+    puts [format "trim result: code %d runs %.3f kHz on transistors, %.1f mV" $code \
+        [expr {$frequency / 1e3}] [expr {[dict get $chosen amplitude] * 1e3}]]
+    puts "code = $code"
+    puts [format "freq_khz = %.4f" [expr {$frequency / 1e3}]]
+    puts [format "freq_err_pct = %.3f" [expr {100.0 * ($frequency / $targetHz - 1.0)}]]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    ::neeso::trim::main
+}
