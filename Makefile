@@ -13,7 +13,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic layout test signoff ci demo crossings mismatch clean
+.PHONY: all logic layout test signoff ci demo crossings mismatch dac_linearity drift spread \
+        spectrum datasheet clean
 
 all: logic
 
@@ -117,6 +118,38 @@ crossings: layout
 # and 63, with the drawn cells extracted, on six cores
 mismatch: layout
 	$(TCLSH) scripts/mismatch.tcl build/mismatch doc/mismatch.rst
+
+# DAC DNL and INL from an operating point at every code, at each corner
+dac_linearity:
+	$(TCLSH) scripts/dac_linearity.tcl build/dac_linearity doc/dac_linearity.rst
+
+# drift from 0 to 70 C at the code nearest 50 kHz at 27 C, each corner, three cores
+drift: layout
+	$(TCLSH) scripts/drift.tcl build/drift doc/drift.rst
+
+# frequency at code 32 at each corner and over 100 mismatch samples at tt, three cores
+spread: layout
+	$(TCLSH) scripts/spread.tcl build/spread doc/spread.rst 100
+
+# 64 settled cycles at the calibrated code at tt, harmonics and plot
+spectrum: layout
+	$(TCLSH) scripts/spectrum.tcl build/spectrum doc/spectrum.rst
+
+# ----------------------------------------------------------------------------
+# Datasheet tables and plots from a CI run
+# ----------------------------------------------------------------------------
+
+# RUN names the run in the captions, e.g. make datasheet RUN="the CI run of
+# commit 0123abc"; SIGNOFF_RUN is that run's sign-off folder.
+SIGNOFF_RUN ?= build/signoff/neeso
+RUN         ?= the sign-off run in $(SIGNOFF_RUN)
+
+datasheet:
+	$(TCLSH) scripts/datasheet_results.tcl $(SIGNOFF_RUN)/spec/values.csv \
+	    signoff/neeso.limits.toml "$(RUN)" doc/results.rst
+	$(TCLSH) scripts/plot_frequency.tcl $(SIGNOFF_RUN)/spec/model doc/frequency_code.png
+	$(TCLSH) scripts/plot_calibration.tcl \
+	    $(SIGNOFF_RUN)/spec/calibration/tt/calibration.raw doc/calibration_tt.png
 
 clean:
 	rm -rf build

@@ -403,6 +403,70 @@ proc ::neeso::model::errors {modelFrequencies transistorFrequencies} {
 # Bench
 # ----------------------------------------------------------------------------
 
+# The run's folder, netlists, supply and temperature from signoff's
+# variables, as a dict root folder header netlist top vdd temperature. An
+# error names what is missing.
+proc ::neeso::model::setting {} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP} {
+        if {![info exists ::env($name)]} {
+            error "$name is not set"
+        }
+    }
+    set root [file dirname $::neeso_model_here]
+    set found [dict create \
+        root        $root \
+        folder      [file normalize $::env(SIGNOFF_DIR)] \
+        header      [file normalize $::env(SIGNOFF_HEADER)] \
+        netlist     [file normalize $::env(SIGNOFF_NETLIST)] \
+        top         [file join $root top neeso_core.spice] \
+        vdd         $::env(SIGNOFF_VDD) \
+        temperature $::env(SIGNOFF_TEMP)]
+    foreach key {header netlist top} {
+        if {![file readable [dict get $found $key]]} {
+            error "cannot read [dict get $found $key]"
+        }
+    }
+    if {![string is double -strict [dict get $found vdd]] || [dict get $found vdd] <= 0} {
+        error "SIGNOFF_VDD is no supply voltage: '[dict get $found vdd]'"
+    }
+    if {![string is double -strict [dict get $found temperature]]} {
+        error "SIGNOFF_TEMP is no temperature: '[dict get $found temperature]'"
+    }
+    foreach program {stdbuf ngspice iverilog vvp} {
+        if {[auto_execok $program] eq ""} {
+            error "$program is not on the PATH"
+        }
+    }
+    return $found
+}
+
+# Runs decks and reads their logs for errors, printing one line a deck
+# under tag. Returns {passed failures}: the decks that ran clean, and a
+# message for each that did not.
+proc ::neeso::model::simulate {tag decks} {
+    set failures {}
+    set passed {}
+    dict for {deck run} [run_decks $decks] {
+        lassign $run status seconds
+        set log [file rootname $deck].log
+        set text [expr {[file readable $log] ? [read_text $log] : ""}]
+        set errors [log_errors $text]
+        if {$status eq "ok" && [llength $errors] > 0} {
+            set status [lindex $errors 0]
+        }
+        puts [format "%s run %s: %s after %.1f s" $tag $deck $status $seconds]
+        if {$status ne "ok"} {
+            lappend failures "$deck: $status, see [pwd]/$log"
+            continue
+        }
+        lappend passed $deck
+        if {[string match "*Transient op finished*" $text]} {
+            puts "$tag note: $deck reached its operating point only through the transient fallback"
+        }
+    }
+    return [list $passed $failures]
+}
+
 proc ::neeso::model::main {} {
     variable codes
     variable fitCodes
@@ -410,34 +474,10 @@ proc ::neeso::model::main {} {
     variable gateVoltage
     variable codeHeader
 
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP} {
-        if {![info exists ::env($name)]} {
-            fail "$name is not set"
-        }
+    if {[catch {setting} found]} {
+        fail $found
     }
-    set root [file dirname $::neeso_model_here]
-    set folder [file normalize $::env(SIGNOFF_DIR)]
-    set header [file normalize $::env(SIGNOFF_HEADER)]
-    set netlist [file normalize $::env(SIGNOFF_NETLIST)]
-    set top [file join $root top neeso_core.spice]
-    set vdd $::env(SIGNOFF_VDD)
-    set temperature $::env(SIGNOFF_TEMP)
-    foreach path [list $header $netlist $top] {
-        if {![file readable $path]} {
-            fail "cannot read $path"
-        }
-    }
-    if {![string is double -strict $vdd] || $vdd <= 0} {
-        fail "SIGNOFF_VDD is no supply voltage: '$vdd'"
-    }
-    if {![string is double -strict $temperature]} {
-        fail "SIGNOFF_TEMP is no temperature: '$temperature'"
-    }
-    foreach program {stdbuf ngspice iverilog vvp} {
-        if {[auto_execok $program] eq ""} {
-            fail "$program is not on the PATH"
-        }
-    }
+    dict with found {}
     cd $folder
 
     # decks
@@ -453,26 +493,7 @@ proc ::neeso::model::main {} {
     }
 
     # simulations
-    set failures {}
-    set passed {}
-    dict for {deck run} [run_decks $decks] {
-        lassign $run status seconds
-        set log [file rootname $deck].log
-        set text [expr {[file readable $log] ? [read_text $log] : ""}]
-        set errors [log_errors $text]
-        if {$status eq "ok" && [llength $errors] > 0} {
-            set status [lindex $errors 0]
-        }
-        puts [format "model run %s: %s after %.1f s" $deck $status $seconds]
-        if {$status ne "ok"} {
-            lappend failures "$deck: $status, see $folder/$log"
-            continue
-        }
-        lappend passed $deck
-        if {[string match "*Transient op finished*" $text]} {
-            puts "model note: $deck reached its operating point only through the transient fallback"
-        }
-    }
+    lassign [simulate model $decks] passed failures
 
     # transistor figures
     set points {}

@@ -104,22 +104,7 @@ proc ::neeso::trim::write_deck {path text} {
 
 # Runs decks and fails on any error in their logs.
 proc ::neeso::trim::simulate {decks} {
-    set failures {}
-    dict for {deck run} [::neeso::model::run_decks $decks] {
-        lassign $run status seconds
-        set log [file rootname $deck].log
-        set text [expr {[file readable $log] ? [::neeso::model::read_text $log] : ""}]
-        set errors [::neeso::model::log_errors $text]
-        if {$status eq "ok" && [llength $errors] > 0} {
-            set status [lindex $errors 0]
-        }
-        puts [format "trim run %s: %s after %.1f s" $deck $status $seconds]
-        if {$status ne "ok"} {
-            lappend failures "$deck: $status, see [pwd]/$log"
-        } elseif {[string match "*Transient op finished*" $text]} {
-            puts "trim note: $deck reached its operating point only through the transient fallback"
-        }
-    }
+    lassign [::neeso::model::simulate trim $decks] passed failures
     if {[llength $failures] > 0} {
         fail [join $failures \n]
     }
@@ -134,34 +119,10 @@ proc ::neeso::trim::main {} {
     variable stopTime
     variable targetHz
 
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP} {
-        if {![info exists ::env($name)]} {
-            fail "$name is not set"
-        }
+    if {[catch {::neeso::model::setting} found]} {
+        fail $found
     }
-    set root [file dirname $::neeso_trim_here]
-    set folder [file normalize $::env(SIGNOFF_DIR)]
-    set header [file normalize $::env(SIGNOFF_HEADER)]
-    set netlist [file normalize $::env(SIGNOFF_NETLIST)]
-    set top [file join $root top neeso_core.spice]
-    set vdd $::env(SIGNOFF_VDD)
-    set temperature $::env(SIGNOFF_TEMP)
-    foreach path [list $header $netlist $top] {
-        if {![file readable $path]} {
-            fail "cannot read $path"
-        }
-    }
-    if {![string is double -strict $vdd] || $vdd <= 0} {
-        fail "SIGNOFF_VDD is no supply voltage: '$vdd'"
-    }
-    if {![string is double -strict $temperature]} {
-        fail "SIGNOFF_TEMP is no temperature: '$temperature'"
-    }
-    foreach program {stdbuf ngspice iverilog vvp} {
-        if {[auto_execok $program] eq ""} {
-            fail "$program is not on the PATH"
-        }
-    }
+    dict with found {}
     cd $folder
     set saves {time v(OUT) v(xdut.V2) v(xdut.TAIL) v(BRDY)}
 
@@ -196,15 +157,15 @@ proc ::neeso::trim::main {} {
         if {![regexp -line "^$key (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
             fail "the model run printed no $key"
         }
-        set found($key) $value
+        set printed($key) $value
     }
-    if {!$found(trim_done) || $found(trim_fail)} {
-        fail "the search did not finish (DONE $found(trim_done), FAIL $found(trim_fail))"
+    if {!$printed(trim_done) || $printed(trim_fail)} {
+        fail "the search did not finish (DONE $printed(trim_done), FAIL $printed(trim_fail))"
     }
-    set code $found(trim_code)
+    set code $printed(trim_code)
     puts [format "trim search: code %d, model %.3f kHz; the model's nearest code %d, %.3f kHz" \
-        $code [expr {$found(trim_model_freq_hz) / 1e3}] $found(trim_best_code) \
-        [expr {$found(trim_best_freq_hz) / 1e3}]]
+        $code [expr {$printed(trim_model_freq_hz) / 1e3}] $printed(trim_best_code) \
+        [expr {$printed(trim_best_freq_hz) / 1e3}]]
 
     # the sample at the chosen code
     if {$code == $probeCode} {

@@ -693,3 +693,22 @@ after BRDY, so the small-signal growth of DR-13 never shows after EN.
 0) and the envelope's rate from 10 to 60 mV from each fitted run. The rate
 is the kick's, not the loop's, and only moves the model's first comparator
 edge by a few microseconds.
+
+5.4 Fixed-code core deck stopped in two mismatch samples
+--------------------------------------------------------
+
+*Failed.* In the untrimmed spread at code 32 (``make spread``, 100 tt
+samples) samples 5 and 24 stopped with a too-small time step at node IREF,
+at 86.8 us (BRDY) and 10.1 us (the EN edge). Sample 5 stopped the trim
+bench's run at code 32 the same way in the CI run of commit 824c76d, so
+the trim row had 19 of 20 samples.
+
+*Cause.* The deck took the configuration's trapezoidal integration, which
+replaced Gear in every deck because Gear stalled a few whole-circuit runs at
+comparator decisions (design note 4.13). The fixed-code core deck has the
+comparator off and met the opposite failure.
+
+*Fix.* The fixed-code core deck sets Gear itself, with the configuration's
+reltol of 5e-5 and its own 50 ns step. Both samples then ran to the end
+(run by hand, 55.14 and 55.78 kHz at code 32). A 20 ns step also ran them,
+at two and a half times the run time of every model and trim run.

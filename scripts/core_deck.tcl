@@ -74,6 +74,11 @@ proc ::neeso::core::deck {header netlist top code stop raw saves} {
         $codeLines ""]
     append text [string map [list @STOP@ [format %g $stop] @STEP@ [format %g $maxStep] \
         @RAW@ $raw @SAVES@ [join $saves]] {
+* Gear integration, where the configuration gives trapezoidal (design note
+* 5.4): with the comparator off no decision can stall Gear, and trapezoidal
+* steps stopped 2 of 100 tt mismatch samples at the EN edge or at BRDY.
+.option method=gear
+
 .control
 save @SAVES@
 tran 0.2u @STOP@ 0 @STEP@

@@ -261,22 +261,29 @@ proc ::neeso::measure::Sample {times values t hint} {
     return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
 }
 
-# Peak amplitudes of harmonics 1 to harmonics over exactly cycles periods
-# from start to stop, from a DFT of the signal resampled uniformly.
-proc ::neeso::measure::harmonics {times values start stop cycles {harmonics 10} {perCycle 256}} {
+# The signal at count uniform points from start, before stop, for a
+# spectrum over cycles periods.
+proc ::neeso::measure::resample {times values start stop cycles count} {
     if {$stop <= $start || $cycles < 1} {
         error "empty window for a spectrum"
     }
     if {$start < [lindex $times 0] || $stop > [lindex $times end]} {
         error "spectrum window runs outside the data"
     }
-    set count [expr {$cycles * $perCycle}]
     set step [expr {($stop - $start) / double($count)}]
     set hint 0
     set samples {}
     for {set k 0} {$k < $count} {incr k} {
         lappend samples [Sample $times $values [expr {$start + $k * $step}] hint]
     }
+    return $samples
+}
+
+# Peak amplitudes of harmonics 1 to harmonics over exactly cycles periods
+# from start to stop, from a DFT of the signal resampled uniformly.
+proc ::neeso::measure::harmonics {times values start stop cycles {harmonics 10} {perCycle 256}} {
+    set count [expr {$cycles * $perCycle}]
+    set samples [resample $times $values $start $stop $cycles $count]
     set pi [expr {acos(-1)}]
     set amplitudes {}
     for {set h 1} {$h <= $harmonics} {incr h} {
