@@ -96,7 +96,17 @@ signoff: logic layout
 	done; \
 	exit $$status
 
-ci: test signoff
+# The tests run beside the sign-off, which they would otherwise hold back by
+# about two minutes, and their log is printed after it.
+ci: logic layout
+	@mkdir -p build
+	@status=0; \
+	$(MAKE) --no-print-directory test > build/test.log 2>&1 & test_pid=$$!; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	wait $$test_pid || { status=1; echo "== make test failed"; }; \
+	echo "== build/test.log"; \
+	cat build/test.log; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Demonstration: the calibration transient at tt and its plot

@@ -21,7 +21,7 @@ namespace eval ::neeso::model {
     variable gateVoltage    0.4
     variable riseLow        0.010
     variable riseHigh       0.060
-    variable parallel       2
+    variable parallel       3
     variable simulator      {stdbuf -oL ngspice -b}
 }
 

@@ -13,8 +13,10 @@
 // (the EKV interpolation, which is I / 2nUT in weak inversion). DF1 is the
 // describing function of a tanh pair whose linear range is I / gm1, taken at
 // the V2 amplitude. V1's amplitude is set by the X pairs and moves little with
-// code, and V2 = V2_GAIN * V1 / f is the integral of the X current on C2.
-// fit() takes every constant from transistor runs at one corner.
+// code, and V2 = v2_gain_hz * V1 / f is the integral of the X current on C2.
+// fit() takes the DAC line, Is, N / (C_A C_B), v2_gain_hz, the amplitude and
+// the start-up from transistor runs at one corner. The slope factor and the
+// comparator's threshold are fixed below.
 module neeso_osc_model (
     input  logic       en,
     input  logic [5:0] code,
