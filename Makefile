@@ -155,8 +155,8 @@ SIGNOFF_RUN ?= build/signoff/neeso
 RUN         ?= the sign-off run in $(SIGNOFF_RUN)
 
 datasheet:
-	$(TCLSH) scripts/datasheet_results.tcl $(SIGNOFF_RUN)/spec/values.csv \
-	    signoff/neeso.limits.toml "$(RUN)" doc/results.rst
+	$(TCLSH) scripts/datasheet_results.tcl $(SIGNOFF_RUN)/spec/values.csv "$(RUN)" \
+	    doc/results.rst signoff/neeso.limits.toml signoff/neeso.toml
 	$(TCLSH) scripts/plot_frequency.tcl $(SIGNOFF_RUN)/spec/model doc/frequency_code.png
 	$(TCLSH) scripts/plot_calibration.tcl \
 	    $(SIGNOFF_RUN)/spec/calibration/tt/calibration.raw doc/calibration_tt.png

@@ -712,3 +712,22 @@ comparator off and met the opposite failure.
 reltol of 5e-5 and its own 50 ns step. Both samples then ran to the end
 (run by hand, 55.14 and 55.78 kHz at code 32). A 20 ns step also ran them,
 at two and a half times the run time of every model and trim run.
+
+5.5 Logic bench's acceptance rule was finer than the count
+----------------------------------------------------------
+
+*Failed.* The first rule of the logic bench accepted the model's nearest
+code, or a neighbour whose count error was at most one clock larger. With
+the ss_cold fit and the loop gain scaled by 1.626 (a trial outside the
+bench), the logic counted 161 at code 9 (ideal 161.52) and 159 at code 10
+(ideal 159.72) and kept code 9, 1.24 counts worse than code 10, which the
+rule called a failure.
+
+*Cause.* The seventh decision compares the sum of two counts of whole
+clocks, each up to one clock short of its ideal, with 320, so the logic can
+keep a code up to two clocks worse than its neighbour. That is 1.25 % of f,
+inside the ±2 % of the specification.
+
+*Fix.* The rule (tests/logic/neeso_cal_rule.sv) allows two clocks. The logic
+is unchanged, and every calibration of the bench must still end on the
+model's nearest code or a neighbour.

@@ -29,9 +29,7 @@ if {![string is integer -strict $cycles] || $cycles < 2 || $cycles % 2} {
 }
 set stop [expr {$stop_us * 1e-6}]
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CODE} {
-    if {![info exists env($name)] || $env($name) eq ""} { fail "$name is not set" }
-}
+if {![info exists env(SIGNOFF_CODE)] || $env(SIGNOFF_CODE) eq ""} { fail "SIGNOFF_CODE is not set" }
 # signoff passes the parameter as a real number (32.0)
 set value $env(SIGNOFF_CODE)
 if {![string is double -strict $value] || $value != round($value)} {
@@ -40,16 +38,8 @@ if {![string is double -strict $value] || $value != round($value)} {
 set code [expr {int(round($value))}]
 if {[catch {::neeso::core::code_bits $code} message]} { fail $message }
 
-set folder  [file normalize $env(SIGNOFF_DIR)]
-set header  [file normalize $env(SIGNOFF_HEADER)]
-set netlist [file normalize $env(SIGNOFF_NETLIST)]
-set top     [file join $root top neeso_core.spice]
-foreach path [list $header $netlist $top] {
-    if {![file readable $path]} { fail "cannot read $path" }
-}
-foreach program {stdbuf ngspice} {
-    if {[auto_execok $program] eq ""} { fail "$program is not on the PATH" }
-}
+if {[catch {::neeso::model::setting} found]} { fail $found }
+dict with found {}
 cd $folder
 
 # ----------------------------------------------------------------------------

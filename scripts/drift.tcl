@@ -319,16 +319,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         append rst "The frequency of [join $early_runs {, }] was taken over cycles that begin\n"
         append rst "before $settled_us us, when it may not yet have settled to 0.02 percent.\n"
     }
-    if {[llength $failed_runs] == 0} {
-        append rst "Every run finished.\n"
-    } else {
-        append rst "\nThe following runs failed, with the messages of their logs.\n\n"
-        foreach entry $failed_runs {
-            lassign $entry name reasons
-            append rst "- $name:\n"
-            foreach reason $reasons { append rst "  ``$reason``\n" }
-        }
-    }
+    append rst [::neeso::long::failed_runs_text $failed_runs]
     foreach corner $corners {
         if {$note($corner) ne ""} {
             append rst "\nAt $corner $note($corner), so no code was held.\n"

@@ -180,6 +180,21 @@ proc ::neeso::long::provenance {root files} {
 # Statistics
 # ----------------------------------------------------------------------------
 
+# reST lines for runs that failed, a list of {name reasons}, or the words that
+# every run finished.
+proc ::neeso::long::failed_runs_text {failed} {
+    if {[llength $failed] == 0} {
+        return "Every run finished.\n"
+    }
+    set text "\nThe following runs failed, with the messages of their logs.\n\n"
+    foreach entry $failed {
+        lassign $entry name reasons
+        append text "- $name:\n"
+        foreach reason $reasons { append text "  ``$reason``\n" }
+    }
+    return $text
+}
+
 # Count, mean, sample standard deviation, min and max.
 proc ::neeso::long::statistics {values} {
     set count [llength $values]

@@ -238,17 +238,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         append rst "The frequency of [join $early {, }] was taken over cycles that\n"
         append rst "begin before $settled_us us, when it may not yet have settled to 0.02 percent.\n"
     }
-    if {[llength $failed] == 0} {
-        append rst "Every run finished.\n\n"
-    } else {
-        append rst "\nThe following runs failed, with the messages of their logs.\n\n"
-        foreach entry $failed {
-            lassign $entry what reasons
-            append rst "- $what:\n"
-            foreach reason $reasons { append rst "  ``$reason``\n" }
-        }
-        append rst "\n"
-    }
+    append rst [::neeso::long::failed_runs_text $failed]\n
 
     append rst [heading "4. Sample by sample" =]
     append rst "\nThe following table gives the frequency, its error from 50 kHz and the\n"

@@ -289,4 +289,12 @@ test relative-1 {a path below the root is written from it, others as given} -bod
 } -result {build/drift/runs /tmp/x /work/mainly/x}
 
 removeDirectory long_runs_scratch
+test failed-1 {no failed run gives one sentence} -body {
+    ::neeso::long::failed_runs_text {}
+} -result "Every run finished.\n"
+
+test failed-2 {each failed run is listed with every reason as a literal} -body {
+    ::neeso::long::failed_runs_text {{{tt sample 5} {{core_code32.log: Timestep too small} {exit code 1}}}}
+} -result "\nThe following runs failed, with the messages of their logs.\n\n- tt sample 5:\n  ``core_code32.log: Timestep too small``\n  ``exit code 1``\n"
+
 cleanupTests

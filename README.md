@@ -56,71 +56,64 @@ All figures below come from the whole circuit with the VDTA, C1 and C2 drawn
 and extracted (the layout key of `signoff/neeso.toml`) and the DAC, bias,
 kick and comparator simulated from their schematics, with the wire-load
 estimates between blocks in `top/neeso_core.spice`. They were printed by
-`signoff run signoff/neeso.toml` in the CI run of commit b4aa9a7 on a fresh
-clone (`.ci/run`). signoff labels its table "on the schematic" because the
-DAC, bias, kick, comparator and the logic's power cell are not drawn. The corners are tt (1.2 V, 27 C), ss_cold (ss, wcs
-passives, 1.08 V, 0 C) and ff_hot (ff, bcs passives, 1.32 V, 70 C).
+`signoff run signoff/neeso.toml` in the CI run of commit 1b91cdf on a fresh
+clone (`.ci/run`), which ended SIGNOFF PASS on all four configurations.
+signoff labels its table "on the schematic" because the DAC, bias, kick,
+comparator and the logic's power cell are not drawn. The corners are tt
+(1.2 V, 27 C), ss_cold (ss, wcs passives, 1.08 V, 0 C) and ff_hot (ff, bcs
+passives, 1.32 V, 70 C). The datasheet, [doc/datasheet.rst](doc/datasheet.rst),
+gives every row with its margin, the supply current in each state, the
+model, the untrimmed spread, the drift after calibration, the spectrum and
+the area.
 
-The calibration bench runs the whole circuit from enable through the search
-to the stopped clock, with the logic co-simulated in Icarus. Its figures are
-taken over 16 settled cycles that start 100 us after DONE. Margin is the
-distance from the worst corner's value to the nearer limit.
+| Figure | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Calibrated frequency (kHz) | 49 to 51 | 49.78 | 49.81 | 50.17 | calibration |
+| Final code | | 19 | 41 | 6 | calibration |
+| Enable to DONE (ms) | 2 max | 1.193 | 1.268 | 1.094 | calibration |
+| Amplitude at V1 (mV peak) | 60 to 200 | 117.5 | 92.5 | 162.2 | calibration |
+| THD (%) | 5 max, stretch 2 | 3.01 | 2.21 | 4.37 | calibration |
+| Enable to 60 mV at code 32 (us) | 500 max | 85.6 | 101.8 | 66.9 | startup |
+| Enable to constant-gm current (us) | 100 max | 17.1 | 16.2 | 9.8 | startup |
+| Supply current at code 63 (uA) | 1.5 max, stretch 0.8 | 1.052 | | | supply |
+| Model error, codes 0 to 63 (%) | 3 max | 0.93 | 1.31 | 0.92 | model |
+| Error after a model calibration, 20 samples (%) | ±3 | -0.70 to +0.25 | | | trim |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic |
+| Routed logic: violations, worst setup / hold slack (ns) | 0, ≥ 0 | 0, 3.352 / 0.126 | | | flow |
 
-| Figure | Limit | tt | ss_cold | ff_hot | Margin | Bench |
-|---|---|---|---|---|---|---|
-| Calibrated frequency (kHz) | 49 to 51 | 49.78 | 49.81 | 50.17 | 0.78 kHz (1.6 %), tt | calibration |
-| Final code | | 19 | 41 | 6 | | calibration |
-| Enable to DONE (ms) | 2 max | 1.193 | 1.268 | 1.094 | 0.73 ms, ss_cold | calibration |
-| Amplitude at V1 (mV peak) | 60 to 200 | 117.5 | 92.5 | 162.2 | 32.5 mV, ss_cold | calibration |
-| THD (%) | 5 max, stretch 2 | 3.01 | 2.21 | 4.37 | 0.63 points, ff_hot | calibration |
-| Enable to 60 mV at code 32 (us) | 500 max | 85.6 | 101.8 | 66.9 | 398 us, ss_cold | startup |
-| Enable to constant-gm current (us) | 100 max | 17.1 | 16.2 | 9.8 | 83 us, tt | startup |
-| Restart after a 20 us EN pulse (us) | 500 max, own row | 86.4 | 102.6 | 66.8 | 397 us, ss_cold | restart |
-| Growth rate from the quiescent point, code 0 / 63 (1/ms) | 1 min, own row | 42.1 / 44.2 | 28.2 / 28.2 | 71.1 / 76.4 | 27.2 /ms, ss_cold | growth |
-| Frequency after a supply ramp under EN high (kHz) | 49 to 51, own row | 49.78 | 50.09 | 50.17 | 0.78 kHz, tt | power_up |
-| Supply ramp to DONE under EN high (ms) | 2 max, own row | 1.184 | 1.253 | 1.087 | 0.75 ms, ss_cold | power_up |
-| Supply current at code 63 (uA) | 1.5 max, stretch 0.8 | 1.052 | | | 0.45 uA | supply |
+The own rows of design review findings DR-6, DR-7 and DR-13 (restart after
+an EN pulse, calibration after a supply ramp under EN high, growth from the
+quiescent point at codes 0 and 63) are met at every corner, as the
+datasheet's table shows. At the code that its own calibration finds (19)
+the supply bench prints 0.707 uA after DONE, which meets the 0.8 uA stretch
+at that code, and 4.40 nA with EN low and CLK running.
 
-The supply row is judged at code 63, which draws the most DAC current and so
-bounds every part. The same bench calibrates its own run at tt and prints, as
-plain figures, 0.707 uA after DONE at the code it found (19: core 0.662 uA,
-logic 0.045 uA with CLK running), which meets the 0.8 uA stretch at that
-code, and 4.40 nA with EN low and CLK running (analog 3.47 nA, logic 0.93 nA
-with its supply switched off, design note 4.15).
+The real-number model (`model/neeso_osc_model.sv`) is fitted at codes 0 and
+63 at each corner and predicts codes 16, 32 and 48 within 1 %. The trim
+bench sets it from each mismatch sample's own DAC and one run at code 32,
+lets the logic search against it in Icarus and runs the sample at the code
+found. The logic bench checks the search against the model over the corner
+fits and scaled variants of them, at and beyond both ends of the code
+range, with a dead oscillator, a missing clock, EN pulses and a supply ramp
+under EN high, and its reset test fails on any unknown output. The logic
+goes through the kit's stock OpenROAD flow with the slow and fast corners
+and a 5 % derate.
 
-In the 20 fixed-seed mismatch samples at tt (startup bench, code 32, row
-start_mismatch) every oscillator started within 92.0 us, with amplitudes
-from 93.3 to 135.2 mV (mean 113.8 mV, sigma 12.7 mV) and frequencies with a
-sigma of 0.69 % (3 sigma 2.07 %). The tuning range at codes 0 and 63 (model
-bench, fixed codes) is 39.0 to 64.3 kHz at tt, 33.7 to 55.2 kHz at ss_cold
-and 44.8 to 77.5 kHz at ff_hot, so the band 49 to 51 kHz has at least 8.3 %
-room at the three corners; at six crossings of process, supply, temperature
-and passives (`make crossings`, doc/crossings.rst, extracted core) the room is
-at least 5.4 %, above the 3 sigma spread. The 20-sample runs at ss_cold
-and ff_hot, codes 0 and 63 (`make mismatch`, doc/mismatch.rst, extracted
-core), finished all 80 samples inside 60 to 200 mV (66.0 to 182.8 mV) and
-within 141 us of enable, with a frequency sigma of at most 1.64 % (3 sigma
-4.92 %, ff_hot at code 0, where the room is 8.7 %).
-
-The R1 fault planted by `tests/faults/r1_sheet_resistance.patch` stops
-start-up, and the VDTA layout fault of `tests/faults/vdta_crossed_drains.patch`
-(the input pair's drains crossed) fails LVS; signoff's faults check catches
-both. `signoff run` ends SIGNOFF PASS on vdta.toml, cap_c1.toml and
-cap_c2.toml (DRC, LVS, extraction and the amplitude row of the oscillation
-bench at code 32, with that cell alone extracted: 94.8 to 161.2 mV for the
-VDTA, 89.3 to 156.6 mV for C1 and 89.2 to 156.5 mV for C2 over the three
-corners) and SIGNOFF OPEN on neeso.toml, with every miss in
-`signoff/pending`: the rows of the model, trim, logic and flow benches that
-are not built yet, and the two stretch rows.
+Four planted faults, each a patch applied to a copy of the project, are
+caught by signoff's faults check: R1 from a wrong sheet resistance
+(startup), DAC bits 4 and 5 swapped (model), a crossed drain pair in the
+VDTA's input pair (LVS) and an inverted search decision (logic bench).
+`signoff/pending` holds only the two stretch rows and a finding in the kit's
+DRC deck.
 
 ![V1 and the DAC code against time during calibration at tt](doc/calibration_tt.png)
 
-The plot is written by `scripts/plot_calibration.tcl` from the tt run of the
-calibration bench (`make demo` on commit b4aa9a7, extracted core). The code
-reads 0 while EN is low, when the logic is switched off, and 32 once it is
-released. The search visits 16, 24, 20, 18 and 19, the seventh count
-measures 18, and the code stays at 19 after DONE, when the comparator is
-disabled and the logic's clock is stopped.
+The plot is written by `scripts/plot_calibration.tcl` from the tt run of
+the calibration bench in the same CI run. The code reads 0 while EN is low,
+when the logic is switched off, and 32 once it is released. The search
+visits 16, 24, 20, 18 and 19, the seventh count measures 18, and the code
+stays at 19 after DONE, when the comparator is disabled and the logic's
+clock is stopped.
 
 ## 3. Layout
 
@@ -154,33 +147,41 @@ The project needs `signoff`, the sign-off command that judges every figure
 against the locked specification limits. Only a run whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is listed in
 `signoff/pending`. It also needs ngspice 45 with OSDI, Icarus Verilog 13 with
-libvvp, Yosys with read_slang, Magic, KLayout, tclsh 8.6, ImageMagick for the
-plot and the IHP SG13G2 kit under `PDK_ROOT`.
+libvvp, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts under
+`FLOW_HOME` (default `/opt/orfs/flow`), Magic, KLayout, tclsh 8.6,
+ImageMagick for the plots and the IHP SG13G2 kit under `PDK_ROOT` (default
+`/opt/pdk`).
 
 The whole-circuit transient at tt, from enable through the search to the
-stopped clock, with its figures and a plot of V1 and the code (5 min 35 s
-on a fresh clone of commit b4aa9a7 on 8 cores, while other simulations were
-running):
+stopped clock, with its figures and a plot of V1 and the code. It prints
+what it is doing every 30 seconds, and took 6 min 29 s on a fresh clone of
+commit 1b91cdf on the idle machine with 8 cores (it runs on one):
 
     make demo
 
-The tests (the layout, the Tcl measurement and rule tests, the Icarus logic
-tests, the rule check of the drawn cells, then `signoff run` on each
-configuration in `signoff/` side by side; nearly all of the time goes to
-the whole-circuit `signoff run`. The run of commit b4aa9a7 took 36 min 28 s
-on 8 cores while `make mismatch` ran on six of them, and the run of commit
-7b7f3db took 21 min 7 s on the idle machine):
+The tests and the sign-off: the layout, the Tcl measurement and rule tests,
+the logic bench, the rule check of the drawn cells, and `signoff run` on
+each configuration in `signoff/` side by side. The CI run of commit
+1b91cdf took 27 min 41 s on the idle machine with 8 cores, nearly all of it in
+the whole-circuit `signoff run`:
 
     make ci
 
 `.ci/run` installs what CI needs and calls `make ci`.
 
-Runs outside CI, each writing a committed table in `doc/`: `make crossings`
-(each block's shortest bench at six crossings of process, supply, temperature
-and passives, doc/crossings.rst) and `make mismatch` (the startup bench with
-20 mismatch samples at ss_cold and ff_hot, codes 0 and 63,
-doc/mismatch.rst).
+Runs outside CI, each writing a committed table in `doc/` that names the run
+that made it:
+
+| Target | Run | Document |
+|---|---|---|
+| `make crossings` | each block's shortest bench at six crossings of process, supply, temperature and passives | doc/crossings.rst |
+| `make mismatch` | the startup bench with 20 mismatch samples at ss_cold and ff_hot, codes 0 and 63 | doc/mismatch.rst |
+| `make dac_linearity` | DNL and INL of the DAC over 64 codes at each corner | doc/dac_linearity.rst |
+| `make drift` | the code nearest 50 kHz at 27 C held from 0 to 70 C, each process corner | doc/drift.rst |
+| `make spread` | the frequency at code 32 at each corner and over 100 mismatch samples | doc/spread.rst |
+| `make spectrum` | 64 settled cycles of the calibrated sine at tt, harmonics to the tenth | doc/spectrum.rst |
+| `make datasheet` | the datasheet's results table and plots from a sign-off run | doc/results.rst |
 
 The design notes (doc/design_notes.rst) keep each design failure with its
 cause and fix, and doc/design_review.rst lists the findings of the NEESO
-design review with the test or run that covers each.
+design review and the planted faults with the test or run that covers each.
