@@ -62,7 +62,6 @@ doc/vdta.png: build/layout/vdta.gds layout/gds_image.tcl scripts/rules.tcl
 
 test: logic layout
 	$(TCLSH) tests/run.tcl
-	$(TCLSH) scripts/logic_tests.tcl build/logic
 	$(TCLSH) scripts/rules.tcl $(LAYOUT_GDS)
 
 # Every configuration runs side by side. The whole circuit runs eight jobs,

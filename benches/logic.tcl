@@ -135,14 +135,12 @@ proc ::neeso::logic::main {} {
     file mkdir $folder
     cd $folder
 
-    # logic_build.tcl supplies compile, which adds the kit's clock gate and
-    # writes its image to the folder in ::out.
+    # logic_build.tcl supplies compile, which adds the kit's clock gate
     uplevel #0 [list source [file join $root scripts logic_build.tcl]]
-    set ::out $folder
     set search [::compile search neeso_cal_search_tb \
-        [concat $sources [list [file join $tests neeso_cal_search_tb.sv]]]]
+        [concat $sources [list [file join $tests neeso_cal_search_tb.sv]]] $folder]
     set reset [::compile reset neeso_cal_reset_tb \
-        [concat $sources [list [file join $tests neeso_cal_reset_tb.sv]]]]
+        [concat $sources [list [file join $tests neeso_cal_reset_tb.sv]]] $folder]
 
     set logs [dict create]
     foreach corner $corners {

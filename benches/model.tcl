@@ -54,11 +54,12 @@ proc ::neeso::model::worst_deviation {xs ys line} {
 # Decks
 # ----------------------------------------------------------------------------
 
-proc ::neeso::model::sweep_deck {header netlist vdd} {
-    set text [string map [list @HEADER@ $header @NETLIST@ $netlist] {NEESO DAC sweep over codes 0 to 63
+proc ::neeso::model::sweep_deck {header netlist vdd {tolerances "reltol=1e-4"}} {
+    set text [string map [list @HEADER@ $header @NETLIST@ $netlist @TOLERANCES@ $tolerances] \
+        {NEESO DAC sweep over codes 0 to 63
 .include "@HEADER@"
 .include "@NETLIST@"
-.option method=gear reltol=1e-4
+.option method=gear @TOLERANCES@
 
 * supply, enable and reference
 Vdd    VDD    0      {vdd}
@@ -350,9 +351,9 @@ proc ::neeso::model::inputs_text {temperature dacPoints tailPoints runs} {
 # Compiles the model with a testbench (and other sources) into the current
 # folder and runs it on the input file. Returns the run's printed text.
 proc ::neeso::model::run_model {root top sources inputs} {
-    set ::argv [list [pwd]]
     uplevel #0 [list source [file join $root scripts logic_build.tcl]]
-    set image [::compile $top $top [concat [list [file join $root model neeso_osc_model.sv]] $sources]]
+    set image [::compile $top $top [concat [list [file join $root model neeso_osc_model.sv]] $sources] \
+        [pwd]]
     if {[catch {exec vvp -n $image +inputs=$inputs 2>@1} text]} {
         error "the model run stopped:\n$text"
     }
@@ -568,16 +569,15 @@ proc ::neeso::model::main {} {
             puts "model fit: [lrange $line 1 end]"
         }
     }
-    set worst 0.0
     foreach code $codes {
-        set error [dict get $errors $code]
         set role [expr {$code in $fitCodes ? "fitted" : "predicted"}]
         puts [format "model code %d (%s): %.3f kHz, transistors %.3f kHz, error %+.2f %%" \
             $code $role [expr {[dict get $modelFrequencies $code] / 1e3}] \
-            [expr {[dict get $frequencies $code] / 1e3}] $error]
-        set worst [expr {max($worst, abs($error))}]
+            [expr {[dict get $frequencies $code] / 1e3}] [dict get $errors $code]]
     }
-    puts [format "freq_err_pct = %.3f" $worst]
+    lassign [worst $errors abs] worstCode worst
+    puts "model worst error at code $worstCode"
+    puts [format "freq_err_pct = %.3f" [expr {abs($worst)}]]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -657,9 +657,9 @@ the code range, so gm1 grows much less than its tail current.
 *Fix.* The model (model/neeso_osc_model.sv) takes attempt 3. Its one fitted
 constant also serves the trim bench, which has a single fixed-code run a
 sample. DF1 is the tanh pair's describing function over the pair's linear
-range I/gm1, which is 2nUT in weak inversion. The model bench at the three
-corners (``signoff sim`` of the working tree, VDTA, C1 and C2 extracted)
-printed freq_err_pct = 0.935 at tt, 1.313 at ss_cold and 0.925 at ff_hot.
+range I/gm1, which is 2nUT in weak inversion. The model bench in the CI run
+of commit 1b91cdf (VDTA, C1 and C2 extracted, the rest schematic) printed
+freq_err_pct = 0.932 at tt, 1.311 at ss_cold and 0.921 at ff_hot.
 
 5.2 Trim bench swept a DAC of another draw
 ------------------------------------------
@@ -675,7 +675,8 @@ sample.
 deck does (scripts/core_deck.tcl), holds V1 and V2 at 0.4 V and reads every
 DAC switch's current at one operating point at code 63, and the base again
 at code 0. Each code's current is the sum of its units. Two decks of one
-seed gave the same DAC current at code 32 within 8 pA of 437 nA. An
+seed (seed 7, tt, run by hand on the cells of the CI run of commit 80455ca)
+gave the same DAC current at code 32 within 8 pA of 437 nA. An
 operating point at each of the 64 codes in place took about 1000 Newton
 iterations each (1.5 s), and a DC sweep of the code failed at code 43 after
 gmin stepping at every point, so the sweep by units is used.
@@ -690,7 +691,7 @@ V1 between 5 and 40 mV after EN in the fixed-code runs.
 after BRDY, so the small-signal growth of DR-13 never shows after EN.
 
 *Fix.* The model takes EN to BRDY (77 us at tt), EN to 60 mV (90 us at code
-0) and the envelope's rate from 10 to 60 mV from each fitted run. The rate
+0, both from the model bench at tt in the CI run of commit 1b91cdf) and the envelope's rate from 10 to 60 mV from each fitted run. The rate
 is the kick's, not the loop's, and only moves the model's first comparator
 edge by a few microseconds.
 
@@ -731,3 +732,21 @@ inside the ±2 % of the specification.
 *Fix.* The rule (tests/logic/neeso_cal_rule.sv) allows two clocks. The logic
 is unchanged, and every calibration of the bench must still end on the
 model's nearest code or a neighbour.
+
+5.6 Model's squared output ahead of BRDY
+----------------------------------------
+
+*Failed.* In the first runs of the model bench's testbench the model's first
+comparator edge came at the instant EN rose, for every code after the
+first, instead of tens of microseconds later. In the logic bench, a model
+fitted at time zero with EN already high could time BRDY from its default
+17 us instead of the fitted bias time.
+
+*Cause.* The squared output was gated by the envelope alone, which was
+computed from the previous enable until the BRDY process had run in the
+same instant. The BRDY process read the bias time before the fit, which
+runs in another process of the same instant, had set it.
+
+*Fix.* The squared output is low until BRDY is high, and the BRDY process
+reads the enable time and the bias time one delta after EN rises. The
+model bench's first edges then came 84 to 89 us after EN at tt.

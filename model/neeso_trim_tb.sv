@@ -47,13 +47,18 @@ module neeso_trim_tb;
         .v2_amp_v (v2_amp_v)
     );
 
+    function automatic real distance(input int c);
+        real difference;
+        difference = model.frequency_table[c] - TARGET_HZ;
+        return difference < 0.0 ? -difference : difference;
+    endfunction
+
     // the model's own nearest code to 50 kHz
     function automatic int best_code();
         int best;
         best = 0;
         for (int c = 1; c < 64; c++)
-            if ($abs(model.frequency_table[c] - TARGET_HZ) < $abs(model.frequency_table[best] - TARGET_HZ))
-                best = c;
+            if (distance(c) < distance(best)) best = c;
         return best;
     endfunction
 

@@ -13,20 +13,8 @@ proc fail {message} {
     exit 1
 }
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
-    if {![info exists env($name)] || $env($name) eq ""} { fail "$name is not set" }
-}
-set folder  [file normalize $env(SIGNOFF_DIR)]
-set header  [file normalize $env(SIGNOFF_HEADER)]
-set netlist [file normalize $env(SIGNOFF_NETLIST)]
-set vdd     $env(SIGNOFF_VDD)
-foreach path [list $header $netlist] {
-    if {![file readable $path]} { fail "cannot read $path" }
-}
-if {![string is double -strict $vdd] || $vdd <= 0} { fail "SIGNOFF_VDD is no supply voltage: '$vdd'" }
-foreach program {stdbuf ngspice} {
-    if {[auto_execok $program] eq ""} { fail "$program is not on the PATH" }
-}
+if {[catch {::neeso::model::setting} found]} { fail $found }
+dict with found {}
 cd $folder
 
 # ----------------------------------------------------------------------------
@@ -35,23 +23,11 @@ cd $folder
 
 # The model's reltol of 1e-4 moved the worst DNL at tt by 0.001 LSB against
 # 1e-6, so the operating points are solved tighter here.
-set deck [::neeso::model::sweep_deck $header $netlist $vdd]
-set loose ".option method=gear reltol=1e-4\n"
-if {[regexp -all -- [string map {. \\.} $loose] $deck] != 1} {
-    fail "the model's sweep deck no longer holds the line '[string trim $loose]'"
-}
 ::neeso::long::write_text dac_sweep.sp \
-    [string map [list $loose ".option method=gear reltol=1e-6 abstol=1e-15\n"] $deck]
-set results [::neeso::jobs::run [list [list dac_sweep.sp \
-    [list {*}$::neeso::model::simulator dac_sweep.sp] dac_sweep.log]] 1]
-lassign [dict get $results dac_sweep.sp] status seconds
-set text [expr {[file readable dac_sweep.log] ? [::neeso::long::read_text dac_sweep.log] : ""}]
-set errors [::neeso::model::log_errors $text]
-if {$status eq "ok" && [llength $errors] > 0} {
-    set status [lindex $errors 0]
-}
-puts [format "dac_sweep run dac_sweep.sp: %s after %.1f s" $status $seconds]
-if {$status ne "ok"} { fail "dac_sweep.sp: $status, see [file join $folder dac_sweep.log]" }
+    [::neeso::model::sweep_deck $header $netlist $vdd "reltol=1e-6 abstol=1e-15"]
+lassign [::neeso::model::simulate dac_sweep dac_sweep.sp] passed failures
+if {[llength $failures] > 0} { fail [join $failures \n] }
+set text [::neeso::long::read_text dac_sweep.log]
 
 # ----------------------------------------------------------------------------
 # Figures

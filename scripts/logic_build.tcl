@@ -74,13 +74,15 @@ proc cell_models {netlist path} {
 # Compile
 # ----------------------------------------------------------------------------
 
-# compile name top sources: one image in the output folder, with the gate
-proc compile {name top sources} {
+# compile name top sources ?folder?: one image in folder (the output folder
+# by default), with the gate
+proc compile {name top sources {folder ""}} {
     global out
+    if {$folder eq ""} { set folder $out }
     set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
                      "neeso_gate_[pid]_$name.v"]
     gate_model $scratch
-    set image [file join $out $name.vvp]
+    set image [file join $folder $name.vvp]
     set status [catch {exec iverilog -g2012 -o $image -s $top {*}$sources $scratch 2>@1} message]
     file delete $scratch
     if {$status} { die "compile of $top failed:\n$message" }

@@ -75,6 +75,12 @@ test margin-2 {a missed stretch row has a negative margin} -body {
     expr {abs([margin $row {{tt 3.0088} {ff_hot 4.3705}}] + 2.3705) < 1e-9}
 } -result 1
 
+test margin-4 {the worst value is found wherever it stands} -body {
+    set row [lindex [read_limits $limits] 0]
+    list [expr {abs([margin $row {{tt 50.5} {ss_cold 49.2} {ff_hot 50.0}}] - 0.2) < 1e-9}] \
+        [expr {abs([margin $row {{tt 49.2} {ss_cold 50.0} {ff_hot 50.9}}] - 0.1) < 1e-9}]
+} -result {1 1}
+
 test margin-3 {no value gives no margin} -body {
     margin [lindex [read_limits $limits] 0] {}
 } -result {}

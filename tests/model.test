@@ -76,6 +76,12 @@ test deck-1 {the core deck ties exactly the set bits of code 37 high} -body {
     lsort [regexp -all -inline {CODE\d(?=\s+hi\s)} $deck]
 } -result {CODE0 CODE2 CODE5}
 
+test deck-3 {the sweep deck takes its tolerances from its caller} -body {
+    list [regexp -line {^\.option method=gear reltol=1e-4$} [sweep_deck h.spice c.spice 1.2]] \
+        [regexp -line {^\.option method=gear reltol=1e-6 abstol=1e-15$} \
+            [sweep_deck h.spice c.spice 1.2 "reltol=1e-6 abstol=1e-15"]]
+} -result {1 1}
+
 test deck-2 {the sweep deck runs 64 operating points, code 63 with every bit high} -body {
     set deck [sweep_deck header.spice cells.spice 1.08]
     set last [string range $deck [string last "echo \"dac_point 62" $deck] end]

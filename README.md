@@ -133,7 +133,9 @@ measures the kit's latch-up tie distance (LU.b) and wide-line spacing rules
 | cap_c1 | 23.40 × 19.40 | 454 | 1 |
 | cap_c2 | 65.70 × 61.70 | 4054 | 1 |
 
-The sizes are the cells' bounding boxes in the GDS that `make layout` wrote.
+The sizes are the cells' bounding boxes in the GDS that `make layout` wrote
+in the CI run of commit 1b91cdf, whose vdta configuration printed
+vdta.area_um2 = 4846.6 from the same layout.
 
 ![VDTA layout](doc/vdta.png)
 
@@ -159,9 +161,10 @@ commit 1b91cdf on the idle machine with 8 cores (it runs on one):
 
     make demo
 
-The tests and the sign-off: the layout, the Tcl measurement and rule tests,
-the logic bench, the rule check of the drawn cells, and `signoff run` on
-each configuration in `signoff/` side by side. The CI run of commit
+The tests and the sign-off: the layout, the Tcl measurement and rule tests
+and the rule check of the drawn cells, beside `signoff run` on each
+configuration in `signoff/`, whose whole-circuit configuration also runs the
+logic bench and the flow. The CI run of commit
 1b91cdf took 27 min 41 s on the idle machine with 8 cores, nearly all of it in
 the whole-circuit `signoff run`:
 
