@@ -43,18 +43,19 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@ || { echo "layout: $< wrote no $@"; exit 1; }
 
-doc/%.png: build/layout/%.gds layout/gds_image.tcl scripts/rules.tcl
-	$(TCLSH) layout/gds_image.tcl $< $@ 600
-
 # Magic writes rhigh without its nSD and EXTBlock, which gds_markers.tcl adds.
-build/layout/vdta.gds: layout/vdta.tcl layout/common.tcl layout/gds_markers.tcl
+RHIGH_CELLS := vdta r1
+RHIGH_GDS   := $(filter $(RHIGH_CELLS:%=build/layout/%.gds),$(LAYOUT_GDS))
+
+$(RHIGH_GDS): build/layout/%.gds: layout/%.tcl layout/common.tcl layout/gds_markers.tcl
 	@test -f $(MAGICRC) || { echo "layout: no Magic start-up file $(MAGICRC)"; exit 1; }
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/vdta.tcl < /dev/null
-	@test -s $@ || { echo "layout: layout/vdta.tcl wrote no $@"; exit 1; }
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -s $@ || { echo "layout: $< wrote no $@"; exit 1; }
 	$(TCLSH) layout/gds_markers.tcl $@ || { rm -f $@; exit 1; }
 
-doc/vdta.png: build/layout/vdta.gds layout/gds_image.tcl scripts/rules.tcl
-	$(TCLSH) layout/gds_image.tcl $< $@ 1200
+# layout pictures, drawn by KLayout
+doc/%.png: build/layout/%.gds layout/gds_plot.tcl
+	$(TCLSH) layout/gds_plot.tcl $< $@ 1200
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -113,7 +114,8 @@ ci: logic layout
 
 demo: logic layout
 	@echo "demo: logic and layout are built, the calibration run follows"
-	$(TCLSH) scripts/demo.tcl "$(SIGNOFF)" doc/calibration_tt.png
+	@mkdir -p build/demo
+	$(TCLSH) scripts/demo.tcl "$(SIGNOFF)" build/demo/calibration_tt.png
 
 # ----------------------------------------------------------------------------
 # Runs outside CI, with their tables committed in doc/

@@ -23,10 +23,11 @@ Vclk  clk_in 0 SIN({vdd/2} {vdd/2} 2Meg 1u 0 -90)
 Rclk  clk_in CLK 1k
 
 * reference current, 50 nA from a source of 100 Mohm and 1 pF, its output
-* and the wiring to the pin (design note 4.10)
-Iref  0 IREF 50n
-Rref  IREF 0 100Meg
-Cref  IREF 0 1p
+* and the wiring to the pin (design note 4.10); Viref reads the pin current
+Iref  0 iref_source 50n
+Rref  iref_source 0 100Meg
+Cref  iref_source 0 1p
+Viref iref_source IREF 0
 
 XTOP  VDD 0 EN CLK IREF OUT DONE FAIL CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
 + neeso_top

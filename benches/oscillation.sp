@@ -12,6 +12,7 @@ NEESO settled oscillation at code 32
 .include cells/comparator.spice
 .include cells/cap_c1.spice
 .include cells/cap_c2.spice
+.include cells/r1.spice
 .include top/neeso_core.spice
 
 * supply and enable

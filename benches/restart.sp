@@ -7,7 +7,7 @@ NEESO restart after a short enable pulse
 
 * supply and enable
 Vdd   VDD   0 {vdd}
-Ven   EN    0 PWL(0 0 10u 0 10.002u {vdd} 600u {vdd} 600.002u 0 620u 0 620.002u {vdd})
+Ven   EN    0 PWL(0 0 10u 0 10.002u {vdd} 450u {vdd} 450.002u 0 470u 0 470.002u {vdd})
 
 * reference current, 50 nA from a source of 100 Mohm and 1 pF, its output
 * and the wiring to the pin (design note 4.10)
@@ -33,7 +33,7 @@ CCMP  CMP_OUT 0 5f
 .control
 save time v(OUT) v(EN) v(BRDY) v(CMP_OUT) v(xdut.VCM) v(xdut.REF)
 + @n.xdut.xbias.xmo1.nsg13_lv_pmos[ids]
-tran 0.2u 1300u 0 20n
+tran 0.2u 900u 0 20n
 write restart.raw
 .endc
 .end

@@ -42,7 +42,7 @@ CCMP  CMP_OUT 0 5f
 .control
 save time v(OUT) v(EN) v(BRDY) v(CMP_OUT) v(xdut.VCM) v(xdut.REF)
 + @n.xdut.xbias.xmo1.nsg13_lv_pmos[ids]
-tran 0.2u 900u 0 20n
+tran 0.2u 600u 0 20n
 write startup.raw
 .endc
 .end

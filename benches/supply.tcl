@@ -72,6 +72,15 @@ proc quiet_supply {times idd from to} {
     return [dict create idd $current drift $drift]
 }
 
+# Mean of values between from and to.
+proc window_mean {times values from to} {
+    lassign [window $times $values $from $to] window_times window_values
+    if {[llength $window_times] < 2} {
+        error "too few samples between $from and $to"
+    }
+    return [level_at $window_times $window_values]
+}
+
 # DAC code at each sample from the six bit voltages, CODE0 first.
 proc code_trace {bits threshold} {
     if {[llength $bits] != 6} {
@@ -200,7 +209,8 @@ proc calibration_deck {source header netlist image kit vdd after_done stop raw} 
 .include $netlist
 [join $body \n]
 .control
-save time v(OUT) v(DONE) v(FAIL) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5) i(Vdd)
+save time v(OUT) v(EN) v(DONE) v(FAIL) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5)
++ i(Vdd) i(Viref)
 stop when v(DONE) > $threshold
 tran 0.1u $stop 0 20n
 let t_pause = time\[length(time) - 1\]
@@ -265,7 +275,7 @@ proc main {} {
     # The core's blocks must come from the bench's own netlist, so that a
     # drawn block is simulated as extracted.
     set netlist_text [read_text $netlist]
-    foreach cell {vdta dac bias kick comparator cap_c1 cap_c2 logic_power} {
+    foreach cell {vdta dac bias kick comparator cap_c1 cap_c2 r1 logic_power} {
         if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s" $netlist_text]} {
             die "cell $cell is not in $netlist, so the bench's cell list lacks it"
         }
@@ -298,9 +308,9 @@ proc main {} {
 
     if {[catch {
         write_text supply_bound.sp [::neeso::core::deck $header $netlist $core $bound_code \
-            $bound_stop supply_bound.raw {time v(OUT) i(Vdd)}]
+            $bound_stop supply_bound.raw {time v(OUT) i(Vdd) i(Viref)}]
         write_text supply_disabled.sp [disabled_deck $header $netlist $core $disabled_code \
-            $disabled_stop supply_disabled.raw {time v(EN) i(Vdd)}]
+            $disabled_stop supply_disabled.raw {time v(EN) i(Vdd) i(Viref)}]
         # The calibration bench's own circuit with the logic co-simulated, at
         # this bench's corner, measured after DONE.
         write_text supply_calibrated.sp [calibration_deck $bench $header $netlist $image $kit \
@@ -352,6 +362,8 @@ proc main {} {
             error "the run ends at [lindex $time end] s, not $bound_stop s"
         }
         set bound [settled_supply $time [vector $raw v(out)] [vector $raw i(vdd)] $bound_stop $cycles]
+        dict set bound iref [window_mean $time [vector $raw i(viref)] \
+            [dict get $bound start] [dict get $bound stop]]
     } message]} {
         die "bound run: $message"
     }
@@ -380,6 +392,14 @@ proc main {} {
         set calibrated_code [held_code $time $codes [expr {$t_done + 1e-6}]]
         set calibrated [settled_supply $time [vector $raw v(out)] [vector $raw i(vdd)] \
             [lindex $time end] $cycles]
+        dict set calibrated iref [window_mean $time [vector $raw i(viref)] \
+            [dict get $calibrated start] [dict get $calibrated stop]]
+
+        # calibrating: enable to DONE, the start-up and the whole search
+        set t_enable [event_time $time [vector $raw v(en)] $threshold rise]
+        set calibrating [dict create \
+            idd  [expr {-[window_mean $time [vector $raw i(vdd)] $t_enable $t_done]}] \
+            iref [window_mean $time [vector $raw i(viref)] $t_enable $t_done]]
         if {[dict get $calibrated start] < $t_done + $settle} {
             error [format "the window starts %.1f us after DONE, not %.0f us" \
                 [expr {([dict get $calibrated start] - $t_done) * 1e6}] [expr {$settle * 1e6}]]
@@ -403,6 +423,7 @@ proc main {} {
             error "the run ends at [lindex $time end] s, not $disabled_stop s"
         }
         set disabled [quiet_supply $time [vector $raw i(vdd)] $disabled_from $disabled_stop]
+        dict set disabled iref [window_mean $time [vector $raw i(viref)] $disabled_from $disabled_stop]
     } message]} {
         die "disabled run: $message"
     }
@@ -418,32 +439,42 @@ proc main {} {
     if {[catch {read_figures [read_text logic_supply.out]} figures]} {
         die "logic_supply.tcl: $figures"
     }
-    foreach name {logic_disabled_na logic_clocked_na logic_leakage_na} {
+    foreach name {logic_disabled_na logic_clocked_na logic_leakage_na logic_search_na} {
         if {![dict exists $figures $name]} { die "logic_supply.tcl printed no $name" }
     }
     set logic_clocked  [dict get $figures logic_clocked_na]
     set logic_disabled [dict get $figures logic_disabled_na]
+    set logic_search   [dict get $figures logic_search_na]
 
     # ------------------------------------------------------------------------
     # Figures
     # ------------------------------------------------------------------------
 
+    # The VDD figures hold the core and the logic. IREF is the current that
+    # the IP draws from the reference pin, stated beside them in every state.
     puts [format "analog_code63_freq_khz = %.3f" [expr {[dict get $bound freq] / 1e3}]]
     puts [format "analog_code63_amp_mv = %.1f" [expr {[dict get $bound amplitude] * 1e3}]]
     puts [format "analog_code63_idd_ua = %.4f" [expr {[dict get $bound idd] * 1e6}]]
+    puts [format "iref_code63_na = %.3f" [expr {[dict get $bound iref] * 1e9}]]
 
     puts "calibrated_code = $calibrated_code"
     puts [format "calibrated_done_ms = %.4f" [expr {$t_done * 1e3}]]
     puts [format "calibrated_freq_khz = %.3f" [expr {[dict get $calibrated freq] / 1e3}]]
     puts [format "analog_calibrated_idd_ua = %.4f" [expr {[dict get $calibrated idd] * 1e6}]]
+    puts [format "analog_calibrating_idd_ua = %.4f" [expr {[dict get $calibrating idd] * 1e6}]]
 
     puts [format "analog_disabled_na = %.3f" [expr {[dict get $disabled idd] * 1e9}]]
 
     puts [string trim [read_text logic_supply.out]]
 
+    puts [format "idd_calibrating_ua = %.4f" \
+        [expr {[dict get $calibrating idd] * 1e6 + $logic_search * 1e-3}]]
+    puts [format "iref_calibrating_na = %.3f" [expr {[dict get $calibrating iref] * 1e9}]]
     puts [format "idd_calibrated_ua = %.4f" \
         [expr {[dict get $calibrated idd] * 1e6 + $logic_clocked * 1e-3}]]
+    puts [format "iref_calibrated_na = %.3f" [expr {[dict get $calibrated iref] * 1e9}]]
     puts [format "idd_disabled_na = %.3f" [expr {[dict get $disabled idd] * 1e9 + $logic_disabled}]]
+    puts [format "iref_disabled_na = %.3f" [expr {[dict get $disabled iref] * 1e9}]]
     puts [format "idd_ua = %.4f" [expr {[dict get $bound idd] * 1e6 + $logic_clocked * 1e-3}]]
 }
 

@@ -127,7 +127,12 @@ proc ::neeso::trim::main {} {
     set saves {time v(OUT) v(xdut.V2) v(xdut.TAIL) v(BRDY)}
 
     # the sample's DAC in place and one fixed code
-    write_deck dac_units.sp [::neeso::core::unit_deck $header $netlist $top $vdd]
+    if {[catch {::neeso::core::probed_core $top} probed]} {
+        fail $probed
+    }
+    write_deck core_probed.spice $probed
+    write_deck dac_units.sp [::neeso::core::unit_deck $header $netlist \
+        [file join $folder core_probed.spice] $vdd]
     write_deck core_code$probeCode.sp [::neeso::core::deck $header $netlist $top $probeCode \
         $stopTime core_code$probeCode.raw $saves]
     simulate [list dac_units.sp core_code$probeCode.sp]

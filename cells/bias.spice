@@ -14,13 +14,22 @@ XMENP en_b EN VDD VDD sg13_lv_pmos w=0.3u  l=0.13u  ; minimum inverter
 XMENN en_b EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; minimum inverter
 
 * constant-gm core
-XMP1   gate_p    gate_p      VDD         VDD         sg13_lv_pmos w=4u   l=8u    m=1  ; unit, large for the IBX mirrors
-XMP2   gate_n    gate_p      core_source core_source sg13_lv_pmos w=4u   l=8u    m=8  ; K = 8, own well: I0*R = n*UT*ln 8
-XRCORE VDD       core_source VSS                     rhigh        w=0.5u l=1135u      ; 3.4 Mohm, 2470 squares, I0 = 20.4 nA
+XMP1   gate_p    gate_p      VDD         VDD         sg13_lv_pmos w=4u   l=8u         ; unit, large for the IBX mirrors
+XMP2a  gate_n    gate_p      core_source core_source sg13_lv_pmos w=4u   l=8u         ; K = 8 units, own well: I0*R = n*UT*ln 8
+XMP2b  gate_n    gate_p      core_source core_source sg13_lv_pmos w=4u   l=8u
+XMP2c  gate_n    gate_p      core_source core_source sg13_lv_pmos w=4u   l=8u
+XMP2d  gate_n    gate_p      core_source core_source sg13_lv_pmos w=4u   l=8u
+XMP2e  gate_n    gate_p      core_source core_source sg13_lv_pmos w=4u   l=8u
+XMP2f  gate_n    gate_p      core_source core_source sg13_lv_pmos w=4u   l=8u
+XMP2g  gate_n    gate_p      core_source core_source sg13_lv_pmos w=4u   l=8u
+XMP2h  gate_n    gate_p      core_source core_source sg13_lv_pmos w=4u   l=8u
+XRCORE VDD       core_source VSS                     rhigh        w=0.5u l=1240u      ; 3.7 Mohm, I0 = 18.7 nA at tt
 XMN1C  gate_p    gate_n      core_mid1   VSS         sg13_lv_nmos w=8u   l=2u         ; self-cascode top, 16x the bottom W/L
-XMN1   core_mid1 gate_n      VSS         VSS         sg13_lv_nmos w=2u   l=8u         ; unit bottom, large: its mismatch moves I0
+XMN1a  core_mid1 gate_n      core_low1   VSS         sg13_lv_nmos w=4u   l=8u         ; bottom, two in series: 4x the area of one
+XMN1b  core_low1 gate_n      VSS         VSS         sg13_lv_nmos w=4u   l=8u         ; 2u/8u, whose mismatch set 5 % of I0
 XMN2C  gate_n    gate_n      core_mid2   VSS         sg13_lv_nmos w=8u   l=2u         ; diode, matches XMN1C
-XMN2   core_mid2 gate_n      VSS         VSS         sg13_lv_nmos w=2u   l=8u         ; diode, matches XMN1
+XMN2a  core_mid2 gate_n      core_low2   VSS         sg13_lv_nmos w=4u   l=8u         ; diode, matches XMN1a
+XMN2b  core_low2 gate_n      VSS         VSS         sg13_lv_nmos w=4u   l=8u         ; diode, matches XMN1b
 
 * The long lv NMOS gains about 30% in drain current from 0.2 V to 0.9 V of
 * drain voltage, so every NMOS mirror of the core is a self-cascode pair.

@@ -18,16 +18,24 @@ XM5  mirror  disable VSS    VSS sg13_lv_nmos w=0.15u  l=0.13u      ; parks every
 * input pair and tail
 XM6  tail    mirror  foot   VSS sg13_lv_nmos w=1u     l=8u         ; 1:1 copy, about 20 nA tail
 XM7  foot    EN      VSS    VSS sg13_lv_nmos w=0.5u   l=0.13u      ; a long tail off at Vgs = 0 leaks nA hot
-XM8  drain_n INN     tail   VSS sg13_lv_nmos w=2u     l=2u         ; weak inversion at 10 nA, sets nUT
-XM9  drain_p INP     tail   VSS sg13_lv_nmos w=2u     l=2u         ; matched to XM8
+XM8a drain_n INN     tail   VSS sg13_lv_nmos w=1u     l=2u         ; weak inversion at 10 nA, sets nUT
+XM8b drain_n INN     tail   VSS sg13_lv_nmos w=1u     l=2u
+XM9a drain_p INP     tail   VSS sg13_lv_nmos w=1u     l=2u         ; matched to XM8
+XM9b drain_p INP     tail   VSS sg13_lv_nmos w=1u     l=2u
 
 * hysteresis loads
 * The 3:2 ratio of cross-coupled to diode units puts the trip points near
 * +-nUT ln(3/2), which simulates as +-8 to +-10 mV over the corners.
-XM10 drain_n drain_n VDD    VDD sg13_lv_pmos w=0.5u   l=1u    m=2  ; diode, two units
-XM11 drain_n drain_p VDD    VDD sg13_lv_pmos w=0.5u   l=1u    m=3  ; cross-coupled, three units
-XM12 drain_p drain_p VDD    VDD sg13_lv_pmos w=0.5u   l=1u    m=2  ; diode, two units
-XM13 drain_p drain_n VDD    VDD sg13_lv_pmos w=0.5u   l=1u    m=3  ; cross-coupled, three units
+XM10a drain_n drain_n VDD   VDD sg13_lv_pmos w=0.5u   l=1u         ; diode, two units
+XM10b drain_n drain_n VDD   VDD sg13_lv_pmos w=0.5u   l=1u
+XM11a drain_n drain_p VDD   VDD sg13_lv_pmos w=0.5u   l=1u         ; cross-coupled, three units
+XM11b drain_n drain_p VDD   VDD sg13_lv_pmos w=0.5u   l=1u
+XM11c drain_n drain_p VDD   VDD sg13_lv_pmos w=0.5u   l=1u
+XM12a drain_p drain_p VDD   VDD sg13_lv_pmos w=0.5u   l=1u         ; diode, two units
+XM12b drain_p drain_p VDD   VDD sg13_lv_pmos w=0.5u   l=1u
+XM13a drain_p drain_n VDD   VDD sg13_lv_pmos w=0.5u   l=1u         ; cross-coupled, three units
+XM13b drain_p drain_n VDD   VDD sg13_lv_pmos w=0.5u   l=1u
+XM13c drain_p drain_n VDD   VDD sg13_lv_pmos w=0.5u   l=1u
 
 * current summing node
 * The pull-up is about twice the pull-down because the first buffer trips

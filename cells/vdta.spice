@@ -10,11 +10,13 @@
 * X-tail reference
 * Gs, and with it the amplitude, follows the X tails. A single long NMOS
 * diode at 14 to 35 nA sits below 4 UT at ff_hot and copied IBX 1.3 to 1.6
-* times over the corners, so both sides are stacked like the X loads.
-XM5a  IBXm IBX  VSS  VSS sg13_lv_nmos w=0.5u l=10u        ; IBX diode, stacked
-XM5b  IBX  IBX  IBXm VSS sg13_lv_nmos w=0.5u l=10u
-XM6a  pbm  IBX  VSS  VSS sg13_lv_nmos w=0.5u l=10u        ; 1:1 into the PMOS diode
-XM6b  pb   IBX  pbm  VSS sg13_lv_nmos w=0.5u l=10u
+* times over the corners, so both sides are stacked like the X loads. At
+* 0.5u wide these four set 3.3 percent of the X tails' mismatch sigma, so
+* they are 2u wide.
+XM5a  IBXm IBX  VSS  VSS sg13_lv_nmos w=2u   l=10u        ; IBX diode, stacked
+XM5b  IBX  IBX  IBXm VSS sg13_lv_nmos w=2u   l=10u
+XM6a  pbm  IBX  VSS  VSS sg13_lv_nmos w=2u   l=10u        ; 1:1 into the PMOS diode
+XM6b  pb   IBX  pbm  VSS sg13_lv_nmos w=2u   l=10u
 XM7   pb   pb   VDD  VDD sg13_lv_pmos w=12u  l=8u   ng=3  ; three units, 3:2 to each tail
 
 * input pair, Z = gm1 (P - N)

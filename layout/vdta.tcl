@@ -12,7 +12,7 @@ set xW       1.0     ;# XM10, XM11, XM20, XM21
 set xL       5.0
 set loadW    1.0     ;# XM3a to XM4b
 set loadL    5.0
-set refW     0.5     ;# XM5a to XM6b
+set refW     2.0     ;# XM5a to XM6b
 set refL     10.0
 set stackW   0.3     ;# XM14a to XM25b
 set stackL   10.0

@@ -37,10 +37,11 @@ Vdd    VDD     0      {vdd}
 Ven    EN      0      @ENABLE@
 
 * reference current, 50 nA from a source of 100 Mohm and 1 pF, its output
-* and the wiring to the pin (design note 4.10)
-Iref   0       IREF   50n
-Rref   IREF    0      100Meg
-Cref   IREF    0      1p
+* and the wiring to the pin (design note 4.10); Viref reads the pin current
+Iref   0       iref_source 50n
+Rref   iref_source 0  100Meg
+Cref   iref_source 0  1p
+Viref  iref_source IREF 0
 
 * code, comparator off
 Vhi    hi      0      {vdd}
@@ -89,12 +90,29 @@ write @RAW@
     return $text
 }
 
+# The core with a 0 V source between the DAC and gm1's tail, which reads the
+# DAC's output current even where the DAC is an extracted netlist whose
+# devices cannot be named. The source draws no mismatch, so the core's
+# devices keep the draws of the fixed-code deck.
+proc ::neeso::core::probed_core {top} {
+    set handle [open $top]
+    set text [read $handle]
+    close $handle
+    set count [regsub -line {^(XDAC\s.*\s)TAIL(\s+VDD\s+VSS\s+dac\s*)$} $text \
+        "\\1dac_tail\\2\nVdac   dac_tail TAIL 0" text]
+    if {$count != 1} {
+        error "$top has no single XDAC line driving TAIL"
+    }
+    return $text
+}
+
 # The DAC's units in place, for a mismatch sample: V1 and V2 are held at
 # 0.4 V, which opens the loop and sets gm1's gates where the DAC sweep sets
-# them. One operating point at code 63 gives every unit's current through its
-# switch; one at code 0 gives the base again. Each prints a line
+# them. The top is a core from probed_core. Operating points at code 63 and
+# at 63 less each bit give every bit's current with the others on, and one at
+# code 0 gives the base. Each prints a line
 #   dac_units CODE BASE BIT0 ... BIT5 TAIL
-# with the currents in A and the TAIL voltage in V.
+# with the currents in A and the TAIL voltage in V; at code 0 the bits read 0.
 proc ::neeso::core::unit_deck {header netlist top vdd} {
     set codeLines ""
     for {set bit 0} {$bit < 6} {incr bit} {
@@ -105,20 +123,30 @@ proc ::neeso::core::unit_deck {header netlist top vdd} {
     append extra "Vv2    xdut.v2 0      0.4\n"
     set text [circuit $header $netlist $top "NEESO DAC units in place" {{vdd}} $codeLines $extra]
     append text "\n.control\n"
-    foreach code {63 0} {
+    # Each operating point makes a plot of its own, op1 for the first, so the
+    # differences name the plots.
+    set codes {63 62 61 59 55 47 31 0}
+    foreach code $codes {
         set bit 0
         foreach level [code_bits $code] {
             append text "alter vc$bit dc=[expr {$level * $vdd}]\n"
             incr bit
         }
-        append text "op\n"
-        set words {}
-        foreach name {xsb xs0 xs1 xs2 xs3 xs4 xs5} {
-            append text "let unit_$name = @n.xdut.xdac.$name.nsg13_lv_pmos\[ids\]\n"
-            lappend words "\$&unit_$name"
-        }
-        append text "echo \"dac_units $code [join $words] \$&v(xdut.tail)\"\n"
+        append text "op\nlet dac_$code = i(v.xdut.vdac)\nlet tail_$code = v(xdut.tail)\n"
     }
+    set words {}
+    set sum "0"
+    foreach bit {0 1 2 3 4 5} {
+        set without [expr {63 - (1 << $bit)}]
+        set plot op[expr {[lsearch $codes $without] + 1}]
+        append text "let bit_$bit = op1.dac_63 - $plot.dac_$without\n"
+        lappend words "\$&bit_$bit"
+        append sum " + bit_$bit"
+    }
+    append text "let base_63 = op1.dac_63 - ($sum)\n"
+    append text "let tail_63 = op1.tail_63\n"
+    append text "echo \"dac_units 63 \$&base_63 [join $words] \$&tail_63\"\n"
+    append text "echo \"dac_units 0 \$&dac_0 0 0 0 0 0 0 \$&tail_0\"\n"
     append text ".endc\n.end\n"
     return $text
 }

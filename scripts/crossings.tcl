@@ -46,7 +46,7 @@ set benches {
     {comparator  benches/blocks/comparator.sp 1
         "comparator trip points, delays and supply current" schematic}
     {core_codes  {command = "tclsh scripts/core_codes.tcl"
-                  cell    = ["dac", "vdta", "bias", "kick", "comparator", "cap_c1", "cap_c2"]} 2
+                  cell    = ["dac", "vdta", "bias", "kick", "comparator", "cap_c1", "cap_c2", "r1"]} 2
         "core at codes 0 and 63 with the bias block, comparator off" extracted}
 }
 

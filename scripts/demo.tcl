@@ -6,7 +6,7 @@
 # Usage: tclsh scripts/demo.tcl ?signoff_command? ?png?
 
 set signoff [expr {[llength $argv] > 0 ? [lindex $argv 0] : "signoff"}]
-set png     [expr {[llength $argv] > 1 ? [lindex $argv 1] : "doc/calibration_tt.png"}]
+set png     [expr {[llength $argv] > 1 ? [lindex $argv 1] : "build/demo/calibration_tt.png"}]
 set root    [file dirname [file dirname [file normalize [info script]]]]
 set out     [file join $root build signoff neeso.sim.calibration]
 set folder  [file join $out spec calibration tt]
@@ -93,6 +93,7 @@ say "calibration run finished after [minutes [expr {[clock seconds] - $start}]]"
 # ----------------------------------------------------------------------------
 
 say "step 2 of 2: plot of V1 and the code against time"
+file mkdir [file dirname [file normalize $png]]
 if {[catch {exec [info nameofexecutable] [file join $root scripts plot_calibration.tcl] \
         [file join $folder calibration.raw] $png 2>@1} message]} {
     say "the plot failed: $message"

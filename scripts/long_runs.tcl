@@ -14,7 +14,7 @@ namespace eval ::neeso::long {
         provenance statistics outside_fraction linearity fft hann_spectrum \
         spectrum_floor next_codes drift_figures
     namespace import ::neeso::measure::line_fit
-    variable analogCells {dac vdta bias kick comparator cap_c1 cap_c2}
+    variable analogCells {dac vdta bias kick comparator cap_c1 cap_c2 r1}
 }
 
 # ----------------------------------------------------------------------------

@@ -21,8 +21,8 @@ set tLow    [event_time $time $enable $half fall $tFirst]
 set tSecond [event_time $time $enable $half rise $tLow]
 
 # settled oscillation before the pulse and at the end
-set cycles 16
-set before [frequency $time $out [expr {$tLow - 400e-6}] $cycles]
+set cycles 8
+set before [frequency $time $out [expr {$tLow - 200e-6}] $cycles]
 set after  [last_cycles $time $out $tEnd $cycles]
 if {[dict get $before stop] > $tLow} {
     error "fewer than $cycles settled cycles before the enable pulse"

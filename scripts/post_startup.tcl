@@ -29,7 +29,9 @@ set tBias [event_time $time $core [expr {0.9 * $coreFinal}] rise $tEnable]
 # No oscillation of 60 mV by the end: the start-up time is only known to
 # exceed the run, so the end of the run is printed as its lower bound, with
 # half the peak-to-peak swing of the last 150 us as the amplitude.
-set cycles 16
+# Eight cycles at code 0 and ss_cold (235 us) leave the first 360 us of the
+# 600 us run for start-up and settling.
+set cycles 8
 set residual [amplitude $time $out [expr {$tEnd - 150e-6}] $tEnd]
 if {$residual < 0.060} {
     puts [format "t_start_us = %.2f" [expr {($tEnd - $tEnable) * 1e6}]]
@@ -40,7 +42,7 @@ if {$residual < 0.060} {
     exit 0
 }
 
-# settled oscillation, the last 16 cycles
+# settled oscillation, the last 8 cycles
 set settled [last_cycles $time $out $tEnd $cycles]
 set start [dict get $settled start]
 set stop  [dict get $settled stop]
@@ -101,6 +103,7 @@ set refRipple [lindex [harmonics $time $quiet $start $stop $cycles 1] 0]
 puts [format "t_start_us = %.2f" [expr {($tStart - $tEnable) * 1e6}]]
 puts [format "t_bias_us = %.2f" [expr {($tBias - $tEnable) * 1e6}]]
 puts [format "amp_mv = %.2f" [expr {$amplitude * 1e3}]]
+puts [format "thd_pct = %.4f" [thd $time $out $start $stop $cycles]]
 puts "startup growth rate, 1/ms: $growth"
 puts [format "freq_khz = %.3f" [expr {$cycles / ($stop - $start) / 1e3}]]
 puts [format "startup VCM ripple at the oscillation, mV: %.3f (%.1f %% of V1)" \

@@ -114,6 +114,24 @@ test quiet-3 {a window past the end of the run is an error} -body {
 # DAC code from the bit voltages
 # ----------------------------------------------------------------------------
 
+test mean-1 {the IREF current is averaged over its window alone} -body {
+    # 50 nA before 10 us, 44 nA from 10 to 30 us, 0 after
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 400} {incr k} {
+        set t [expr {$k * 0.1e-6}]
+        lappend times $t
+        lappend values [expr {$t < 10e-6 ? 50e-9 : ($t < 30e-6 ? 44e-9 : 0.0)}]
+    }
+    list [near [window_mean $times $values 12e-6 28e-6] 44e-9 1e-12] \
+        [near [window_mean $times $values 31e-6 39e-6] 0.0 1e-12] \
+        [near [window_mean $times $values 0 20e-6] 47e-9 0.2e-9]
+} -result {1 1 1}
+
+test mean-2 {a window with no samples is an error} -body {
+    window_mean {0 1e-6 2e-6} {1 2 3} 5e-6 6e-6
+} -returnCodes error -match glob -result {too few samples*}
+
 test code-1 {bit voltages give codes, CODE0 first} -body {
     code_trace {{0 1.2 0} {0 0 1.2} {0 1.2 1.2} {0 0 1.2} {0 0 1.2} {1.2 1.2 1.2}} 0.6
 } -result {32 37 62}

@@ -88,6 +88,38 @@ test decks-2 {the unit deck holds V1 and V2 and measures code 63 first} -body {
     list [regexp -line {^Vv2\s+xdut.v2\s+0\s+0.4$} $units] \
         [regexp -all -line {^alter vc\d dc=1.08$} $units] \
         [expr {[string first "dac_units 63" $units] < [string first "dac_units 0" $units]}]
-} -result {1 6 1}
+} -result {1 36 1}
+
+test decks-3 {each bit is read as code 63 less that bit} -body {
+    set units [::neeso::core::unit_deck h.spice c.spice t.spice 1.2]
+    list [regexp -line {^let bit_4 = op1.dac_63 - op6.dac_47$} $units] \
+        [regexp -line {^let bit_0 = op1.dac_63 - op2.dac_62$} $units] \
+        [regexp -all -line {^op$} $units]
+} -result {1 1 8}
+
+test probed-1 {the probed core reads the DAC current between XDAC and TAIL} -setup {
+    set path [file join [::tcltest::temporaryDirectory] core_probe_ok.spice]
+    set handle [open $path w]
+    puts $handle ".subckt neeso_core VDD VSS\nXDAC  IREF  CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 EN TAIL VDD VSS dac\nXV1 V2 REF OUT OUT V2 REF TAIL IBX1 VDD VSS vdta\n.ends"
+    close $handle
+} -body {
+    set text [::neeso::core::probed_core $path]
+    list [regexp -line {^XDAC .* EN dac_tail VDD VSS dac$} $text] \
+        [regexp -line {^Vdac\s+dac_tail TAIL 0$} $text] \
+        [regexp -line {^XV1 .* TAIL IBX1 VDD VSS vdta$} $text]
+} -cleanup {
+    file delete $path
+} -result {1 1 1}
+
+test probed-2 {a core without the DAC line fails} -setup {
+    set path [file join [::tcltest::temporaryDirectory] core_probe_none.spice]
+    set handle [open $path w]
+    puts $handle ".subckt neeso_core VDD VSS\nXV1 V2 REF OUT OUT V2 REF TAIL IBX1 VDD VSS vdta\n.ends"
+    close $handle
+} -body {
+    ::neeso::core::probed_core $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {*no single XDAC line*}
 
 cleanupTests

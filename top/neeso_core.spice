@@ -14,7 +14,7 @@ XV1   V2  REF OUT OUT V2 REF TAIL IBX1 VDD VSS vdta
 XV2   VDD VDD OUT OUT V2 REF VDD  IBX2 VDD VSS vdta   ; pair and tail off at VDD
 XC1   OUT VSS cap_c1
 XC2   V2  VSS cap_c2
-XR1   OUT VCM VSS rhigh w=0.5u l=513u   ; 1.52 Mohm, E = Gs R1 about 1.25
+XR1   OUT VCM VSS r1
 
 * start-up and squaring
 XKICK BRDY OUT V2 REF VDD VSS kick
@@ -26,7 +26,6 @@ CW_V2   V2    VSS 60f    ; V2 to C2 and both X- outputs
 CW_REF  REF   VSS 40f
 CW_VCM  VCM   VSS 20f
 CW_TAIL TAIL  VSS 20f
-CW_IREF IREF  VSS 30f    ; IREF across the DAC array
 CW_IBX1 IBX1  VSS 10f
 CW_IBX2 IBX2  VSS 10f
 CW_ICMP ICMP  VSS 10f

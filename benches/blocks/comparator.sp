@@ -5,8 +5,7 @@ comparator block deck: trip points, delays, supply current, disable
 
 .include corner.spi
 .include cells/comparator.spice
-
-.param vcm = 0.5
+.include cells/bias.spice
 
 * ----------------------------------------------------------------------------
 * Supplies and bias
@@ -23,6 +22,14 @@ xmp2       ibias_src  mirror_p vdd_bench vdd_bench sg13_lv_pmos w=1u l=8u
 cmirror    mirror_p   vdd_bench 100f
 vibias     ibias_src  ibias  0
 
+* INN is REF from the bias block, enabled at 1 us, so the input pair sits at
+* the common mode that the core gives it at each corner.
+iref       0          iref   50n
+rref       iref       0      100Meg
+cref       iref       0      1p
+vbias_en   bias_en    0      pwl(0 0  1u 0  1.002u {vdd})
+xbias      iref bias_en ibx1 ibx2 icmp vcm ref brdy vdd_bench 0 bias
+
 * enable
 ven        en_src     0      pwl(0 0  10u 0  10.002u {vdd}  2.6m {vdd}  2.602m 0)
 ren        en_src     en     100
@@ -34,8 +41,8 @@ ren        en_src     en     100
 * INP is a slow triangle (0.12 mV/us) for the trip points, then a 50 kHz sine
 * of 60 mV peak from 2.2 ms, raised to 200 mV peak at 2.4 ms by a second sine
 * in phase with the first.
-vinn       inn        0      {vcm}
-vtriangle  triangle   0      pwl(0 {vcm-0.06}  0.1m {vcm-0.06}  1.1m {vcm+0.06}  2.1m {vcm-0.06}  2.2m {vcm})
+vinn       inn        ref    0
+vtriangle  triangle   ref    pwl(0 -0.06  0.1m -0.06  1.1m 0.06  2.1m -0.06  2.2m 0)
 vsine60    inp        sine60 sin(0 0.06 50k 2.2m)
 vsine140   sine60     triangle sin(0 0.14 50k 2.4m)
 
