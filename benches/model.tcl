@@ -152,6 +152,11 @@ proc ::neeso::model::read_text {path} {
 
 # The sweep's points from its log: a dict code -> {current tail}, codes 0 to 63.
 proc ::neeso::model::parse_sweep {text} {
+    # An operating point that fell back to a transient one may have settled
+    # in another state, so its code's current cannot be trusted.
+    if {[string match "*Transient op started*" $text]} {
+        error "an operating point of the sweep fell back to a transient one"
+    }
     set points {}
     foreach line [split $text \n] {
         if {![string match "dac_point *" $line]} {

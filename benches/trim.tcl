@@ -29,6 +29,9 @@ proc ::neeso::trim::fail {message} {
 # The unit deck's lines as a dict code -> {base bit0 ... bit5 tail}, codes 63
 # and 0.
 proc ::neeso::trim::parse_units {text} {
+    if {[string match "*Transient op started*" $text]} {
+        error "an operating point of the unit deck fell back to a transient one"
+    }
     set found {}
     foreach line [split $text \n] {
         if {![string match "dac_units *" $line]} {

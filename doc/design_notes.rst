@@ -750,3 +750,161 @@ runs in another process of the same instant, had set it.
 *Fix.* The squared output is low until BRDY is high, and the BRDY process
 reads the enable time and the bias time one delta after EN rises. The
 model bench's first edges then came 84 to 89 us after EN at tt.
+
+6. Every block drawn
+====================
+
+6.1 Amplitude without three-sigma room at the extreme corners
+--------------------------------------------------------------
+
+*Failed.* The mismatch sweep of commit b4aa9a7 (20 samples, startup bench)
+gave a sigma of 12.8 mV at ss_cold, code 63 (mean 87.0 mV) and 12.9 mV at
+ff_hot, code 0 (mean 160.9 mV). Mean minus three sigma was 48.6 mV, under the
+60 mV of the specification, and the THD at ff_hot, which follows the
+amplitude by about 0.027 % per mV, reached about 5.3 % at three sigma.
+
+*Cause.* Operating points of the whole circuit at code 32 and tt, 40
+mismatch samples, with the kit's mismatch switched off device group by
+device group through its mm_ok parameter, gave these shares of the X-tail
+current's sigma (7.7 % with every device varying):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Sigma of I0 (%)
+     - Sigma of the X tails (%)
+   * - Constant-gm NMOS bottoms XMN1, XMN2 (2u/8u)
+     - 5.3
+     - 5.1
+   * - Constant-gm diode XMP1 (4u/8u)
+     - 1.45
+     - 1.4
+   * - Bias outputs XMO1, XMO2
+     - 0.95
+     - 0.92
+   * - Self-cascode tops XMN1C, XMN2C
+     - 0.44
+     - 0.43
+   * - VDTA X-tail reference XM5, XM6 (0.5u/10u)
+     - 0
+     - 3.3
+   * - X-pair load mirrors XM14 to XM25
+     - 0
+     - 0 (mirror gain 4.0)
+
+Transient runs of the oscillation deck at tt with 16 samples and one group
+varying gave an amplitude sigma of 7.7 % for the constant-gm core, 3.7 % for
+the X-tail reference and 2 % for the X loads, against 11.5 % with every
+device varying. These runs are scratch decks on the schematic, outside the
+project.
+
+*Fix.* The constant-gm bottoms are two 4u/8u devices in series each, four
+times the area at the same W/L; XMP2 is written as its eight units; the
+VDTA's X-tail reference devices are 2u/10u, redrawn in layout/vdta.tcl. The
+core's I0 rose from 19.7 to 20.4 nA with the new bottoms, and XRCORE grew
+from 1135 um to 1240 um, which sets I0 at 18.7 nA at tt. The X-tail sigma
+at tt fell to 3.8 %. With the ratio of about 1.95 between the ff_hot and
+ss_cold amplitudes, the level was chosen to balance the room at both ends
+and the THD at ff_hot: the same scratch deck with 16 samples gave
+81.6 ± 6.1 mV at ss_cold, code 63, and 159.6 ± 7.2 mV with a THD of
+4.33 ± 0.21 % at ff_hot, code 6. Level C of the bottoms (four 8u/8u in
+series) gave 3.1 % but moved VCM by 17 mV and put 8 pF on gate_n, and was
+not taken. The mismatch sweep's table (doc/mismatch.rst) gives the result
+with 40 samples on the extracted core.
+
+6.2 Units written one by one moved the DAC current by 4 %
+----------------------------------------------------------
+
+*Failed.* With the DAC's units written as separate devices, the oscillation
+deck at tt ran at 56.08 kHz against 55.18 kHz with m= units, with the same
+amplitude.
+
+*Cause.* The options' rshunt of 100 Gohm draws about 10 pA from every node,
+the devices' internal nodes too, and the pbias line now holds about a
+hundred devices, so the DAC's output at code 32 rose from 459 nA to 479 nA.
+With rshunt = 1e14 the two netlists agree within 0.2 %.
+
+*Fix.* None in the circuit: the error is the simulator's, and the
+calibration takes it out like any other DAC error. rshunt stays at 1e11,
+because 1e12 already failed the EN-low operating point (design note 4.3).
+Every figure from this commit on includes it.
+
+6.3 R1 is 1.66 Mohm, not 1.52 Mohm
+----------------------------------
+
+*Failed.* The netlist's comment gave R1 = 1.52 Mohm for rhigh
+w = 0.5 um, l = 513 um.
+
+*Cause.* The kit's model adds head and contact resistance; an operating
+point gives 1.661 Mohm at tt.
+
+*Fix.* The drawn R1 is nine segments of 56.91 um, which an operating point
+puts within 0.01 % of the single strip, so E is unchanged; the comments give
+1.66 Mohm.
+
+6.4 Drawn R1 and kick failed the kit's DRC
+------------------------------------------
+
+*Failed.* R1 with the generator's own guard ring gave 406 Rhi.d errors. The
+kick gave NW.e (well around the n-tap 0.23 um, under 0.24 um), M2.d (the
+generator's Metal2 pieces on each column under the minimum area) and M2.b
+(a via2 0.16 um from the VDD pad).
+
+*Cause.* gds_markers.tcl copies the resistor's pSD onto EXTBlock, and the
+guard ring shares that pSD, so its contacts fell under EXTBlock.
+
+*Fix.* R1 is drawn with guard 0 and a substrate ring of its own 1 um clear
+of the pSD; the kick's tap is shorter, its Metal2 runs down each leg and the
+via2 is 0.3 um.
+
+6.5 Planted R1 fault stopped the deck
+-------------------------------------
+
+*Failed.* R1 sized exactly for 3 kohm/sq (25.80 um segments) stopped the tt
+transient with "timestep too small" before EN rose; so did 25.84, 28.1,
+28.15 and 28.3 um.
+
+*Cause.* Not found. A short R1 with the loop below its start-up condition is
+a weak point of the deck, not of the circuit.
+
+*Fix.* The fault's segments are 25.85 um, which runs to its end
+(amplitude 0.13 mV at tt).
+
+6.6 Trim bench named DAC devices that the extraction renumbers
+---------------------------------------------------------------
+
+*Failed.* The trim bench read every bit's current from the DAC's switch
+devices by name (@n.xdut.xdac.xs0), which the extracted DAC no longer has.
+
+*Fix.* The unit deck runs on a copy of the core with a 0 V source between
+the DAC and gm1's tail, and reads each bit as the change of that current
+when the bit is turned off from code 63. The source draws no mismatch, so the
+sample's devices keep their draws. At tt the deck reads a base of 195 nA and
+bits of 8.25 to 264 nA.
+
+6.7 Magic plotted every layer white
+-----------------------------------
+
+*Failed.* Magic's plot pnm under -dnull wrote an image of one colour.
+
+*Cause.* Its colours come from the display styles, which Magic never loads
+without a display.
+
+*Fix.* layout/gds_plot.tcl draws the PNG with KLayout in batch mode and the
+kit's layer properties.
+
+6.8 Whole-circuit decks 60 % slower with the drawn DAC
+------------------------------------------------------
+
+*Failed.* The startup deck at tt took 3.96 CPU-minutes with the DAC, kick
+and R1 extracted, against 2.45 with the seven m= instances of the DAC's
+schematic (same machine, same hour).
+
+*Cause.* The extracted DAC holds 124 devices and 48 shorted dummies, each
+evaluated at every time step.
+
+*Fix.* Each deck is sized to its rows. The startup deck runs 600 us instead
+of 900 us and measures its last 8 cycles (235 us at ss_cold, code 0, where
+the amplitude settles by 350 us); the restart deck pulses EN at 450 us and
+ends at 900 us instead of 1300 us.

@@ -22,9 +22,11 @@ cd $folder
 # ----------------------------------------------------------------------------
 
 # The model's reltol of 1e-4 moved the worst DNL at tt by 0.001 LSB against
-# 1e-6, so the operating points are solved tighter here.
+# 1e-6, so the operating points are solved tighter here. With abstol at
+# 1e-15 the extracted DAC's operating point at code 49 and ff_hot failed
+# every stepping method; 1e-14 A is a millionth of an LSB.
 ::neeso::long::write_text dac_sweep.sp \
-    [::neeso::model::sweep_deck $header $netlist $vdd "reltol=1e-6 abstol=1e-15"]
+    [::neeso::model::sweep_deck $header $netlist $vdd "reltol=1e-6 abstol=1e-14"]
 lassign [::neeso::model::simulate dac_sweep dac_sweep.sp] passed failures
 if {[llength $failures] > 0} { fail [join $failures \n] }
 set text [::neeso::long::read_text dac_sweep.log]

@@ -171,6 +171,11 @@ test sweep-6 {an empty log fails} -body {
     parse_sweep ""
 } -returnCodes error -match glob -result {code 0 is missing*}
 
+test sweep-7 {a code whose operating point fell back to a transient one fails} -body {
+    parse_sweep [sweep_text [linsert [sweep_lines] 49 "Note: Transient op started" \
+        "Note: Transient op finished successfully"]]
+} -returnCodes error -match glob -result {*fell back to a transient one*}
+
 # ----------------------------------------------------------------------------
 # ngspice logs
 # ----------------------------------------------------------------------------

@@ -57,6 +57,10 @@ test points-1 {code 0 is the base at code 0, code 63 adds every bit measured at 
         [near [lindex $points 17 1] [expr {1.874e-7 + 7.9e-9 + 1.26e-7}] 1e-15]
 } -result {64 1 1 1}
 
+test units-fallback {a unit deck whose operating point fell back fails} -body {
+    parse_units "Note: Transient op started\n[unit_text]"
+} -returnCodes error -match glob -result {*fell back to a transient one*}
+
 test points-2 {a unit without current fails} -body {
     dac_points [dict create 0 {1.874e-7 0 0 0 0 0 0 0.811} 63 {1.88e-7 7.9e-9 0 3.08e-8 6.31e-8 1.26e-7 2.5e-7 0.866}]
 } -returnCodes error -match glob -result {a DAC unit gives no current*}
