@@ -15,7 +15,9 @@ namespace eval ::neeso::model {
 
     variable codes          {0 16 32 48 63}
     variable fitCodes       {0 63}
-    variable stopTime       0.8e-3
+    # Eight cycles at code 0 and ss_cold end the run; they start 365 us
+    # after EN, where the amplitude has settled since about 350 us.
+    variable stopTime       0.6e-3
     variable cycles         8
     variable leastAmplitude 0.020
     variable gateVoltage    0.4

@@ -39,8 +39,9 @@ save time v(OUT) v(EN) v(DONE) v(FAIL) v(CODE0) v(CODE1) v(CODE2) v(CODE3)
 * window of 100 us and 17 cycles at 49 kHz (447 us). A run whose DONE does
 * not rise goes on to 2.5 ms. DONE cannot rise within 200 us of the start,
 * so an unknown logic level there does not end the run.
+* The step cap of 50 ns follows the startup deck's (design note 6.9).
 stop when time > 200u when v(DONE) > 0.5
-tran 0.1u 2.5m 0 20n
+tran 0.1u 2.5m 0 50n
 let t_pause = time[length(time) - 1]
 if t_pause < 2m
   delete all

@@ -33,7 +33,8 @@ CCMP  CMP_OUT 0 5f
 .control
 save time v(OUT) v(EN) v(BRDY) v(CMP_OUT) v(xdut.VCM) v(xdut.REF)
 + @n.xdut.xbias.xmo1.nsg13_lv_pmos[ids]
-tran 0.2u 900u 0 20n
+* The step cap of 50 ns follows the startup deck's (design note 6.9).
+tran 0.2u 900u 0 50n
 write restart.raw
 .endc
 .end

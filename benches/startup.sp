@@ -42,7 +42,9 @@ CCMP  CMP_OUT 0 5f
 .control
 save time v(OUT) v(EN) v(BRDY) v(CMP_OUT) v(xdut.VCM) v(xdut.REF)
 + @n.xdut.xbias.xmo1.nsg13_lv_pmos[ids]
-tran 0.2u 600u 0 20n
+* The step is capped at 50 ns, where 20 ns took 2.2 times the time points
+* for the same figures (design note 6.9).
+tran 0.2u 600u 0 50n
 write startup.raw
 .endc
 .end

@@ -908,3 +908,45 @@ evaluated at every time step.
 of 900 us and measures its last 8 cycles (235 us at ss_cold, code 0, where
 the amplitude settles by 350 us); the restart deck pulses EN at 450 us and
 ends at 900 us instead of 1300 us.
+
+6.9 Whole-circuit decks held at a 20 ns step
+--------------------------------------------
+
+*Failed.* With the drawn cells the CI budget of 200 CPU-minutes could not
+hold. The decks were step-limited: the 600 us startup deck took 31,736
+time points at its 20 ns cap, the 0.8 ms fixed-code decks 16,418 at 50 ns,
+and their cost follows the count.
+
+*Cause.* The 20 ns cap of design note 3.1 was set under Gear integration
+with reltol 1e-4, before the trapezoidal integration and reltol 5e-5 of
+design note 4.13 cured the stops at comparator decisions.
+
+*Fix.* The startup deck caps its step at 50 ns. Its CI set (tt, ss_cold,
+ff_hot and 20 tt samples, ``signoff sim`` on a scratch copy of commit
+5ccdddb) all finished with 13,500 to 15,500 time points, and the nominal tt
+run gave the same figures as at 20 ns (87.08 us, 111.45 mV against 111.43
+mV). The calibration deck at ss_cold with the same cap calibrated to
+49.67 kHz at 1.277 ms (87.7 mV, 2.05 % THD), so the calibration, power-up
+and restart decks take 50 ns too. The model's fixed-code decks run 0.6 ms
+instead of 0.8 ms, because
+their last 8 cycles at code 0 and ss_cold start 365 us after EN, where the
+amplitude has settled since about 350 us.
+
+6.10 Drawn comparator slower than its schematic
+------------------------------------------------
+
+*Failed.* The comparator's block bench gave delays of 2.67 and 2.57 us at tt
+(3.34 and 2.73 us at ss_cold) on the extracted cell against 1.64 and 1.52 us
+on the schematic, and output edges of 23 to 92 ns against the 10 ns and 12
+to 38 ns of the schematic.
+
+*Cause.* About 110 fF of wiring on nodes that 5 to 20 nA drive (latch
+drains 10 fF each, sum 6 fF, the buffers 6 to 8 fF). A first floorplan
+with 11.6 fF between sum and buffer1 missed every second cycle at ss_cold.
+
+*Fix.* The pull-ups sit over the NMOS row, each link stays among its own
+devices and quiet nets run between switching tracks. The delay is constant
+from cycle to cycle, so the count over four periods is unchanged, and the
+edges stay far inside the 250 ns half-period of CLK that the logic's
+synchroniser samples. The comparator's configuration shows CMP_OUT switching
+once a V1 period at every corner.

@@ -6,8 +6,11 @@ NEESO design review
 ==============================
 
 The plan was reviewed once before any circuit was drawn (NEESO design review,
-findings DR-1 to DR-9), and the first whole circuit once more before its core
-was drawn (findings DR-10 to DR-17). Each finding is listed below with the case that
+findings DR-1 to DR-9), the first whole circuit once more before its core
+was drawn (findings DR-10 to DR-17), and the built specification with the
+plans for every drawn block, amplitude calibration and frequency tracking
+once more (findings DR-18 to DR-32; DR-29 to DR-32 concern tracking and
+are not listed until that mode is built). Each finding is listed below with the case that
 failed, its severity, the fix that the circuit or logic now carries and the
 test or run that covers it. A covering run marked *plain print* prints its
 figure in the bench log without a specification row behind it. Where the
@@ -169,6 +172,64 @@ signoff/pending.
      - minor
      - 1 um PMOS switches, 0.06 nA each (design note 4.2).
      - Model bench DAC sweep at ff_hot, *plain print* dac_inl_lsb.
+   * - DR-18
+     - The amplitude's mismatch sigma (12.8 mV at ss_cold, code 63;
+       12.9 mV at ff_hot, code 0) left no three-sigma room in 60 to 200 mV,
+       and the THD at ff_hot reached about 5.3 % at three sigma.
+     - serious
+     - The constant-gm core's NMOS bottoms four times larger, the VDTA's
+       X-tail reference 2u/10u, I0 set to 18.7 nA to balance the room at
+       both ends (design note 6.1). The amplitude calibration mode, which
+       centres the amplitude further, is not built yet.
+     - ``make mismatch``: 40 samples at ss_cold and ff_hot, codes 0 and 63,
+       on the extracted core, with three-sigma columns for the amplitude
+       and the THD (doc/mismatch.rst); rows amplitude and start_mismatch in
+       CI.
+   * - DR-19
+     - The held code lets the frequency leave 49 to 51 kHz after a warming
+       of about 13 K at ff.
+     - serious
+     - Frequency tracking, a later part of the plan; not built yet.
+     - Not covered yet; the finding stands in signoff/pending.
+   * - DR-20
+     - The reference current was sunk while disabled and left out of every
+       supply figure.
+     - moderate
+     - Every supply state states the IREF current beside the VDD current;
+       the pin is not cut while disabled (the DAC's clamp still takes it).
+     - Supply bench at tt: *plain print* of iref_code63_na,
+       iref_calibrating_na, iref_calibrated_na and iref_disabled_na beside
+       the VDD figures.
+   * - DR-21
+     - The comparator was characterised at 0.5 V, a common mode that the
+       core never gives it (REF is 0.33 to 0.48 V).
+     - minor
+     - The comparator's block bench takes REF from the bias block at each
+       corner; the whole calibration runs at sf and at fs, both at 1.08 V
+       and 0 C.
+     - ``make crossings``: the comparator bench at six crossings and the
+       two calibrations as rows of its table (doc/crossings.rst).
+   * - DR-22 to DR-25, DR-27
+     - Findings on the amplitude calibration mode (trim range, amplitude
+       comparator, REF disturbance, time to DONE, new outputs while
+       disabled).
+     - serious to minor
+     - The mode is a later part of the plan and is not built yet.
+     - Not covered yet; the mode's configuration will carry them.
+   * - DR-26
+     - CI took 194 CPU-minutes and 28 min 52 s before the new drawn-cell
+       configurations, too much for a 2-core machine.
+     - serious
+     - Benches sized to their rows (startup 900 to 600 us, restart 1300
+       to 900 us), long sweeps kept as make targets.
+     - CI's wall time and CPU-minutes on a fresh clone, stated in the
+       README; ``.ci/run`` prints the CPU time of the whole job.
+   * - DR-28
+     - A drawn logic power cell would have no bench that holds it, because
+       the oscillation bench has no logic.
+     - minor
+     - logic_power stays schematic until the whole IP is assembled.
+     - Not applicable; the cell is listed as not drawn in signoff/pending.
 
 2. Planted faults
 =================
@@ -186,8 +247,9 @@ named row must fail on the copy.
      - Patch
      - Caught by
    * - r1_sheet_resistance
-     - R1 sized from a sheet resistance of 3 kohm/sq, so E falls to about
-       0.5 and the oscillator cannot start.
+     - R1's segments sized from a sheet resistance of 3 kohm/sq, alike in
+       the schematic and the drawn cell, so E falls to about 0.57 and the
+       oscillator cannot start.
      - tests/faults/r1_sheet_resistance.patch
      - spec:osc_start
    * - vdta_crossed_drains
@@ -195,8 +257,9 @@ named row must fail on the copy.
      - tests/faults/vdta_crossed_drains.patch
      - lvs (vdta configuration)
    * - dac_bits_swapped
-     - The switches of DAC bits 4 and 5 take each other's gate, so codes
-       16 to 47 leave the DAC's straight line.
+     - The switches of DAC bits 4 and 5 take each other's gate, alike in
+       the schematic and the drawn cell, so codes 16 to 47 leave the DAC's
+       straight line.
      - tests/faults/dac_bits_swapped.patch
      - spec:model_agreement
    * - inverted_decision

@@ -107,7 +107,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     append rst "the line through codes 0 and 63 in LSB, and the least-squares INL is the\n"
     append rst "distance from the fitted line in units of its own slope. The DAC is monotonic\n"
     append rst "when every step is positive. The operating points are solved with reltol\n"
-    append rst "1e-6 and abstol 1 fA, and ngspice prints the currents to six significant\n"
+    append rst "1e-6 and abstol 10 fA, and ngspice prints the currents to six significant\n"
     append rst "digits, which resolves about 2e-4 LSB.\n\n"
 
     append rst [heading "1. Corners" =]

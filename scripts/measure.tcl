@@ -8,7 +8,7 @@ package provide neeso::measure 1.0
 namespace eval ::neeso::measure {
     namespace export read_raw vector crossings frequency amplitude thd \
         harmonics event_time worst level_at window start_time bench_raw bench_vdd \
-        growth_rate line_fit last_cycles
+        growth_rate line_fit last_cycles mean_over
 }
 
 # ----------------------------------------------------------------------------
@@ -206,6 +206,15 @@ proc ::neeso::measure::level_at {times values} {
         set sum [expr {$sum + 0.5 * $dt * ([lindex $values $i] + [lindex $values $i-1])}]
     }
     return [expr {$sum / ([lindex $times end] - [lindex $times 0])}]
+}
+
+# Mean of the signal between from and to, over the samples in that window.
+proc ::neeso::measure::mean_over {times values from to} {
+    lassign [window $times $values $from $to] windowTimes windowValues
+    if {[llength $windowTimes] < 2} {
+        error "too few samples between $from and $to"
+    }
+    return [level_at $windowTimes $windowValues]
 }
 
 # Frequency from the first and last of cycles+1 rising crossings of the

@@ -63,27 +63,24 @@ puts "calibration FAIL output at the end: $failed"
 set cmpEnable [lindex [vector $raw v(xtop.cmp_en)] end]
 puts [format "calibration comparator enable at the end, V: %.3f" $cmpEnable]
 
-# analog supply during the search, from the comparator's enable to DONE; the
-# logic runs in Icarus here, so its own current is not in it
-if {$withSupply} {
-    set tSearch [event_time $time [vector $raw v(xtop.cmp_en)] $half rise $tEnable]
-    lassign [window $time [vector $raw i(vdd)] $tSearch $tDone] searchTimes searchCurrents
-    set charge 0.0
-    foreach t0 [lrange $searchTimes 0 end-1] t1 [lrange $searchTimes 1 end] \
-            i0 [lrange $searchCurrents 0 end-1] i1 [lrange $searchCurrents 1 end] {
-        set charge [expr {$charge + 0.5 * ($i0 + $i1) * ($t1 - $t0)}]
-    }
-    set span [expr {[lindex $searchTimes end] - [lindex $searchTimes 0]}]
-    if {$span <= 0} {
-        error "no time between the comparator's enable and DONE"
-    }
-    puts [format "idd_search_ua = %.4f" [expr {-$charge / $span * 1e6}]]
-}
-
 # 16 settled cycles after DONE
 set settled [frequency $time $out [expr {$tDone + $settle}] $cycles]
 set start [dict get $settled start]
 set stop  [dict get $settled stop]
+
+# Core supply and the current into IREF, during the search (comparator's
+# enable to DONE) and after DONE. The logic runs in Icarus here, so its own
+# current is not in them; the supply bench gives it.
+if {$withSupply} {
+    set tSearch [event_time $time [vector $raw v(xtop.cmp_en)] $half rise $tEnable]
+    set idd [vector $raw i(vdd)]
+    set iref [vector $raw i(viref)]
+    puts [format "idd_search_ua = %.4f" [expr {-[mean_over $time $idd $tSearch $tDone] * 1e6}]]
+    puts [format "iref_search_na = %.3f" [expr {[mean_over $time $iref $tSearch $tDone] * 1e9}]]
+    puts [format "idd_done_ua = %.4f" [expr {-[mean_over $time $idd $start $stop] * 1e6}]]
+    puts [format "iref_done_na = %.3f" [expr {[mean_over $time $iref $start $stop] * 1e9}]]
+}
+
 puts [format "freq_khz = %.4f" [expr {[dict get $settled freq] / 1e3}]]
 puts [format "amp_mv = %.3f" [expr {[amplitude $time $out $start $stop] * 1e3}]]
 puts [format "thd_pct = %.4f" [thd $time $out $start $stop $cycles]]

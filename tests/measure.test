@@ -311,4 +311,26 @@ test last-cycles-2 {a stop before the end leaves the later cycles out} -body {
     expr {[dict get $result stop] <= 0.6e-3}
 } -result 1
 
+# ----------------------------------------------------------------------------
+# Window mean
+# ----------------------------------------------------------------------------
+
+test mean_over-1 {a current is averaged over its window alone} -body {
+    # 50 nA before 10 us, 44 nA from 10 to 30 us, 0 after
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 400} {incr k} {
+        set t [expr {$k * 0.1e-6}]
+        lappend times $t
+        lappend values [expr {$t < 10e-6 ? 50e-9 : ($t < 30e-6 ? 44e-9 : 0.0)}]
+    }
+    list [near [mean_over $times $values 12e-6 28e-6] 44e-9 1e-12] \
+        [near [mean_over $times $values 31e-6 39e-6] 0.0 1e-12] \
+        [near [mean_over $times $values 0 20e-6] 47e-9 0.2e-9]
+} -result {1 1 1}
+
+test mean_over-2 {a window with no samples is an error} -body {
+    mean_over {0 1e-6 2e-6} {1 2 3} 5e-6 6e-6
+} -returnCodes error -match glob -result {too few samples*}
+
 cleanupTests

@@ -111,52 +111,6 @@ test quiet-3 {a window past the end of the run is an error} -body {
 } -returnCodes error -match glob -result {too few samples*}
 
 # ----------------------------------------------------------------------------
-# DAC code from the bit voltages
-# ----------------------------------------------------------------------------
-
-test mean-1 {the IREF current is averaged over its window alone} -body {
-    # 50 nA before 10 us, 44 nA from 10 to 30 us, 0 after
-    set times {}
-    set values {}
-    for {set k 0} {$k <= 400} {incr k} {
-        set t [expr {$k * 0.1e-6}]
-        lappend times $t
-        lappend values [expr {$t < 10e-6 ? 50e-9 : ($t < 30e-6 ? 44e-9 : 0.0)}]
-    }
-    list [near [window_mean $times $values 12e-6 28e-6] 44e-9 1e-12] \
-        [near [window_mean $times $values 31e-6 39e-6] 0.0 1e-12] \
-        [near [window_mean $times $values 0 20e-6] 47e-9 0.2e-9]
-} -result {1 1 1}
-
-test mean-2 {a window with no samples is an error} -body {
-    window_mean {0 1e-6 2e-6} {1 2 3} 5e-6 6e-6
-} -returnCodes error -match glob -result {too few samples*}
-
-test code-1 {bit voltages give codes, CODE0 first} -body {
-    code_trace {{0 1.2 0} {0 0 1.2} {0 1.2 1.2} {0 0 1.2} {0 0 1.2} {1.2 1.2 1.2}} 0.6
-} -result {32 37 62}
-
-test code-2 {bits of unequal length are an error} -body {
-    code_trace {{0 1.2} {0} {0 0} {0 0} {0 0} {0 0}} 0.6
-} -returnCodes error -result {the code bits have unequal lengths}
-
-test code-3 {five bits are an error} -body {
-    code_trace {{0} {0} {0} {0} {0}} 0.6
-} -returnCodes error -result {six code bits are needed, not 5}
-
-test held-1 {the code after a time is the one held to the end} -body {
-    held_code {0 1e-6 2e-6 3e-6} {32 16 23 23} 1.5e-6
-} -result 23
-
-test held-2 {a code that changes after the time is an error naming both} -body {
-    held_code {0 1e-6 2e-6 3e-6} {32 23 23 22} 0.5e-6
-} -returnCodes error -match glob -result {*not steady*: 23 22}
-
-test held-3 {the same change in the other order is an error too} -body {
-    held_code {0 1e-6 2e-6 3e-6} {32 22 22 23} 0.5e-6
-} -returnCodes error -match glob -result {*not steady*: 22 23}
-
-# ----------------------------------------------------------------------------
 # Runs side by side
 # ----------------------------------------------------------------------------
 
@@ -220,48 +174,6 @@ test deck-1 {the disabled deck holds EN low from the start} -body {
     list [regexp -line {^Ven\s+EN\s+0\s+0$} $text] [string match *PWL(0*10u* $text] \
         [regexp -line {^Rc5\s+CODE5\s+hi} $text]
 } -result {1 0 1}
-
-set source [file join $scratch calibration.sp]
-proc calibration_source {image} {
-    global source
-    set handle [open $source w]
-    puts $handle "NEESO calibration
-* comment with \$ROOT
-.include top/neeso_top.spice
-.include \$PDK_ROOT/lib/cells.spice
-.model neeso_cal_cosim d_cosim simulation=\"ivlng\" delay=250p
-+ sim_args=\[$image\]
-Vdd VDD 0 {vdd}
-.control
-save time v(OUT)
-tran 0.1u 2.5m 0 20n
-write calibration.raw
-.endc
-.end"
-    close $handle
-}
-
-test deck-2 {the calibration deck keeps the circuit and replaces the control block} -body {
-    calibration_source {"$ROOT/build/logic/neeso_cal.vvp"}
-    set text [calibration_deck $source /h.spi /n.spice /w/logic.vvp /kit 1.2 500e-6 2.5e-3 s.raw]
-    list [lindex [split $text \n] 0] \
-        [string match "*.include [file join $root top neeso_top.spice]\n*" $text] \
-        [string match "*.include /kit/lib/cells.spice\n*" $text] \
-        [expr {[string first {sim_args=["/w/logic.vvp"]} $text] > 0}] \
-        [string match "*stop when v(DONE) > 0.6\n*" $text] \
-        [string match "*calibration.raw*" $text] [string match "*write s.raw*" $text]
-} -result {{NEESO calibration} 1 1 1 1 0 1}
-
-test deck-3 {a calibration bench that does not name the logic image is an error} -body {
-    calibration_source {"/elsewhere/neeso_cal.vvp"}
-    calibration_deck $source /h.spi /n.spice /w/logic.vvp /kit 1.2 500e-6 2.5e-3 s.raw
-} -returnCodes error -match glob -result {*does not name the logic image once}
-
-test deck-4 {a missing calibration bench is an error} -body {
-    calibration_deck [file join $scratch none.sp] /h.spi /n.spice /w/logic.vvp /kit 1.2 500e-6 2.5e-3 s.raw
-} -returnCodes error -match glob -result {couldn't open*}
-
-file delete -force $scratch
 
 # ----------------------------------------------------------------------------
 # Figure lines

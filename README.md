@@ -12,9 +12,14 @@ switched off. The specification asks for
 50 kHz ±2 % at every corner after calibration, on 1.5 uA.
 
 The circuit is hand-written SPICE on the kit's sg13_lv devices, one block a
-file in `cells/`. The VDTA, C1 and C2 are drawn by Magic Tcl scripts in
-`layout/`, and every whole-circuit bench simulates their extracted netlists;
-the DAC, bias, kick and comparator are simulated from their schematics.
+file in `cells/` (the DAC's regular netlist is typed out by
+`cells/dac_netlist.tcl`). The VDTA, DAC, comparator, kick, R1, C1 and C2 are
+drawn by Magic Tcl scripts in `layout/`, and every whole-circuit bench
+simulates their extracted netlists. The bias block and the logic's power
+cell are simulated from their schematics: the bias is drawn once the
+amplitude calibration mode has added its second comparator bias output, and
+the power cell once the whole IP is assembled, because no short bench holds
+it alone.
 
 ## 1. Block diagram
 
@@ -41,12 +46,13 @@ the DAC, bias, kick and comparator are simulated from their schematics.
 | Block | File | Function |
 |---|---|---|
 | vdta (two) | cells/vdta.spice, layout/vdta.tcl | PMOS input pair fed at its common source (TAIL), two degenerated weak-inversion X pairs to X+ and X-; VDTA2's TAIL is tied to VDD |
-| dac | cells/dac.spice | PMOS units of 7.7 nA sourcing gm1's tail: a base of 24 units plus binary bits, cut off while EN is low |
+| dac | cells/dac.spice, layout/dac.tcl | PMOS units of 7.7 nA sourcing gm1's tail: a base of 24 units plus binary bits in one common-centroid array with a dummy ring, cut off while EN is low |
 | bias | cells/bias.spice | IREF diode, rhigh constant-gm core, VCM at 0.4 V, quiet REF, boost, BRDY |
-| kick | cells/kick.spice | 70 fF charged while BRDY is low and dumped on V1 when it rises; holds V2 at REF while BRDY is low |
-| comparator | cells/comparator.spice | V1 against REF, ±9 mV hysteresis, low while disabled |
+| kick | cells/kick.spice, layout/kick.tcl | 70 fF charged while BRDY is low and dumped on V1 when it rises; holds V2 at REF while BRDY is low |
+| comparator | cells/comparator.spice, layout/comparator.tcl | V1 against REF, ±10 mV hysteresis, low while disabled; common-centroid input pair, interleaved load units |
+| r1 | cells/r1.spice, layout/r1.tcl | R1, nine rhigh segments of 56.91 um (1.66 Mohm) with a dummy at each end |
 | cap_c1, cap_c2 | cells/cap_c*.spice, layout/cap_c*.tcl | cap_cmim 0.5 pF and 5.5 pF |
-| core, top | top/*.spice | R1 (rhigh, 1.52 Mohm), wire-load estimates between blocks, logic co-simulation |
+| core, top | top/*.spice | wire-load estimates between blocks, logic co-simulation |
 | logic | rtl/neeso_cal.sv | reset, synchroniser, search, watchdog, clock gate (sg13g2_or2_1, resting high) closed while EN or BRDY is low and after DONE |
 | logic_power | cells/logic_power.spice | header PMOS and rail discharge for the logic's own rail VDDL, off while EN is low; outputs isolated low by ANDs with EN |
 
@@ -119,29 +125,49 @@ clock is stopped.
 
 Each drawn cell is a short Magic Tcl script in `layout/` that places the
 kit's generated devices and wires them; `make layout` writes the GDS into
-`build/layout/` (never committed). The input pair and both X pairs are
-common-centroid with dummies, the mirrors and split tails are interdigitated,
-and the two degeneration resistors are matched. Each cell has zero errors in
-the kit's KLayout deck and an LVS match in `signoff run` on its configuration
-(`signoff/vdta.toml`, `cap_c1.toml`, `cap_c2.toml`). `scripts/rules.tcl`
+`build/layout/` (never committed). In the VDTA the input pair and both X
+pairs are common-centroid with dummies, the mirrors and split tails are
+interdigitated, and the two degeneration resistors are matched. The DAC's 87
+unit sources and its two diode units form one common-centroid array inside a
+ring of 44 dummy units, each bit symmetric about the centre. The
+comparator's input pair is common-centroid (ABBA) with dummies and its ten
+load units are interleaved, each side the mirror of the other. R1 is nine
+equal rhigh segments with a dummy at each end. Each cell has zero errors in
+the kit's KLayout deck and an LVS match in `signoff run` on its own
+configuration (`signoff/CELL.toml`), whose one row is the amplitude at V1 of
+the core at code 32 with that cell alone drawn. `scripts/rules.tcl`
 measures the kit's latch-up tie distance (LU.b) and wide-line spacing rules
 (M1.e to M5.f, TM2.bR) on the drawn cells in `make test`.
 
+The following table gives the cells' bounding boxes in the GDS that `make
+layout` writes from commit 5ccdddb.
+
 | Cell | Size (um) | Area (um²) | Instances |
 |---|---|---|---|
-| vdta | 132.06 × 36.70 | 4847 | 2 |
+| vdta | 132.06 × 37.70 | 4979 | 2 |
+| dac | 177.50 × 93.47 | 16591 | 1 |
+| comparator | 37.84 × 44.41 | 1681 | 1 |
+| kick | 14.60 × 10.00 | 146 | 1 |
+| r1 | 64.43 × 13.32 | 858 | 1 |
 | cap_c1 | 23.40 × 19.40 | 454 | 1 |
 | cap_c2 | 65.70 × 61.70 | 4054 | 1 |
+| drawn cells in all | | 33741 | |
 
-The sizes are the cells' bounding boxes in the GDS that `make layout` wrote
-in the CI run of commit 1b91cdf, whose vdta configuration printed
-vdta.area_um2 = 4846.6 from the same layout.
+The bias block and the logic's power cell are not drawn yet; the
+datasheet's area section estimates them and gives the routed logic.
 
 ![VDTA layout](doc/vdta.png)
 
+![DAC layout](doc/dac.png)
+
+![Comparator layout](doc/comparator.png)
+
+![Kick layout](doc/kick.png) ![R1 layout](doc/r1.png)
+
 ![C1 layout](doc/cap_c1.png) ![C2 layout](doc/cap_c2.png)
 
-The PNGs are written by `layout/gds_image.tcl` from the built GDS.
+The PNGs are drawn by KLayout in batch mode (`layout/gds_plot.tcl`, the
+`doc/%.png` target of the Makefile) from the built GDS.
 
 ## 4. Set-up and use
 
