@@ -121,7 +121,8 @@ demo: logic layout
 # Runs outside CI, with their tables committed in doc/
 # ----------------------------------------------------------------------------
 
-# each block's shortest bench at the corner crossings, two runs at a time
+# each block's shortest bench at the corner crossings and two full
+# calibrations, three runs at a time
 crossings: layout
 	$(TCLSH) scripts/crossings.tcl build/crossings doc/crossings.rst
 

@@ -8,13 +8,16 @@ package require Tcl 8.6
 set ::neeso_trim_here [file dirname [file normalize [info script]]]
 source [file join $::neeso_trim_here model.tcl]
 
+# At the model bench's 100 ns step one of the 20 tt samples stopped with a
+# too-small time step at its final code, so the samples run at 50 ns.
+set ::neeso::core::maxStep 50e-9
+
 namespace eval ::neeso::trim {
     namespace import ::neeso::measure::*
 
     variable probeCode  32
     variable stopTime   0.5e-3
     variable targetHz   50.0e3
-    variable units      {xsb xs0 xs1 xs2 xs3 xs4 xs5}
 }
 
 proc ::neeso::trim::fail {message} {

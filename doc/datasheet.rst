@@ -23,7 +23,8 @@ Features:
 
 - 50 kHz ±2 % after calibration at every corner of 1.08 to 1.32 V and 0 to
   70 C, from one enable, in 1.3 ms or less
-- 0.7 uA at 1.2 V after calibration (tt), 4.4 nA disabled
+- 0.69 uA from VDD at 1.2 V after calibration (tt), 6.7 nA disabled, and
+  the 50 nA reference current in every state
 - 60 to 200 mV peak at V1 over corners, codes and mismatch
 - a real-number SystemVerilog model fitted to the transistors at each
   corner, which the calibration logic is verified against
@@ -89,19 +90,20 @@ recalibrate after a large change of temperature.
 4. Electrical characteristics
 =============================
 
-The figures of this section and of sections 5, 6, 7, 12 and 13 come from
-the CI run of commit 1b91cdf (``.ci/run`` on a fresh clone, ``signoff run``
-on every configuration, all four ending SIGNOFF PASS), the run named below.
-Sections 8 to 11 come from the make targets that each names.
+The figures of this section and of sections 5, 6 and 7 come from the run
+of ``make ci`` on commit 79e933f on this project's 8-core machine, whose
+``signoff run signoff/neeso.toml`` ended SIGNOFF PASS; section 13 comes from
+the CI run of commit 1b91cdf, since when the logic has not changed. Sections
+8 to 12 come from the make targets that each names.
 
 The table below holds every row of the specification with its limit, its
 value at each corner and its margin, the distance of the worst value from
 the nearer limit in the row's unit (negative where a stretch row is missed).
 Rows with samples give the least and greatest of their mismatch samples at
 tt. The source column says what was simulated. "Core extracted" means the
-VDTA, C1 and C2 drawn and extracted, with the DAC, bias, kick, comparator
-and the logic's power cell simulated from their schematics and wire-load
-estimates between blocks. In the whole-circuit decks the logic runs in
+VDTA, DAC, comparator, kick, R1, C1 and C2 drawn and extracted, with the
+bias block and the logic's power cell simulated from their schematics and
+wire-load estimates between blocks. In the whole-circuit decks the logic runs in
 Icarus through ngspice's d_cosim. The corners are tt (tt, 1.2 V, 27 C),
 ss_cold (ss, wcs passives, 1.08 V, 0 C) and ff_hot (ff, bcs passives,
 1.32 V, 70 C).
@@ -118,37 +120,48 @@ as a range.
 5. Supply current
 =================
 
-The following table gives the current from VDD in each state at tt, from
-the run named in section 4.
+The following table gives the current from VDD and the current into the
+IREF pin at tt in each state, from the run named in section 4. The IP draws
+IREF in every state: while EN is low the DAC's clamp sinks the whole 50 nA
+of the bench's source, and while it runs the IREF diode takes what the
+source's 100 Mohm leaves.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 14 64
+   :widths: 22 12 12 54
 
    * - State
-     - Current
+     - VDD
+     - IREF
      - Made of, and where it is measured
    * - Disabled (EN low, CLK running)
-     - 4.40 nA
-     - analog 3.47 nA and logic 0.93 nA with its rail switched off (supply
+     - 6.71 nA
+     - 50.0 nA
+     - analog 5.78 nA and logic 0.93 nA with its rail switched off (supply
        bench)
    * - Calibrating
      - 3.55 uA
-     - analog 0.75 uA averaged from the comparator's enable to DONE in the
+     - 48.0 nA
+     - analog 0.751 uA averaged from the comparator's enable to DONE in the
        calibration bench, and logic 2.80 uA over the last clock cycles of the
        search in the supply bench's transistor-level logic run (200 ps clock
        edges, oscillator input at 1 MHz)
-   * - Calibrated, at the code found (19)
-     - 0.707 uA
-     - core 0.662 uA and logic 0.045 uA with CLK running into the closed
-       clock gate (supply bench)
+   * - Calibrated, at the code found (17)
+     - 0.687 uA
+     - 48.0 nA
+     - core 0.642 uA over 16 cycles from 100 us after DONE (calibration
+       bench) and logic 0.045 uA with CLK running into the closed clock
+       gate (supply bench)
    * - Calibrated, at code 63
-     - 1.052 uA
-     - the bound for any part, row supply (core 1.007 uA)
+     - 1.064 uA
+     - 48.0 nA
+     - the bound for any part, row supply (core 1.019 uA, supply bench)
 
-The analog current during the search is 0.71 uA at ss_cold and 1.11 uA at
-ff_hot (calibration bench). A calibration of about 1.2 ms therefore draws
-about 4 nC at tt, four fifths of it in the logic's clocked registers.
+The analog current during the search is 0.697 uA at ss_cold and 1.107 uA at
+ff_hot, and after DONE 0.687 uA at ss_cold (code 38) and 0.904 uA at ff_hot
+(code 4) (calibration bench). A calibration of about 1.2 ms therefore draws
+about 4 nC from VDD at tt, four fifths of it in the logic's clocked
+registers.
 
 6. Frequency against code and the model
 =======================================
@@ -180,29 +193,30 @@ against the extracted core.
      - Code 63 (fit)
      - Worst
    * - tt
-     - +0.93 %
+     - +0.86 %
      - -0.16 %
-     - -0.52 %
-     - -0.73 %
-     - -0.88 %
-     - 0.93 %
-   * - ss_cold
-     - +1.31 %
-     - +0.10 %
-     - -0.50 %
-     - -0.94 %
-     - -1.28 %
-     - 1.31 %
-   * - ff_hot
-     - +0.92 %
-     - -0.45 %
-     - -0.71 %
-     - -0.79 %
+     - -0.48 %
+     - -0.67 %
      - -0.81 %
-     - 0.92 %
+     - 0.86 %
+   * - ss_cold
+     - +1.21 %
+     - +0.08 %
+     - -0.46 %
+     - -0.86 %
+     - -1.18 %
+     - 1.21 %
+   * - ff_hot
+     - +0.89 %
+     - -0.49 %
+     - -0.69 %
+     - -0.75 %
+     - -0.77 %
+     - 0.89 %
 
-A slip that swaps DAC bits 4 and 5 in the schematic (the planted fault
-dac_bits_swapped) moves the worst error to 12.7 % at tt.
+A slip that swaps DAC bits 4 and 5 in the schematic and the drawn cell
+(the planted fault dac_bits_swapped) makes the model row fail, which
+signoff's faults check shows in every CI run.
 
 .. figure:: frequency_code.png
 
@@ -228,31 +242,34 @@ taken over 16 settled cycles that start 100 us after DONE.
      - V1 (mV peak)
      - THD (%)
    * - tt
-     - 49.777
-     - 19
-     - 1.193
-     - 117.5
-     - 3.01
+     - 49.833
+     - 17
+     - 1.180
+     - 112.2
+     - 2.84
    * - ss_cold
-     - 49.812
-     - 41
-     - 1.268
-     - 92.5
-     - 2.21
+     - 49.670
+     - 38
+     - 1.277
+     - 87.7
+     - 2.05
    * - ff_hot
-     - 50.175
-     - 6
-     - 1.094
-     - 162.2
-     - 4.37
+     - 49.883
+     - 4
+     - 1.088
+     - 160.6
+     - 4.35
 
 Mismatch is covered by the trim bench: for each of 20 fixed-seed samples
 at tt, the sample's DAC units in place and one run at code 32 on
 transistors set the model, the logic (rtl/neeso_cal.sv) searches against
 that model in Icarus, and the sample is run on transistors at the code it
-picks. The codes were 18 to 21 and the frequency errors -0.70 % to
-+0.25 % (row cal_mismatch, limit ±3 %). The startup bench's 20 samples at
-code 32 started within 92.0 us with 93.3 to 135.2 mV.
+picks. The DAC is read in place through a 0 V source between its output
+and gm1's tail, because the extracted DAC's devices cannot be named. The
+codes were 15 to 22 and the frequency errors -1.17 % to +0.30 % (row
+cal_mismatch, limit ±3 %). The startup bench's 20 samples at code 32
+started within 93.0 us with 98.6 to 124.6 mV. Section 14 gives the
+amplitude and THD with 40 samples at the extreme corners.
 
 .. figure:: calibration_tt.png
 
@@ -261,6 +278,11 @@ code 32 started within 92.0 us with 93.3 to 135.2 mV.
 
 8. Untrimmed spread
 ===================
+
+Sections 8 to 10 come from runs of commit 6630925, before the bias core
+and the VDTA's X-tail reference were resized for the amplitude's mismatch
+(design note 6.1) and before the DAC, comparator, kick and R1 were drawn.
+They were not rerun on the present design.
 
 Before calibration the frequency at code 32, where the search starts, is
 54.999 kHz at tt (+10.0 %), 47.171 kHz at ss_cold (-5.7 %) and 65.773 kHz
@@ -333,9 +355,10 @@ by the X pairs' compression alone.
 =======
 
 The DAC sources a base of 24 units and six binary bits of 7.7 nA units
-into gm1's tail. The following table gives its transfer at each corner
-from an operating point at every code (``make dac_linearity``,
-doc/dac_linearity.rst, schematic).
+into gm1's tail, every unit a device of its own in one common-centroid
+array. The following table gives its transfer at each corner from an
+operating point at every code on the DAC's extracted layout
+(``make dac_linearity``, doc/dac_linearity.rst).
 
 .. list-table::
    :header-rows: 1
@@ -349,33 +372,39 @@ doc/dac_linearity.rst, schematic).
      - Endpoint INL (LSB)
      - Monotonic
    * - tt
-     - 188.24
-     - 684.73
-     - 7.881
+     - 196.95
+     - 716.09
+     - 8.240
      - +0.007
-     - -0.059
+     - -0.055
      - yes
    * - ss_cold
-     - 181.85
-     - 659.29
-     - 7.578
-     - -0.006
+     - 188.59
+     - 683.63
+     - 7.858
+     - -0.007
      - -0.011
      - yes
    * - ff_hot
-     - 193.11
-     - 708.18
-     - 8.176
-     - +0.029
-     - -0.211
+     - 204.09
+     - 746.25
+     - 8.606
+     - +0.027
+     - -0.165
      - yes
+
+The currents are about 4 % above those of the schematic with m= units
+(188.24 to 684.73 nA at tt), because the simulator's 100 Gohm shunt on
+every node draws about 10 pA from each of the hundred devices on the pbias
+line (design note 6.2). The calibration takes such an offset out.
 
 12. Layout and area
 ===================
 
-The following table gives the area of each drawn cell (bounding box of
-the GDS that ``make layout`` writes), of the routed logic (``scripts/flow.tcl``
-in the run named in section 4) and an estimate of the blocks not yet drawn.
+The following table gives the area of each drawn cell (bounding box of the
+GDS that ``make layout`` writes from commit 79e933f), of the routed logic
+(``scripts/flow.tcl`` in the CI run of commit 1b91cdf; the logic has not
+changed since) and an estimate of the blocks not yet drawn.
 
 .. list-table::
    :header-rows: 1
@@ -386,9 +415,25 @@ in the run named in section 4) and an estimate of the blocks not yet drawn.
      - Count
      - Source
    * - vdta
-     - 4,847
+     - 4,979
      - 2
-     - drawn, 132.06 × 36.70 um
+     - drawn, 132.06 × 37.70 um
+   * - dac
+     - 16,591
+     - 1
+     - drawn, 177.50 × 93.47 um
+   * - comparator
+     - 1,681
+     - 1
+     - drawn, 37.84 × 44.41 um
+   * - kick
+     - 146
+     - 1
+     - drawn, 14.60 × 10.00 um
+   * - r1
+     - 858
+     - 1
+     - drawn, 64.43 × 13.32 um
    * - cap_c1
      - 454
      - 1
@@ -402,22 +447,44 @@ in the run named in section 4) and an estimate of the blocks not yet drawn.
      - 1
      - routed core at 60 % utilisation, 422 cells (46 flip-flops), cell
        area 5,761 um²; the flow's die with its ring margin is 17,191 um²
-   * - DAC, bias, kick, comparator, R1, logic power
-     - about 18,000
+   * - bias, logic power
+     - about 10,000
      - 1
-     - estimate: twice the gate area of their devices (6,600 um²), twice
-       the rhigh area (2,150 um²) and the MIM capacitors (440 um²)
+     - estimate: twice the gate area of the bias devices (1,860 um²), twice
+       the rhigh area (3,880 um²), the cap_cmim timers (394 um²), the Cv and
+       REF capacitors drawn as MOS gates (3,900 um²); the power cell's few
+       standard cells are in the rounding
    * - Whole IP
-     - about 45,000
+     - about 58,000
      - 
      - estimate: the rows above and 10 % for wiring between blocks
 
-The whole IP is thus about 0.045 mm², an estimate until every block is
-drawn.
+The drawn cells take 33,741 um². The whole IP is about 0.058 mm², an
+estimate until the bias and the logic's power cell are drawn and the IP is
+assembled.
 
 .. figure:: vdta.png
 
-   VDTA layout (Magic, layout/vdta.tcl).
+   VDTA layout (layout/vdta.tcl), drawn by KLayout from the GDS.
+
+.. figure:: dac.png
+
+   DAC layout (layout/dac.tcl): the unit array in its dummy ring, the
+   switches and inverters below it and the NMOS reference stack at the
+   bottom.
+
+.. figure:: comparator.png
+
+   Comparator layout (layout/comparator.tcl): load units at the top, the
+   ABBA input pair below them, the buffers and switches at the bottom.
+
+.. figure:: kick.png
+
+   Kick layout (layout/kick.tcl).
+
+.. figure:: r1.png
+
+   R1 layout (layout/r1.tcl): nine segments in series between two dummies.
 
 .. figure:: cap_c1.png
 
@@ -456,3 +523,95 @@ the loop from the DONE register through the clock gate's enable back to its
 own clock at a cell arc, so the DONE-to-gate path is not timed. The gate is
 an OR that CLK holds high while DONE changes just after a CLK rise, so the
 path cannot glitch the clock.
+
+14. Amplitude and THD with mismatch
+===================================
+
+The startup bench runs 40 fixed-seed mismatch samples at ss_cold and
+ff_hot, at codes 0 and 63, with the drawn cells extracted (``make
+mismatch``, doc/mismatch.rst, run on commit 5ccdddb with the startup deck's
+former 20 ns step). The following table gives the amplitude's and the THD's
+three-sigma figures, each over the last 8 settled cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 10 16 16 16 16
+
+   * - Corner
+     - Code
+     - Samples
+     - V1 mean ± sigma (mV)
+     - V1 mean ± 3 sigma (mV)
+     - THD mean (%)
+     - THD mean + 3 sigma (%)
+   * - ss_cold
+     - 0
+     - 40
+     - 91.8 ± 7.1
+     - 70.6 to 113.0
+     - 2.69
+     - 3.61
+   * - ss_cold
+     - 63
+     - 39
+     - 85.5 ± 6.8
+     - 65.1 to 105.8
+     - 1.83
+     - 2.44
+   * - ff_hot
+     - 0
+     - 40
+     - 161.8 ± 6.8
+     - 141.4 to 182.3
+     - 4.68
+     - 5.62
+   * - ff_hot
+     - 63
+     - 39
+     - 160.5 ± 6.5
+     - 140.8 to 180.1
+     - 3.23
+     - 3.72
+
+The amplitude's three-sigma range holds 60 to 200 mV everywhere. The THD's
+mean plus three sigma at ff_hot, code 0, is 5.62 %, and 6 of its 40
+samples exceed 5 %; the limiting amplitude cannot be centred for both
+extreme corners in this mode (design note 6.12), and the amplitude
+calibration mode is planned for it. Two of the 164 runs stopped with a
+too-small time step and are listed in doc/mismatch.rst.
+
+15. Corner crossings
+====================
+
+Each block's shortest bench runs once at six crossings of process, supply,
+temperature and passives outside the three locked corners, and the whole
+calibration bench at sf and at fs, both at 1.08 V and 0 C, where REF, the
+comparator's common mode, is lowest and highest (``make crossings``,
+doc/crossings.rst, run on commit 79e933f). The core's tuning range covers
+49 to 51 kHz at every crossing with at least 3.4 % of room (ss at 0 C with
+bcs passives), and the following table gives the two calibrations, whole
+circuit with the core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16
+
+   * - Crossing
+     - f (kHz)
+     - EN to DONE (ms)
+     - V1 (mV peak)
+     - THD (%)
+   * - sf, 1.08 V, 0 C
+     - 49.96
+     - 1.189
+     - 93.9
+     - 2.50
+   * - fs, 1.08 V, 0 C
+     - 50.15
+     - 1.199
+     - 95.0
+     - 2.51
+
+The comparator's block bench takes its common mode from the bias block's
+REF at each crossing; every crossing printed its figures.
+

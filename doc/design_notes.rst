@@ -928,9 +928,13 @@ run gave the same figures as at 20 ns (87.08 us, 111.45 mV against 111.43
 mV). The calibration deck at ss_cold with the same cap calibrated to
 49.67 kHz at 1.277 ms (87.7 mV, 2.05 % THD), so the calibration, power-up
 and restart decks take 50 ns too. The model's fixed-code decks run 0.6 ms
-instead of 0.8 ms, because
-their last 8 cycles at code 0 and ss_cold start 365 us after EN, where the
-amplitude has settled since about 350 us.
+instead of 0.8 ms, because their last 8 cycles at code 0 and ss_cold start
+365 us after EN, where the amplitude has settled since about 350 us, and
+they cap their step at 100 ns instead of 50 ns: the model bench at the three
+corners then took 16 CPU-minutes in all and gave a worst error of 1.207 %
+against 1.212 % at 50 ns. The trim bench's samples stay at 50 ns, because
+at 100 ns sample 3 stopped with a too-small time step at its final code
+(node iref_source, 89.5 us).
 
 6.10 Drawn comparator slower than its schematic
 ------------------------------------------------
@@ -950,3 +954,48 @@ from cycle to cycle, so the count over four periods is unchanged, and the
 edges stay far inside the 250 ns half-period of CLK that the logic's
 synchroniser samples. The comparator's configuration shows CMP_OUT switching
 once a V1 period at every corner.
+
+6.11 Nine-segment R1 schematic stalled the transient
+-----------------------------------------------------
+
+*Failed.* With R1 written as nine rhigh segments in its schematic, the
+oscillation deck of the cap_c2 configuration at ff_hot (every block but C2
+from its schematic) ran over 8 CPU-minutes without ending, where the same
+deck with one strip ends in 36 s; the all-schematic startup deck at tt
+stopped with "timestep too small" at 6.5 us, before EN rose.
+
+*Cause.* The joints between segments carry no capacitance in the
+schematic, and with EN low nearly no current, so the r3_cmc segments leave
+eight nodes that only their own conductance defines. The extracted cell has
+the drawn wiring's capacitance on each joint and never stalled.
+
+*Fix.* The schematic keeps one strip of 513 um, and LVS merges the nine
+drawn segments (512.2 um in all) into it; an operating point puts the
+segments within 0.01 % of the strip.
+
+6.12 Mismatch runs that stopped, and THD at ff_hot, code 0
+----------------------------------------------------------
+
+*Failed.* In ``make mismatch`` on commit 5ccdddb (40 samples, startup deck
+at its former 20 ns step), two of 164 runs stopped with "timestep too
+small" at node iref, ss_cold code 63 sample 6 at 102 us and ff_hot code 63
+sample 34 at 75 us, both near BRDY. The THD at ff_hot, code 0, had a mean
+of 4.68 % and a mean plus three sigma of 5.62 %, and 6 of 40 samples
+exceeded 5 %, while the amplitude's three-sigma range held the window at
+every corner and code (65.1 mV at ss_cold, code 63, to 182.3 mV at ff_hot,
+code 0).
+
+*Cause.* The stops are of the kind of design note 4.13 and were not
+analysed further. The THD follows the limiting amplitude at about
+0.027 % per mV, and the ratio of about 1.88 between the ff_hot and ss_cold
+amplitudes leaves no level that holds both ends: a mean three sigma under
+5 % at ff_hot, code 0 needs about 139 mV there, which puts ss_cold, code 63
+near 74 mV and its mean minus three sigma near 56 mV. The three levels that
+were tried on the way (design note 6.1: I0 set by XRCORE of 1170, 1207 and
+1240 um, and the larger level C of the core's bottoms) moved both ends
+together.
+
+*Fix.* None in the default mode. The amplitude calibration mode, which
+trims the X tails to one PTAT target, is the planned fix; until then the
+THD's three-sigma figure at ff_hot stands in signoff/pending with its best
+value, and the two stopped runs with it.

@@ -184,7 +184,9 @@ signoff/pending.
      - ``make mismatch``: 40 samples at ss_cold and ff_hot, codes 0 and 63,
        on the extracted core, with three-sigma columns for the amplitude
        and the THD (doc/mismatch.rst); rows amplitude and start_mismatch in
-       CI.
+       CI. The amplitude's three sigma holds 60 to 200 mV; the THD's mean
+       plus three sigma at ff_hot, code 0, is 5.62 % and stands in
+       signoff/pending (design note 6.12).
    * - DR-19
      - The held code lets the frequency leave 49 to 51 kHz after a warming
        of about 13 K at ff.

@@ -15,50 +15,15 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 # Drawing primitives
 # ----------------------------------------------------------------------------
 
-proc snap {value} {
-    format %.3f [expr {round($value * 200.0) / 200.0}]
-}
-
-proc box_at {layer x1 y1 x2 y2} {
-    layout::rect $layer [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
-        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
-}
-
 # west and east ends of every row
 set outline {}
 
 # Vias are painted last, so that no later wire paints over a cut.
 set vias {}
 
-proc pad {layer x y} {
-    lappend ::vias [list $layer $x $y]
-}
-
-proc draw_vias {} {
-    set half [expr {$::wire / 2.0}]
-    foreach via $::vias {
-        lassign $via layer x y
-        box_at $layer [expr {$x - $half}] [expr {$y - $half}] \
-            [expr {$x + $half}] [expr {$y + $half}]
-    }
-}
-
 # Every M2 and M4 segment is kept with its net, so that a short between two
 # of them stops the build instead of reaching LVS.
 set segments {}
-
-proc vwire {layer x y1 y2 net} {
-    set half [expr {$::wire / 2.0}]
-    box_at $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
-    lappend ::segments [list $layer $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}] $net]
-}
-
-proc hwire {layer y x1 x2} {
-    set half [expr {$::wire / 2.0}]
-    box_at $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
-}
 
 proc check_segments {} {
     set clear [expr {$::wire + 0.21 - 0.001}]
@@ -105,33 +70,6 @@ proc place {cell x y} {
 # ----------------------------------------------------------------------------
 # Channels and tracks
 # ----------------------------------------------------------------------------
-
-# Horizontal Metal3 tracks run in the channels between rows. Each channel is
-# reached from one row only, so that no two stubs of a channel cross. Metal2
-# stubs run from the devices to the tracks, and Metal4 links join one net's
-# tracks across channels.
-proc tracks {channel yFirst nets} {
-    set y $yFirst
-    foreach net $nets {
-        set ::track($channel,$net) $y
-        set y [expr {$y - $::pitch}]
-    }
-    return [expr {$y + $::pitch}]
-}
-
-proc reach {channel net x} {
-    lappend ::reached($channel,$net) $x
-}
-
-# A supply stub that crosses its tap strip on the way to the track is
-# tied to the strip there.
-proc tie {x channel net yFrom} {
-    if {![info exists ::tie($channel,$net)]} return
-    set yTap $::tie($channel,$net)
-    if {($yTap - $yFrom) * ($yTap - $::track($channel,$net)) < 0} {
-        pad via1 $x $yTap
-    }
-}
 
 proc stub {x yFrom channel net} {
     set yTrack $::track($channel,$net)
@@ -201,33 +139,6 @@ proc row {x y islands columnRoute gateRoute} {
     return $x
 }
 
-proc link {net x channels} {
-    set ys {}
-    foreach channel $channels {
-        set y $::track($channel,$net)
-        pad via3 $x $y
-        reach $channel $net $x
-        lappend ys $y
-    }
-    set ys [lsort -real $ys]
-    vwire m4 $x [lindex $ys 0] [lindex $ys end] $net
-}
-
-# A track that only joins a stub to a link on top of it is stretched to
-# the minimum Metal3 area.
-proc draw_tracks {} {
-    foreach key [array names ::reached] {
-        set xs [lsort -real $::reached($key)]
-        set x1 [lindex $xs 0]
-        set x2 [lindex $xs end]
-        if {$x2 - $x1 < 0.3} {
-            set x1 [expr {$x1 - 0.15}]
-            set x2 [expr {$x2 + 0.15}]
-        }
-        hwire m3 $::track($key) $x1 $x2
-    }
-}
-
 # A port is led on its track to x, or else labelled at the westmost via
 # of its track.
 proc port {name index channel {x ""}} {
@@ -240,15 +151,6 @@ proc port {name index channel {x ""}} {
     set half [expr {$::wire / 2.0}]
     layout::pin $name $index m3 [snap [expr {$x - $half}]] [snap [expr {$y - $half}]] \
         [snap [expr {$x + $half}]] [snap [expr {$y + $half}]]
-}
-
-# Tap strip of one contact row along x1 to x2
-proc tap {diffusion contact x1 x2 y} {
-    box_at $diffusion [expr {$x1 - 0.07}] [expr {$y - 0.15}] \
-        [expr {$x2 + 0.07}] [expr {$y + 0.15}]
-    box_at m1 [expr {$x1 - 0.05}] [expr {$y - 0.08}] \
-        [expr {$x2 + 0.05}] [expr {$y + 0.08}]
-    box_at $contact $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
 }
 
 # ----------------------------------------------------------------------------

@@ -29,10 +29,6 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 # Drawing primitives
 # ----------------------------------------------------------------------------
 
-proc snap {value} {
-    format %.3f [expr {round($value * 200.0) / 200.0}]
-}
-
 # rectangle in the switches' frame
 proc box_at {layer x1 y1 x2 y2} {
     set x1 [expr {$x1 + $::xGroup}]

@@ -15,15 +15,6 @@ set clearance  1.0     ;# resistor pSD to ring diffusion
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-proc snap {value} {
-    format %.3f [expr {round($value * 200.0) / 200.0}]
-}
-
-proc box_at {layer x1 y1 x2 y2} {
-    layout::rect $layer [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
-        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
-}
-
 # Substrate tie ring of one contact row, centred on x = -xRing to xRing and
 # y = -yRing to yRing
 proc ring {xRing yRing} {

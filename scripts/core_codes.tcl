@@ -6,6 +6,9 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches model.tcl]
 
+# At 100 ns the core deck at ss, 0 C and bcs passives stopped at BRDY.
+set ::neeso::core::maxStep 50e-9
+
 set codes      {0 63}
 set low_freq   49e3
 set high_freq  51e3

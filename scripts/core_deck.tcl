@@ -5,7 +5,7 @@
 package require Tcl 8.6
 
 namespace eval ::neeso::core {
-    variable maxStep    50e-9
+    variable maxStep    100e-9
     variable enableTime 10e-6
 }
 
@@ -59,8 +59,9 @@ CCMP   CMP_OUT 0      5f
 #
 # A 0.5 us step read the frequency 0.6 percent low, against 0.03 percent at
 # 100 ns (tt, code 32, compared with 20 ns). At 100 ns the deck at ss 0 C
-# with bcs passives stopped at BRDY with a too-small time step, so the step
-# is 50 ns.
+# with bcs passives stopped at BRDY with a too-small time step, so the
+# crossings run it at 50 ns; the locked corners and the tt samples run at
+# 100 ns (design note 6.9).
 proc ::neeso::core::deck {header netlist top code stop raw saves} {
     variable maxStep
     variable enableTime

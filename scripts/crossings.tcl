@@ -11,7 +11,7 @@ set root     [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts report.tcl]
 set out      [expr {[llength $argv] > 0 ? [file normalize [lindex $argv 0]] : [file join $root build crossings]}]
 set document [expr {[llength $argv] > 1 ? [file normalize [lindex $argv 1]] : [file join $root doc crossings.rst]}]
-set parallel 2
+set parallel 3
 
 # band that the tuning range must cover, in kHz
 set band_low  49.0

@@ -25,6 +25,9 @@ set amp_max       200.0
 set start_max     500.0
 set thd_max       5.0
 
+# settled cycles that the startup bench's post measures
+set cycles        8
+
 proc die {message} {
     puts stderr "mismatch: $message"
     exit 1
@@ -234,7 +237,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     append rst "the X pairs and R1 is lowest (ss_cold, code 63) and highest (ff_hot, code 0).\n"
     append rst "Each sample must start within $start_max us with its amplitude at V1 between\n"
     append rst "$amp_min and $amp_max mV, and the window must hold the mean amplitude plus\n"
-    append rst "and minus three sigma. THD is taken over the same 16 settled cycles, and its\n"
+    append rst "and minus three sigma. THD is taken over the same $cycles settled cycles, and its\n"
     append rst "mean plus three sigma must stay under $thd_max %.\n\n"
 
     append rst [heading "1. Results" =]
@@ -250,7 +253,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
 
     if {[llength $thd_rows] > 0} {
         append rst "The following table gives the THD at V1 of the same samples over their last\n"
-        append rst "16 cycles and its mean plus three sigma against $thd_max %.\n\n"
+        append rst "$cycles cycles and its mean plus three sigma against $thd_max %.\n\n"
         append rst [rst_table {Corner Code Samples "Mean (%)" "Sigma (%)" "Max (%)" \
             "Mean + 3 sigma (%)" "Held"} $thd_rows]\n\n
     } else {
@@ -258,7 +261,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
 
     if {[llength $freq_rows] > 0} {
-        append rst "The following table gives the frequency of the same runs over their last 16\n"
+        append rst "The following table gives the frequency of the same runs over their last $cycles\n"
         append rst "cycles and its spread, as a percentage of the mean.\n\n"
         append rst [rst_table {Corner Code Samples "Nominal (kHz)" "Mean (kHz)" "Sigma (%)" "3 sigma (%)"} $freq_rows]\n\n
     } else {

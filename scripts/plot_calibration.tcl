@@ -12,7 +12,7 @@ proc die {message} {
 
 if {[llength $argv] < 2} { die "usage: plot_calibration.tcl calibration.raw out.png ?title?" }
 lassign $argv raw_path png_path title
-if {$title eq ""} { set title "NEESO calibration at tt, VDTA, C1 and C2 extracted" }
+if {$title eq ""} { set title "NEESO calibration at tt, drawn cells extracted, bias from its schematic" }
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts measure.tcl]

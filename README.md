@@ -58,67 +58,81 @@ it alone.
 
 ## 2. Results
 
-All figures below come from the whole circuit with the VDTA, C1 and C2 drawn
-and extracted (the layout key of `signoff/neeso.toml`) and the DAC, bias,
-kick and comparator simulated from their schematics, with the wire-load
-estimates between blocks in `top/neeso_core.spice`. They were printed by
-`signoff run signoff/neeso.toml` in the CI run of commit 1b91cdf on a fresh
-clone (`.ci/run`), which ended SIGNOFF PASS on all four configurations.
-signoff labels its table "on the schematic" because the DAC, bias, kick,
-comparator and the logic's power cell are not drawn. The corners are tt
-(1.2 V, 27 C), ss_cold (ss, wcs passives, 1.08 V, 0 C) and ff_hot (ff, bcs
+All figures below come from the whole circuit with the VDTA, DAC,
+comparator, kick, R1, C1 and C2 drawn and extracted (the layout keys of
+`signoff/neeso.toml`) and the bias block and the logic's power cell
+simulated from their schematics, with the wire-load estimates between
+blocks in `top/neeso_core.spice`. They were printed by `signoff run
+signoff/neeso.toml` in the run of `make ci` on commit 79e933f on the
+8-core machine of this project, which ended SIGNOFF PASS for the whole
+circuit. signoff labels its table "on the schematic" because the bias
+block and the logic's power cell are not drawn. The corners are tt (1.2 V,
+27 C), ss_cold (ss, wcs passives, 1.08 V, 0 C) and ff_hot (ff, bcs
 passives, 1.32 V, 70 C). The datasheet, [doc/datasheet.rst](doc/datasheet.rst),
 gives every row with its margin, the supply current in each state, the
-model, the untrimmed spread, the drift after calibration, the spectrum and
-the area.
+model, the DAC, the mismatch, the crossings and the area.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Calibrated frequency (kHz) | 49 to 51 | 49.78 | 49.81 | 50.17 | calibration |
-| Final code | | 19 | 41 | 6 | calibration |
-| Enable to DONE (ms) | 2 max | 1.193 | 1.268 | 1.094 | calibration |
-| Amplitude at V1 (mV peak) | 60 to 200 | 117.5 | 92.5 | 162.2 | calibration |
-| THD (%) | 5 max, stretch 2 | 3.01 | 2.21 | 4.37 | calibration |
-| Enable to 60 mV at code 32 (us) | 500 max | 85.6 | 101.8 | 66.9 | startup |
-| Enable to constant-gm current (us) | 100 max | 17.1 | 16.2 | 9.8 | startup |
-| Supply current at code 63 (uA) | 1.5 max, stretch 0.8 | 1.052 | | | supply |
-| Model error, codes 0 to 63 (%) | 3 max | 0.93 | 1.31 | 0.92 | model |
-| Error after a model calibration, 20 samples (%) | ±3 | -0.70 to +0.25 | | | trim |
+| Calibrated frequency (kHz) | 49 to 51 | 49.83 | 49.67 | 49.88 | calibration |
+| Final code | | 17 | 38 | 4 | calibration |
+| Enable to DONE (ms) | 2 max | 1.180 | 1.277 | 1.088 | calibration |
+| Amplitude at V1 (mV peak) | 60 to 200 | 112.2 | 87.7 | 160.6 | calibration |
+| THD (%) | 5 max, stretch 2 | 2.84 | 2.05 | 4.35 | calibration |
+| Enable to 60 mV at code 32 (us) | 500 max | 87.1 | 108.0 | 67.2 | startup |
+| Enable to constant-gm current (us) | 100 max | 16.3 | 26.8 | 8.6 | startup |
+| Start-up amplitude, 20 samples at tt (mV) | 60 to 200 | 98.6 to 124.6 | | | startup |
+| Supply current at code 63 (uA) | 1.5 max, stretch 0.8 | 1.064 | | | supply |
+| Model error, codes 0 to 63 (%) | 3 max | 0.86 | 1.21 | 0.89 | model |
+| Error after a model calibration, 20 samples (%) | ±3 | -1.17 to +0.30 | | | trim |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic |
 | Routed logic: violations, worst setup / hold slack (ns) | 0, ≥ 0 | 0, 3.352 / 0.126 | | | flow |
 
 The own rows of design review findings DR-6, DR-7 and DR-13 (restart after
 an EN pulse, calibration after a supply ramp under EN high, growth from the
 quiescent point at codes 0 and 63) are met at every corner, as the
-datasheet's table shows. At the code that its own calibration finds (19)
-the supply bench prints 0.707 uA after DONE, which meets the 0.8 uA stretch
-at that code, and 4.40 nA with EN low and CLK running.
+datasheet's table shows.
+
+The following table gives the current from VDD and the current into the
+IREF pin at tt in each state, from the same run. The IP draws IREF in
+every state: while EN is low the DAC's clamp sinks the whole 50 nA, and
+while it runs the IREF diode takes what the 100 Mohm of the source leaves.
+
+| State | VDD | IREF | Benches |
+|---|---|---|---|
+| Disabled, CLK running | 6.71 nA | 50.0 nA | supply |
+| Calibrating, EN to DONE | 3.55 uA | 48.0 nA | core 0.751 uA (calibration), logic 2.803 uA (supply) |
+| After DONE, code 17 | 0.687 uA | 48.0 nA | core 0.642 uA (calibration), logic 0.045 uA with CLK running (supply) |
+| After DONE, code 63 | 1.064 uA | 48.0 nA | the bound for any part, row supply |
 
 The real-number model (`model/neeso_osc_model.sv`) is fitted at codes 0 and
-63 at each corner and predicts codes 16, 32 and 48 within 1 %. The trim
-bench sets it from each mismatch sample's own DAC and one run at code 32,
-lets the logic search against it in Icarus and runs the sample at the code
-found. The logic bench checks the search against the model over the corner
-fits and scaled variants of them, at and beyond both ends of the code
-range, with a dead oscillator, a missing clock, EN pulses and a supply ramp
-under EN high, and its reset test fails on any unknown output. The logic
-goes through the kit's stock OpenROAD flow with the slow and fast corners
-and a 5 % derate.
+63 at each corner and predicts codes 16, 32 and 48 within 0.9 %. The trim
+bench sets it from each mismatch sample's own DAC, read in place through a
+0 V source in the DAC's output, and one run at code 32, lets the logic
+search against it in Icarus and runs the sample at the code found. The
+logic bench checks the search against the model over the corner fits and
+scaled variants of them, at and beyond both ends of the code range, with a
+dead oscillator, a missing clock, EN pulses and a supply ramp under EN
+high, and its reset test fails on any unknown output. The logic goes
+through the kit's stock OpenROAD flow with the slow and fast corners and a
+5 % derate.
 
 Four planted faults, each a patch applied to a copy of the project, are
-caught by signoff's faults check: R1 from a wrong sheet resistance
-(startup), DAC bits 4 and 5 swapped (model), a crossed drain pair in the
-VDTA's input pair (LVS) and an inverted search decision (logic bench).
-`signoff/pending` holds only the two stretch rows and a finding in the kit's
-DRC deck.
+caught by signoff's faults check: R1 from a wrong sheet resistance, in its
+schematic and its drawn segments alike (startup), DAC bits 4 and 5 swapped
+in the schematic and the drawn cell alike (model), a crossed drain pair in
+the VDTA's input pair (LVS) and an inverted search decision (logic bench).
+`signoff/pending` holds the two stretch rows, a finding in the kit's DRC
+deck, the two cells not drawn yet and the review findings whose modes are
+not built yet.
 
 ![V1 and the DAC code against time during calibration at tt](doc/calibration_tt.png)
 
 The plot is written by `scripts/plot_calibration.tcl` from the tt run of
-the calibration bench in the same CI run. The code reads 0 while EN is low,
+the calibration bench in the same run. The code reads 0 while EN is low,
 when the logic is switched off, and 32 once it is released. The search
-visits 16, 24, 20, 18 and 19, the seventh count measures 18, and the code
-stays at 19 after DONE, when the comparator is disabled and the logic's
+visits 16, 24, 20, 18 and 17, the seventh count tries 18, and the code
+stays at 17 after DONE, when the comparator is disabled and the logic's
 clock is stopped.
 
 ## 3. Layout
@@ -181,34 +195,33 @@ ImageMagick for the plots and the IHP SG13G2 kit under `PDK_ROOT` (default
 `/opt/pdk`).
 
 The whole-circuit transient at tt, from enable through the search to the
-stopped clock, with its figures and a plot of V1 and the code. It prints
-what it is doing every 30 seconds, and took 6 min 29 s on a fresh clone of
-commit 1b91cdf on the idle machine with 8 cores (it runs on one):
+stopped clock, with its figures and a plot of V1 and the code in
+`build/demo/`. It prints what it is doing every 30 seconds and runs on one
+core:
 
     make demo
 
 The tests and the sign-off: the layout, the Tcl measurement and rule tests
-and the rule check of the drawn cells, beside `signoff run` on each
-configuration in `signoff/`, whose whole-circuit configuration also runs the
-logic bench and the flow. The CI run of commit
-1b91cdf took 27 min 41 s on the idle machine with 8 cores, nearly all of it in
-the whole-circuit `signoff run`:
+and the rule check of the drawn cells, beside `signoff run` on each of the
+eight configurations in `signoff/`, whose whole-circuit configuration also
+runs the logic bench, the flow and the planted faults:
 
     make ci
 
-`.ci/run` installs what CI needs and calls `make ci`.
+`.ci/run` installs what CI needs, calls `make ci`, prints `signoff/pending`
+and ends with the CPU time of the whole job. CI_FIGURES
 
 Runs outside CI, each writing a committed table in `doc/` that names the run
 that made it:
 
 | Target | Run | Document |
 |---|---|---|
-| `make crossings` | each block's shortest bench at six crossings of process, supply, temperature and passives | doc/crossings.rst |
-| `make mismatch` | the startup bench with 20 mismatch samples at ss_cold and ff_hot, codes 0 and 63 | doc/mismatch.rst |
+| `make crossings` | each block's shortest bench at six crossings of process, supply, temperature and passives, and the whole calibration at sf and fs at 1.08 V and 0 C | doc/crossings.rst |
+| `make mismatch` | the startup bench with 40 mismatch samples at ss_cold and ff_hot, codes 0 and 63, with three-sigma columns for the amplitude and the THD | doc/mismatch.rst |
 | `make dac_linearity` | DNL and INL of the DAC over 64 codes at each corner | doc/dac_linearity.rst |
-| `make drift` | the code nearest 50 kHz at 27 C held from 0 to 70 C, each process corner | doc/drift.rst |
-| `make spread` | the frequency at code 32 at each corner and over 100 mismatch samples | doc/spread.rst |
-| `make spectrum` | 64 settled cycles of the calibrated sine at tt, harmonics to the tenth | doc/spectrum.rst |
+| `make drift` | the code nearest 50 kHz at 27 C held from 0 to 70 C, each process corner (last run on commit 6630925, before the present bias and drawn cells) | doc/drift.rst |
+| `make spread` | the frequency at code 32 at each corner and over 100 mismatch samples (last run on commit 6630925) | doc/spread.rst |
+| `make spectrum` | 64 settled cycles of the calibrated sine at tt, harmonics to the tenth (last run on commit 6630925) | doc/spectrum.rst |
 | `make datasheet` | the datasheet's results table and plots from a sign-off run | doc/results.rst |
 
 The design notes (doc/design_notes.rst) keep each design failure with its
