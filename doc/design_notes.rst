@@ -999,3 +999,24 @@ together.
 trims the X tails to one PTAT target, is the planned fix; until then the
 THD's three-sigma figure at ff_hot stands in signoff/pending with its best
 value, and the two stopped runs with it.
+
+6.13 CI over its budget, and a stop in the DAC configuration
+------------------------------------------------------------
+
+*Failed.* ``.ci/run`` on a fresh clone of commit 4a85b8e took 40 min 50 s
+and 252.6 CPU-minutes (user 15,088 s, system 66 s) on the 8-core machine,
+over the budget of 30 minutes and 200 CPU-minutes, and the DAC
+configuration's oscillation run at ss_cold stopped at BRDY (98.5 us) with a
+too-small time step at node IREF, where the same run had finished in the
+run of commit 79e933f.
+
+*Cause.* The drawn cells add devices and nodes to every whole-circuit
+deck, and the decks are step-limited (design note 6.9). The stop is of the
+kind of design note 4.13 at the 100 ns cap of the oscillation deck.
+
+*Fix.* The oscillation decks cap their step at 50 ns, which ran the stopped
+run to its end (12,316 time points, 54 s). The CI budget is not met; the
+largest parts are the 20 trim samples at 50 ns, the model bench and its
+planted fault at three corners each, the 20 startup samples, the
+calibration and power-up decks and the supply bench's transistor-level
+logic run. It stands in signoff/pending with its figures.

@@ -50,7 +50,7 @@ it alone.
 | bias | cells/bias.spice | IREF diode, rhigh constant-gm core, VCM at 0.4 V, quiet REF, boost, BRDY |
 | kick | cells/kick.spice, layout/kick.tcl | 70 fF charged while BRDY is low and dumped on V1 when it rises; holds V2 at REF while BRDY is low |
 | comparator | cells/comparator.spice, layout/comparator.tcl | V1 against REF, ±10 mV hysteresis, low while disabled; common-centroid input pair, interleaved load units |
-| r1 | cells/r1.spice, layout/r1.tcl | R1, nine rhigh segments of 56.91 um (1.66 Mohm) with a dummy at each end |
+| r1 | cells/r1.spice, layout/r1.tcl | R1, 1.66 Mohm of rhigh from V1 to VCM: one 513 um strip in the schematic, nine segments of 56.91 um with a dummy at each end in the layout |
 | cap_c1, cap_c2 | cells/cap_c*.spice, layout/cap_c*.tcl | cap_cmim 0.5 pF and 5.5 pF |
 | core, top | top/*.spice | wire-load estimates between blocks, logic co-simulation |
 | logic | rtl/neeso_cal.sv | reset, synchroniser, search, watchdog, clock gate (sg13g2_or2_1, resting high) closed while EN or BRDY is low and after DONE |
