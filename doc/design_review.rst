@@ -223,9 +223,13 @@ signoff/pending.
        configurations, too much for a 2-core machine.
      - serious
      - Benches sized to their rows (startup 900 to 600 us, restart 1300
-       to 900 us), long sweeps kept as make targets.
+       to 900 us, fixed-code decks 0.8 to 0.6 ms), step caps raised where
+       every CI run still finished (design note 6.9), the supply bench's
+       duplicate calibration removed, long sweeps kept as make targets.
      - CI's wall time and CPU-minutes on a fresh clone, stated in the
-       README; ``.ci/run`` prints the CPU time of the whole job.
+       README; ``.ci/run`` prints the CPU time of the whole job. Not met:
+       40 min 50 s and 252.6 CPU-minutes on commit 4a85b8e, listed in
+       signoff/pending (design note 6.13).
    * - DR-28
      - A drawn logic power cell would have no bench that holds it, because
        the oscillation bench has no logic.

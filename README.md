@@ -209,7 +209,11 @@ runs the logic bench, the flow and the planted faults:
     make ci
 
 `.ci/run` installs what CI needs, calls `make ci`, prints `signoff/pending`
-and ends with the CPU time of the whole job. CI_FIGURES
+and ends with the CPU time of the whole job. On a fresh clone of commit
+4a85b8e on the 8-core machine of this project it took 40 min 50 s and 252.6
+CPU-minutes (user 15,088 s, system 66 s), over the project's budget of 30
+minutes and 200 CPU-minutes; signoff/pending lists the miss (design note
+6.13).
 
 Runs outside CI, each writing a committed table in `doc/` that names the run
 that made it:
