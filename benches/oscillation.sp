@@ -40,11 +40,14 @@ XDUT   VDD 0 EN IREF OUT CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CMP_EN CMP_OUT BRDY
 CL     OUT     0      2p
 CCMP   CMP_OUT 0      5f
 
+* Gear integration, as in the fixed-code core deck: with the comparator off
+* no decision can stall it, and trapezoidal steps stopped runs at BRDY with
+* a too-small time step at IREF (design note 6.13).
+.option method=gear
+
 .control
 set num_threads=1
 save time v(OUT)
-* At a 100 ns cap the DAC configuration's run at ss_cold stopped at BRDY
-* with a too-small time step at IREF; at 50 ns it ends (design note 6.13).
 tran 0.2u 600u 0 50n
 write oscillation.raw
 .endc

@@ -43,9 +43,7 @@ CCMP   CMP_OUT 0      5f
 .control
 set num_threads=1
 save time v(OUT) v(CMP_OUT)
-* At a 100 ns cap the DAC configuration's run at ss_cold stopped at BRDY
-* with a too-small time step at IREF; at 50 ns it ends (design note 6.13).
-tran 0.2u 600u 0 50n
+tran 0.2u 600u 0 100n
 write oscillation.raw
 
 * comparator output over the last 150 us

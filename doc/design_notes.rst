@@ -1014,8 +1014,14 @@ run of commit 79e933f.
 deck, and the decks are step-limited (design note 6.9). The stop is of the
 kind of design note 4.13 at the 100 ns cap of the oscillation deck.
 
-*Fix.* The oscillation decks cap their step at 50 ns, which ran the stopped
-run to its end (12,316 time points, 54 s). The CI budget is not met; the
+*Fix.* At a 50 ns cap the stopped run ended (12,316 time points, 54 s),
+but in the next CI run the cap_c2 configuration's run at tt stopped the
+same way at 86.5 us. The oscillation deck, whose comparator is off, now
+uses Gear integration at 50 ns, as the fixed-code core deck does (design
+note 5.4): ``signoff run`` of the vdta, cap_c1, cap_c2, dac, kick and r1
+configurations then passed at every corner (amplitudes 83.3 to 155.5 mV).
+The comparator's deck, whose comparator switches, stays trapezoidal at
+100 ns, with which it passed in both CI runs. The CI budget is not met; the
 largest parts are the 20 trim samples at 50 ns, the model bench and its
 planted fault at three corners each, the 20 startup samples, the
 calibration and power-up decks and the supply bench's transistor-level
