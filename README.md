@@ -123,8 +123,10 @@ schematic and its drawn segments alike (startup), DAC bits 4 and 5 swapped
 in the schematic and the drawn cell alike (model), a crossed drain pair in
 the VDTA's input pair (LVS) and an inverted search decision (logic bench).
 `signoff/pending` holds the two stretch rows, a finding in the kit's DRC
-deck, the two cells not drawn yet and the review findings whose modes are
-not built yet.
+deck, the two cells not drawn yet, the review findings whose modes are not
+built yet, and three misses: the THD's three-sigma figure at ff_hot with
+mismatch (5.62 % against 5 %, design note 6.12), two of 164 runs of
+`make mismatch` that stopped, and the CI budget (design note 6.13).
 
 ![V1 and the DAC code against time during calibration at tt](doc/calibration_tt.png)
 
