@@ -72,6 +72,33 @@ proc ::layout::mim_cell {width length leadWidth leadLength} {
 # vias, segments, outline, track, reached and tie, which they fill. mos_row
 # calls the cell's own half_height.
 
+# west and east ends of every row
+set outline {}
+
+# Vias are painted last, so that no later wire paints over a cut.
+set vias {}
+
+# Every M2 and M4 segment is kept with its net, so that a short between two
+# of them stops the build instead of reaching LVS. The clearance is the
+# wire plus the 0.21 um Metal2 space, less 1 nm for the rounding of snapped
+# coordinates, so that a space of exactly 0.21 um passes.
+set segments {}
+
+proc check_segments {} {
+    set clear [expr {$::wire + 0.21 - 0.001}]
+    set count [llength $::segments]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $::segments $i] layer x y1 y2 net
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $::segments $j] otherLayer otherX otherY1 otherY2 otherNet
+            if {$layer ne $otherLayer || $net eq $otherNet} continue
+            if {abs($x - $otherX) < $clear && $y1 < $otherY2 + $clear && $otherY1 < $y2 + $clear} {
+                error "$layer of $net at x = $x runs into $otherNet at x = $otherX"
+            }
+        }
+    }
+}
+
 proc snap {value} {
     format %.3f [expr {round($value * 200.0) / 200.0}]
 }

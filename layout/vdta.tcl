@@ -28,35 +28,6 @@ set gap      0.6     ;# diffusion gap between islands of one row
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # ----------------------------------------------------------------------------
-# Drawing primitives
-# ----------------------------------------------------------------------------
-
-# west and east ends of every row
-set outline {}
-
-# Vias are painted last, so that no later wire paints over a cut.
-set vias {}
-
-# Every M2 and M4 segment is kept with its net, so that a short between two
-# of them stops the build instead of reaching LVS.
-set segments {}
-
-proc check_segments {} {
-    set clear [expr {$::wire + 0.21}]
-    set count [llength $::segments]
-    for {set i 0} {$i < $count} {incr i} {
-        lassign [lindex $::segments $i] layer x y1 y2 net
-        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            lassign [lindex $::segments $j] otherLayer otherX otherY1 otherY2 otherNet
-            if {$layer ne $otherLayer || $net eq $otherNet} continue
-            if {abs($x - $otherX) < $clear && $y1 < $otherY2 + $clear && $otherY1 < $y2 + $clear} {
-                error "$layer of $net at x = $x runs into $otherNet at x = $otherX"
-            }
-        }
-    }
-}
-
-# ----------------------------------------------------------------------------
 # Kit devices
 # ----------------------------------------------------------------------------
 
