@@ -48,7 +48,11 @@ pins below.
    * - EN
      - input
      - enable, active high; a rising edge starts a calibration, and a low
-       level powers the IP down and resets the logic
+       level powers the IP down and resets the logic. EN must rise after
+       VDD is within 1.08 to 1.32 V. If EN is held high through a slower
+       supply ramp, BRDY can release the logic before the oscillator runs,
+       and the calibration can end with FAIL at code 32 (a 1 ms ramp at
+       ff_hot does).
    * - CLK
      - input
      - 2 MHz reference clock for the search
@@ -111,11 +115,12 @@ ss_cold (ss, wcs passives, 1.08 V, 0 C) and ff_hot (ff, bcs passives,
 .. include:: results.rst
 
 restart_start, growth, power_up_freq and power_up_time are the project's own
-rows of design review findings DR-6, DR-13 and DR-7. thd_stretch and
-supply_stretch are stretch rows, which are printed and gate nothing. The
-supply row is taken at code 63, which draws the most DAC current and so
-bounds every part. The growth row gives its codes 0 and 63 at each corner
-as a range.
+rows of design review findings DR-6, DR-13 and DR-7; power_up_freq and
+power_up_time are taken with VDD and EN ramped together in 10 us.
+thd_stretch and supply_stretch are stretch rows, which are printed and gate
+nothing. The supply row is taken at code 63, which draws the most DAC
+current and so bounds every part. The growth row gives its codes 0 and 63
+at each corner as a range.
 
 5. Supply current
 =================
@@ -336,7 +341,7 @@ passives (``make drift``, doc/drift.rst, extracted core).
 Calibrated at 27 C, the ff part leaves 49 to 51 kHz above about 55 C
 (48.49 kHz at 70 C). A calibration at the operating temperature holds
 the specification at every corner (section 7), so EN is pulsed low to
-recalibrate after a temperature change of more than about 25 K.
+recalibrate after a temperature change of more than about 13 K.
 
 10. Spectrum
 ============

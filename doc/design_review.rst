@@ -85,9 +85,16 @@ signoff/pending.
      - Logic bench (row logic_bench): the power_up case, EN high from time
        zero with every register unknown and RDY rising later, ending in a
        correct calibration; its reset test (row logic_reset, units with EN
-       high from time zero); power_up bench at every corner, the calibration deck with
-       VDD ramping from 0 V under EN high (own rows power_up_freq and
-       power_up_time, with the calibration limits).
+       high from time zero); power_up bench at every corner, the
+       calibration deck with VDD ramping from 0 V in 10 us under EN high
+       (own rows power_up_freq and power_up_time, with the calibration
+       limits).
+   * - DR-7, slow ramp
+     - EN high through a 1 ms ramp: BRDY releases the logic before the
+       oscillator runs; FAIL at ff_hot.
+     - moderate
+     - Datasheet section 2: EN rises once VDD is in range.
+     - No bench runs it.
    * - DR-8
      - The stopped logic draws more than 50 nA, because the closed clock
        gate still toggles its latch.

@@ -89,8 +89,8 @@ model, the DAC, the mismatch, the crossings and the area.
 | Routed logic: violations, worst setup / hold slack (ns) | 0, ≥ 0 | 0, 3.352 / 0.126 | | | flow |
 
 The own rows of design review findings DR-6, DR-7 and DR-13 (restart after
-an EN pulse, calibration after a supply ramp under EN high, growth from the
-quiescent point at codes 0 and 63) are met at every corner, as the
+an EN pulse, calibration after a 10 us supply ramp under EN high, growth
+from the quiescent point at codes 0 and 63) are met at every corner, as the
 datasheet's table shows.
 
 The following table gives the current from VDD and the current into the
