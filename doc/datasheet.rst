@@ -52,7 +52,8 @@ pins below.
        VDD is within 1.08 to 1.32 V. If EN is held high through a slower
        supply ramp, BRDY can release the logic before the oscillator runs,
        and the calibration can end with FAIL at code 32 (a 1 ms ramp at
-       ff_hot does).
+       ff_hot does, whole circuit with the core extracted; no bench of
+       the project runs this case)
    * - CLK
      - input
      - 2 MHz reference clock for the search
@@ -341,7 +342,11 @@ passives (``make drift``, doc/drift.rst, extracted core).
 Calibrated at 27 C, the ff part leaves 49 to 51 kHz above about 55 C
 (48.49 kHz at 70 C). A calibration at the operating temperature holds
 the specification at every corner (section 7), so EN is pulsed low to
-recalibrate after a temperature change of more than about 13 K.
+recalibrate after a temperature change of more than about 13 K. That
+figure is design review finding DR-19's: at the -631 ppm/K above, a part
+that the search leaves 1.2 % from 50 kHz reaches the edge of 49 to 51 kHz
+after about 13 K. It is not a bound: the finding gives the search's widest
+error at ff as about 1.4 %, which leaves (2.0 - 1.4) / 0.063, about 9.5 K.
 
 10. Spectrum
 ============

@@ -90,8 +90,8 @@ signoff/pending.
        (own rows power_up_freq and power_up_time, with the calibration
        limits).
    * - DR-7, slow ramp
-     - EN high through a 1 ms ramp: BRDY releases the logic before the
-       oscillator runs; FAIL at ff_hot.
+     - EN high through a 1 ms ramp, core extracted: BRDY releases the
+       logic before the oscillator runs; FAIL at ff_hot.
      - moderate
      - Datasheet section 2: EN rises once VDD is in range.
      - No bench runs it.
